@@ -1,0 +1,57 @@
+.subckt pad_buffer in out fb on off vbn vbp vsteer vdd vss
+
+* NFET INPUT PAIR
+* The nfet pair alone sets the offset in the pad band, so each side is four
+* repeated devices rather than one instance with m.
+xna1 d1 fb tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xna2 d1 fb tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xna3 d1 fb tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xna4 d1 fb tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnb1 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnb2 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnb3 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnb4 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xntail tn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* PFET INPUT PAIR
+xpa1 pa fb tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpa2 pa fb tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpa3 pa fb tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpa4 pa fb tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpb1 pb in tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpb2 pb in tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpb3 pb in tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpb4 pb in tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xptail tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* Tail steering: above about vsteer the pfet tail current leaves through
+* this device, so the pfet pair is off across the pad band.
+xsteer1 vss vsteer tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xsteer2 vss vsteer tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xsteer3 vss vsteer tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xsteer4 vss vsteer tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* PFET PAIR FOLD
+xfolda pa pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfoldb pb pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfolda_out d2 pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfoldb_out d1 pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* MIRROR LOAD
+xla d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlb d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* OUTPUT STAGE
+* Sixty load units at 5 uA each give 300 uA with no systematic offset.
+xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 m=20 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=30 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* COMPENSATION
+xrz d2 z vss sky130_fd_pr__res_high_po w=0.69 l=2
+xcc z out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+cbottom out vss 0.15p  $ estimated bottom-plate parasitic of xcc, 5 %
+
+* DISABLE
+xoff_gate d2 on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoff_pad out off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends pad_buffer

@@ -1,0 +1,40 @@
+track_hold function at one corner, normal then test mode
+
+.include $ROOT/spice/th_core.spice
+.include $ROOT/spice/track_hold.spice
+.include $ROOT/build/decimator.spice
+
+* DEVICE UNDER TEST
+xdut vdd 0 inp inn outp outn clk rst_n test_en iref padp padn tvalid track_hold
+vsupply vdd 0 {vdd}
+
+* INPUT
+* 1.26953125 MHz, 1.0 Vpp differential. The phase puts the two decimated
+* samples near +0.28 V and -0.28 V, 640 ns apart.
+vsourcep srcp 0 sin(0.9 0.25 1.26953125meg 0 0 -59.94)
+vsourcen srcn 0 sin(0.9 -0.25 1.26953125meg 0 0 -59.94)
+rsourcep srcp inp 50
+rsourcen srcn inn 50
+
+* CLOCK AND CONTROLS
+vclock clksrc 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+rclock clksrc clk 50
+vreset rstsrc 0 pwl(0 0 25n 0 25.05n {vdd})
+rreset rstsrc rst_n 1k
+vtest testsrc 0 pwl(0 0 137n 0 137.05n {vdd})
+rtest testsrc test_en 1k
+ireference 0 iref 10u
+
+* LOADS
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+cpadp padp 0 20p
+cpadn padn 0 20p
+
+.control
+set num_threads=1
+save v(srcp) v(srcn) v(outp) v(outn) v(padp) v(padn) v(tvalid) v(xdut.trk_e) v(xdut.tsamp) v(xdut.tclear) v(vdd)
+tran 20p 1380n 0 50p
+write function.raw
+.endc
+.end

@@ -1,0 +1,52 @@
+track_hold held offset with zero differential input
+
+.include $ROOT/spice/th_core.spice
+
+* SAMPLING CORE
+xcore inp inn outp outn trk_e trk hold vcm vdd 0 th_core
+xreference vcm vdd 0 vcm_ref
+xclock clk 0 0 trk_e trk hold tclear tsamp vdd 0 clock_gen
+vsupply vdd 0 {vdd}
+
+* INPUT
+* 0.2 V differential for the first three cycles gives the gain, zero after.
+vsourcep srcp 0 pwl(0 1.0 40n 1.0 40.05n 0.9)
+vsourcen srcn 0 pwl(0 0.8 40n 0.8 40.05n 0.9)
+rsourcep srcp inp 50
+rsourcen srcn inn 50
+
+* CLOCK
+vclock clksrc 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+rclock clksrc clk 50
+
+* LOADS
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5p 69.5n 0 20p
+
+* Held values read 1 ns before the next track phase
+let held = v(outp) - v(outn)
+let vstep = 1e9
+let vzero = 1e9
+meas tran vstep find held at=39n
+meas tran vzero find held at=69n
+if abs(vstep) > 10 or abs(vzero) > 10
+  echo "offset_failed: held value not read"
+  quit
+end
+
+* The offset is referred to the input by dividing by the gain g of this run.
+let gain = (vstep - vzero) / 0.2
+if gain < 0.5 or gain > 1.0
+  echo "offset_failed: gain out of range"
+  echo "offset_mv = 1000"
+  quit
+end
+let offset = 1000 * vzero / gain
+echo "offset_mv = $&offset"
+.endc
+.end

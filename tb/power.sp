@@ -1,0 +1,49 @@
+track_hold supply power in normal mode
+
+.include $ROOT/spice/th_core.spice
+.include $ROOT/spice/track_hold.spice
+.include $ROOT/build/decimator.spice
+
+* DEVICE UNDER TEST
+xdut vdd 0 inp inn outp outn clk rst_n test_en iref padp padn tvalid track_hold
+vsupply vdd 0 {vdd}
+
+* INPUT
+vsourcep srcp 0 sin(0.9 0.25 1.26953125meg)
+vsourcen srcn 0 sin(0.9 -0.25 1.26953125meg)
+rsourcep srcp inp 50
+rsourcen srcn inn 50
+
+* CLOCK AND CONTROLS
+vclock clksrc 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+rclock clksrc clk 50
+vreset rstsrc 0 pwl(0 0 25n 0 25.05n {vdd})
+rreset rstsrc rst_n 1k
+vtest test_en 0 0
+ireference 0 iref 10u
+
+* LOADS
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+cpadp padp 0 20p
+cpadn padn 0 20p
+
+.control
+set num_threads=1
+save i(vsupply) v(vdd) v(iref)
+
+* Fifty cycles after start-up, edge to edge
+tran 20p 560n 0 100p
+let drawn = -v(vdd) * i(vsupply)
+let supply = -1
+meas tran supply avg drawn from=60n to=560n
+if supply = -1
+  echo "power: average supply power not measured"
+  quit 1
+end
+meas tran iref_pin max v(iref) from=60n to=560n
+let power_mw = supply * 1e3
+echo "power_mw = $&power_mw"
+echo "iref_pin_v = $&iref_pin"
+.endc
+.end

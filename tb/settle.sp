@@ -1,0 +1,47 @@
+track_hold settling of a 1 V differential step in one track phase
+
+.include $ROOT/spice/th_core.spice
+
+* SAMPLING CORE
+xcore inp inn outp outn trk_e trk hold vcm vdd 0 th_core
+xreference vcm vdd 0 vcm_ref
+xclock clk 0 0 trk_e trk hold tclear tsamp vdd 0 clock_gen
+vsupply vdd 0 {vdd}
+
+* INPUT
+* The step comes with the clock edge that starts the fourth track phase.
+vsourcep srcp 0 pwl(0 0.65 40n 0.65 40.05n 1.15)
+vsourcen srcn 0 pwl(0 1.15 40n 1.15 40.05n 0.65)
+rsourcep srcp inp 50
+rsourcen srcn inn 50
+
+* CLOCK
+vclock clksrc 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+rclock clksrc clk 50
+
+* LOADS
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(srcp) v(srcn) v(outp) v(outn) v(trk_e) v(xcore.ap) v(xcore.an)
+tran 5p 47n 0 20p
+
+* The tracked value is the differential voltage across the hold capacitors.
+let tracked = (v(xcore.ap) - v(outn)) - (v(xcore.an) - v(outp))
+let final = v(srcp) - v(srcn)
+let half = 0.85
+let tend = -1
+meas tran tend when v(trk_e)=half fall=1 td=41n
+if tend < 41n
+  echo "settle_failed: trk_e edge not found"
+  echo "error_mv = 1000"
+  quit
+end
+meas tran vtracked find tracked at=tend
+meas tran vfinal find final at=tend
+let err = 1000 * abs(vtracked - vfinal)
+echo "error_mv = $&err"
+.endc
+.end

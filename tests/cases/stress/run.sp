@@ -1,0 +1,7 @@
+* two-level deck for the stress scan
+.include cells.spice
+xtop a b vdd 0 pair
+.control
+tran 1n 2n
+.endc
+.end
