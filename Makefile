@@ -7,9 +7,16 @@ export TMPDIR := /tmp
 
 .PHONY: all test clean
 
-all: build/decimator.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test:
+# WHOLE CIRCUIT AT TYPICAL
+all: build/decimator.spice
+	signoff sim signoff/track_hold.toml function --corner tt
+
+# UNIT TESTS, THEN SIGN-OFF
+test: build/decimator.spice
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 build:
 	mkdir -p build

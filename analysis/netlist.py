@@ -71,10 +71,15 @@ def _instance(line):
 
 def mos_devices(path):
     """List of (path, kind, drain, gate, source, bulk) for every kit MOS of the deck."""
+    return [device for device, _ in mos_devices_in_cells(path)]
+
+
+def mos_devices_in_cells(path):
+    """Each kit MOS of the deck with the subcircuit names on its path."""
     subckts, top = parse(path)
     devices = []
 
-    def walk(lines, prefix, mapping):
+    def walk(lines, prefix, mapping, cells=()):
         for line in lines:
             name, nodes, model = _instance(line)
             full = prefix + name
@@ -83,14 +88,16 @@ def mos_devices(path):
             if match:
                 if len(resolved) != 4:
                     raise ValueError(f"{full}: MOS with {len(resolved)} terminals")
-                devices.append((full, match.group(1), *resolved))
+                devices.append(((full, match.group(1), *resolved), cells))
+            elif model.startswith("sky130_fd_pr__"):
+                # the kit's resistors and capacitors are subcircuits of its models
+                continue
             elif model in subckts:
                 definition = subckts[model]
                 if len(definition["ports"]) != len(resolved):
                     raise ValueError(f"{full}: {len(resolved)} nodes for {model}")
-                walk(definition["body"], full + ".", dict(zip(definition["ports"], resolved)))
-            elif model.startswith("sky130_fd_pr__"):
-                continue
+                walk(definition["body"], full + ".", dict(zip(definition["ports"], resolved)),
+                     cells + (model,))
             else:
                 raise ValueError(f"{full}: unknown subcircuit {model}")
 

@@ -5,9 +5,7 @@ import sys
 
 import numpy as np
 
-# Started as a script from the project root, which is not on the path then.
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from analysis.spectrum import metrics  # noqa: E402
+from analysis.spectrum import metrics
 
 CYCLES = 61
 POINTS = 128

@@ -5,8 +5,10 @@ import sys
 
 import numpy as np
 
-from analysis.netlist import mos_devices
+from analysis.netlist import mos_devices_in_cells
 from analysis.rawfile import read_raw
+
+STANDARD_CELLS = "sky130_fd_sc_"
 
 
 def node_voltage(vectors, node):
@@ -45,11 +47,21 @@ def scan(devices, vectors):
 def main(folder):
     deck = os.path.join(folder, "run.sp")
     raw = os.path.join(folder, "stress.raw")
-    devices = mos_devices(deck)
-    worst = scan(devices, read_raw(raw))
+    placed = mos_devices_in_cells(deck)
+    devices = [device for device, _ in placed]
+    vectors = read_raw(raw)
+    worst = scan(devices, vectors)
     for key, (value, label, when) in worst.items():
         print(f"# worst {key}: {value:.4f} V at {when * 1e9:.2f} ns, {label}")
     print(f"# devices scanned: {len(devices)}")
+
+    # The standard cells' own stack nodes are reported apart, so that the
+    # figure of the analog blocks stays visible beside them.
+    analog = [device for device, cells in placed
+              if not any(cell.startswith(STANDARD_CELLS) for cell in cells)]
+    if analog and len(analog) < len(devices):
+        for key, (value, label, when) in scan(analog, vectors).items():
+            print(f"# worst {key} outside the standard cells: {value:.4f} V at {when * 1e9:.2f} ns, {label}")
     print(f"vgs_max_v = {worst['vgs'][0]:.4f}")
     print(f"vgd_max_v = {worst['vgd'][0]:.4f}")
     print(f"vds_max_v = {worst['vds'][0]:.4f}")

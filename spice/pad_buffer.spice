@@ -11,7 +11,7 @@ xnb1 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd
 xnb2 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnb3 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnb4 d2 in tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xntail tn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xntail tn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * PFET INPUT PAIR
 xpa1 pa fb tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -43,8 +43,11 @@ xlb d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd
 
 * OUTPUT STAGE
 * Sixty load units at 5 uA each give 300 uA with no systematic offset.
-xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 m=20 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=30 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* Fingered devices, with shared diffusions between fingers.
+xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=20 as=38.3 ad=34.8 ps=30.1 pd=5.8
+* Short channels on vbn keep its gate load near 1 pF, so the 10 uA reference
+* biases the buffers within about 100 ns of test entry.
+xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 as=18.6 ad=17.4 ps=17.3 pd=8.7
 
 * COMPENSATION
 xrz d2 z vss sky130_fd_pr__res_high_po w=0.69 l=2

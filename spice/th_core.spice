@@ -22,16 +22,20 @@ cbottomp ap vss 40f
 cbottomn an vss 40f
 
 * EARLY SWITCH
-* sets the sampling instant; under 250 ohm at ss_cold with both plates at vcm
-xearly outn trk_e outp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 as=3.48 ad=3.48 ps=48.6 pd=48.6
+* Sets the sampling instant. Both plates sit at vcm, where a regular nfet of
+* w=24 reads about 1 kohm at ss_cold, so it is lvt, about 240 ohm there. In
+* hold its gate is 0.65 V or more below both plates.
+xearly outn trk_e outp vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 as=3.77 ad=3.77 ps=52.6 pd=52.6
 
 * COMMON-MODE TIES
-xtiep outn trk_e vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xtien outp trk_e vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* lvt for the same overdrive at vcm
+xtiep outn trk_e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtien outp trk_e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * HOLD SWITCH
-* under 1.5 kohm at ss_cold with both bottom plates at 0.9 V
-xshort ap hold an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* lvt, about 1.2 kohm at ss_cold with both bottom plates at 0.9 V, where a
+* regular nfet of the same width reads about 6.5 kohm
+xshort ap hold an vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * ESTIMATED WIRING
 cwire_ap ap vss 5f

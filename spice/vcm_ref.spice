@@ -1,9 +1,11 @@
 .subckt vcm_ref vcm vdd vss
 
 * DIVIDER
-* about 40 kohm each, 40 uW at tt
-xupper vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=43
-xlower vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+* About 5 kohm each, 0.32 mW at tt. The ties charge both top plates from vcm
+* after power-up, and the first test-mode clear takes about 0.45 pC from it,
+* so the source is 2.5 kohm, near 5 ns with the decoupling capacitor.
+xupper vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=10.6
+xlower vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=10.6
 
 * DECOUPLING
 xdecouple vcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31

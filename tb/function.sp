@@ -10,9 +10,9 @@ vsupply vdd 0 {vdd}
 
 * INPUT
 * 1.26953125 MHz, 1.0 Vpp differential. The phase puts the two decimated
-* samples near +0.28 V and -0.28 V, 640 ns apart.
-vsourcep srcp 0 sin(0.9 0.25 1.26953125meg 0 0 -59.94)
-vsourcen srcn 0 sin(0.9 -0.25 1.26953125meg 0 0 -59.94)
+* samples near +0.24 V and -0.31 V differential, 640 ns apart.
+vsourcep srcp 0 sin(0.9 0.25 1.26953125meg 0 0 -23.38)
+vsourcen srcn 0 sin(0.9 -0.25 1.26953125meg 0 0 -23.38)
 rsourcep srcp inp 50
 rsourcen srcn inn 50
 
@@ -21,9 +21,13 @@ vclock clksrc 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
 rclock clksrc clk 50
 vreset rstsrc 0 pwl(0 0 25n 0 25.05n {vdd})
 rreset rstsrc rst_n 1k
-vtest testsrc 0 pwl(0 0 137n 0 137.05n {vdd})
+vtest testsrc 0 pwl(0 0 57n 0 57.05n {vdd})
 rtest testsrc test_en 1k
-ireference 0 iref 10u
+* The reference is a pfet mirror from vdd, so the pin never rises above the
+* supply, as with a tester's source, while the mirror inside is still off.
+ibias refgate 0 10u
+xsource_diode refgate refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsource_out iref refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * LOADS
 cloadp outp 0 0.5p
@@ -34,7 +38,7 @@ cpadn padn 0 20p
 .control
 set num_threads=1
 save v(srcp) v(srcn) v(outp) v(outn) v(padp) v(padn) v(tvalid) v(xdut.trk_e) v(xdut.tsamp) v(xdut.tclear) v(vdd)
-tran 20p 1380n 0 50p
+tran 20p 1300n 0 50p
 write function.raw
 .endc
 .end

@@ -1,4 +1,4 @@
-track_hold pad settling after a full-scale step between decimated samples
+track_hold pad settling after the first decimated sample of a test-mode entry
 
 .include $ROOT/spice/th_core.spice
 .include $ROOT/spice/track_hold.spice
@@ -9,9 +9,10 @@ xdut vdd 0 inp inn outp outn clk rst_n test_en iref padp padn tvalid track_hold
 vsupply vdd 0 {vdd}
 
 * INPUT
-* +0.5 V differential for the first decimated sample, -0.5 V for the second
-vsourcep srcp 0 pwl(0 1.15 400n 1.15 401n 0.65)
-vsourcen srcn 0 pwl(0 0.65 400n 0.65 401n 1.15)
+* +0.5 V differential. The pads start from vss, where normal mode holds them,
+* so each one steps by its whole value, more than between two samples.
+vsourcep srcp 0 dc 1.15
+vsourcen srcn 0 dc 0.65
 rsourcep srcp inp 50
 rsourcen srcn inn 50
 
@@ -22,7 +23,11 @@ vreset rstsrc 0 pwl(0 0 15n 0 15.05n {vdd})
 rreset rstsrc rst_n 1k
 vtest testsrc 0 pwl(0 0 17n 0 17.05n {vdd})
 rtest testsrc test_en 1k
-ireference 0 iref 10u
+* The reference is a pfet mirror from vdd, so the pin never rises above the
+* supply, as with a tester's source, while the mirror inside is still off.
+ibias refgate 0 10u
+xsource_diode refgate refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsource_out iref refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * LOADS
 cloadp outp 0 0.5p
@@ -32,18 +37,25 @@ cpadn padn 0 20p
 
 .control
 set num_threads=1
-save v(padp) v(padn) v(xdut.tsamp) v(xdut.testp) v(xdut.testn)
-tran 20p 1400n 0 100p
+save v(padp) v(padn) v(xdut.tsamp) v(xdut.tclear) v(xdut.testp) v(xdut.testn)
+tran 20p 720n 0 100p
 
-* Second decimated sample: the step from +0.5 V to -0.5 V
+* First decimated sample after entry
 let sampled = -1
-meas tran sampled when v(xdut.tsamp)=0.9 fall=2
+meas tran sampled when v(xdut.tsamp)=0.9 fall=1
 if sampled = -1
-  echo "pads: second test sample not found"
+  echo "pads: first test sample not found"
+  quit 1
+end
+* The final value is read 1 ns before the next clear starts.
+let cleared = -1
+meas tran cleared when v(xdut.tclear)=0.9 rise=1 td=$&sampled
+if cleared = -1
+  echo "pads: clear after the first test sample not found"
   quit 1
 end
 let at_limit = sampled + 500n
-let at_final = sampled + 630n
+let at_final = cleared - 1n
 let worst = 0
 let droop = 0
 foreach pad padp padn
@@ -64,8 +76,7 @@ end
 foreach node testp testn
   let start = 1e3
   let stop = 1e3
-  let begin = sampled + 5n
-  meas tran start find v(xdut.$node) at=$&begin
+  meas tran start find v(xdut.$node) at=$&at_limit
   meas tran stop find v(xdut.$node) at=$&at_final
   if start = 1e3
     quit 1

@@ -20,7 +20,12 @@ rclock clksrc clk 50
 vreset rstsrc 0 pwl(0 0 25n 0 25.05n {vdd})
 rreset rstsrc rst_n 1k
 vtest test_en 0 0
-ireference 0 iref 10u
+* The reference is a pfet mirror from the tester's own supply, so the pin
+* never rises above it and its current is not counted as the IP's power.
+vtester tester 0 {vdd}
+ibias refgate 0 10u
+xsource_diode refgate refgate tester tester sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsource_out iref refgate tester tester sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * LOADS
 cloadp outp 0 0.5p

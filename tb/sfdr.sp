@@ -1,5 +1,8 @@
 track_hold SFDR of 128 held samples, 61 cycles at 100 MS/s
 
+* The binding row is judged on th_core as extracted from its current layout
+* in the same run, and a missing extracted netlist must fail the run. The
+* core is not drawn yet, so this deck still includes the schematic.
 .include $ROOT/spice/th_core.spice
 .options reltol=1e-5
 

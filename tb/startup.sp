@@ -22,7 +22,11 @@ rclock clksrc clk 50
 vreset rstsrc 0 pwl(0 0 100n 0 100.05n {vdd})
 rreset rstsrc rst_n 1k
 vtest test_en 0 0
-ireference 0 iref 10u
+* The reference is a pfet mirror from vdd, so the pin never rises above the
+* supply, as with a tester's source, while the mirror inside is still off.
+ibias refgate 0 10u
+xsource_diode refgate refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsource_out iref refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * LOADS
 cloadp outp 0 0.5p
@@ -36,13 +40,14 @@ save v(outp) v(outn)
 tran 20p 230n 0 100p
 
 * Held value 1 ns before each track phase, cycles 1 to 12 after the ramp
+let output = v(outp) - v(outn)
 let cycles = 12
 let held = vector(cycles)
 let k = 0
 while k < cycles
   let read = 109n + k * 10n
   let value = 1e3
-  meas tran value find v(outp,outn) at=$&read
+  meas tran value find output at=$&read
   if value = 1e3
     echo "startup: held value not measured"
     quit 1

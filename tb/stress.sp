@@ -24,7 +24,11 @@ vreset rstsrc 0 pwl(0 0 115n 0 115.05n {vdd})
 rreset rstsrc rst_n 1k
 vtest testsrc 0 pwl(0 0 257n 0 257.05n {vdd})
 rtest testsrc test_en 1k
-ireference 0 iref 10u
+* The reference is a pfet mirror from vdd, so the pin never rises above the
+* supply, as with a tester's source, while the mirror inside is still off.
+ibias refgate 0 10u
+xsource_diode refgate refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsource_out iref refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * LOADS
 cloadp outp 0 0.5p

@@ -1,7 +1,9 @@
+import os
+
 import numpy as np
 import pytest
 
-from analysis.netlist import mos_devices
+from analysis.netlist import mos_devices, mos_devices_in_cells
 from analysis.rawfile import read_raw
 from analysis.stress_post import scan
 
@@ -79,3 +81,18 @@ def test_binary_raw_matches(tmp_path):
     raw.write_bytes(header.encode() + np.array([0.0, 1.0, 1e-9, 2.0]).tobytes())
     vectors = read_raw(raw)
     assert list(vectors["a"]) == [1.0, 2.0]
+
+
+def test_cells_on_each_device_path(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "* standard cell beside an analog pair\n"
+        f".include {os.path.abspath(CASE)}/cells.spice\n"
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        ".ends\n"
+        "xtop a b vdd 0 pair\n"
+        "xlogic b 0 0 vdd vdd c sky130_fd_sc_hd__inv_1\n")
+    placed = dict(mos_devices_in_cells(str(tmp_path / "run.sp")))
+    cells = {device[0]: path for device, path in placed.items()}
+    assert cells == {"xtop.xn": ("pair",), "xtop.xp": ("pair",),
+                     "xlogic.x0": ("sky130_fd_sc_hd__inv_1",)}

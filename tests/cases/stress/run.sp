@@ -1,4 +1,5 @@
 * two-level deck for the stress scan
+.include kit_models.spice
 .include cells.spice
 xtop a b vdd 0 pair
 .control

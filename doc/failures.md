@@ -1,0 +1,36 @@
+# Design failures
+
+Each note gives what was seen in simulation, its cause and the fix now in the circuit.
+
+## Bootstrap switch
+
+- **Bottom plate pulled below vss at track start.** The boost capacitor's bottom plate floated while the gate charged from the top plate, and was pulled below vss. Cause: the bottom plate was tied to the input only through the device whose gate it was still raising. Fix: `Xbottom_early`, gated by `trk`, ties the bottom plate to the input as soon as track begins.
+- **Gate above the top plate at hold start.** The boosted gate discharged more slowly than the bottom plate fell, so it rose above the top plate that holds the pfet's well, and that junction conducted. Fix: `Xbottom_down` is a small device, so the bottom plate falls after the gate.
+- **Dummies late by the non-overlap gap.** Dummies driven from `trk` took back the channel charge only after the non-overlap gap, and the released nodes dipped below vss. Fix: the dummies are driven from a local inverter of `hold`.
+
+## Sampling core and common mode
+
+- **Early and hold switches nearly off at ss_cold.** Both switches work at the common mode, about 0.9 V, with the gate at vdd. At ss_cold a regular nfet there reads about 1 kohm (early switch, w=24) and 26 kohm (hold switch, w=4), against budgets of 250 ohm and 1.5 kohm, and the held record at ss_cold read 27 dBc. Fix: the early switch, the ties and the hold switch are nfet_01v8_lvt, and the hold switch is 10 um wide (about 240 ohm and 1.2 kohm at ss_cold). The sfdr bench at ss_cold then read 50.1 dBc, still short of the row.
+- **Common mode pulled down at start and at the first clear.** With a 20 kohm source, `vcm` fell to 0.62 V when the ties first charged the top plates and when the first test-mode clear took the test capacitors' charge, and needed about 200 ns to recover. The first decimated sample after entry then reached the pads at 0.45 and 0.77 V, partly below the buffers' input range. Fix: a 5 kohm divider, 0.32 mW at tt.
+
+## Clock generator and controller gates
+
+- **Delay stage overshoot with long channels.** Long-channel delay inverters gave slow edges whose Miller charge pushed the next stage's output above vdd. Fix: minimum inverters with a separate long-channel load device.
+- **Minimum inverter chain overshoot.** A chain of minimum inverters driving the large drivers overshot vdd by about 20 mV through the gate-drain capacitance. Fix: a fanout of about four in each driver chain.
+- **Weak delay outputs.** The first delay outputs were too weak to hold the NOR inputs through the other input's edge. Fix: a second stage sized for its own load.
+- **NOR stack order.** With the late input at vdd in the pfet stack, channel charge pushed the stack node about 0.2 V above vdd. Fix: the input that rises first sits at vdd, so the stack node is pulled down through the other device before it floats.
+- **NAND stack order in the test gates.** The select device on top of the nfet stack let the stack node go about 0.15 V below vss at ff_hot. Fix: the select device is at vss and is minimum size.
+- **Junction areas a million times too large.** The first gate netlist writer read the kit's `w=420000u` as metres and wrote areas scaled by 1e6. Fix: `scripts/gates_to_spice.py` writes the areas in micrometres under the models' scale.
+- **Low-power cells picked by the mapper.** ABC mapped parts of the controller to lpflow cells, which the gate netlist cannot feed from a plain supply pair. Fix: the synthesis script keeps the lpflow, probe and delay cells out of the mapping.
+
+## Test path
+
+- **Pad buffers biased a microsecond late.** With the output sink and the tails at L = 2 um, the 10 uA reference charged about 17 pF of gate on `vbn`, so the buffers came up about 1.3 us after test entry and the first decimated sample never reached the pads. The function bench showed the pads near 0 V until 800 ns. Fix: the mirror on `vbn` uses L = 0.5 um, which leaves about 1 pF of gate load.
+- **Pad buffer loop at ss_hot with low passives.** At 1.15 V input, one of the two identical buffers read 1.2 MHz of bandwidth and 1.4 dB of gain margin while the other read 5 MHz and 39 dB. Not understood yet; the row stays open.
+- **Output stage as one device with m.** The first output stage used `m` copies, which share one mismatch draw. Fix: fingered devices (`nf`) with their shared diffusions.
+
+## Benches
+
+- **Reference pin at 36 V during the supply ramp.** An ideal 10 uA source drove `iref` while every device on the pin was still off. Fix: the benches feed `iref` from a pfet mirror on the supply, as a tester's source with its compliance would.
+- **Pad final value read at the next clear.** The pads bench read the final value 630 ns after the sample, when the next clear had already begun. Fix: it is read 1 ns before `tclear` rises.
+- **Stress scan inside the kit's resistor models.** The device scan walked into the kit's resistor subcircuit and stopped on its body. Fix: every kit primitive other than a MOS is left unexpanded, with a test case.
