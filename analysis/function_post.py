@@ -91,14 +91,16 @@ def evaluate(vectors):
         raise ValueError(f"only {len(measured)} pad samples with tvalid")
     expected = np.array(expected)
     measured = np.array(measured)
-    alpha = float(np.dot(measured, expected) / np.dot(expected, expected))
-    if not ALPHA_RANGE[0] <= alpha <= ALPHA_RANGE[1]:
-        raise ValueError(f"alpha {alpha:.4f} outside {ALPHA_RANGE}")
+    # Alpha is fitted within the range that the capacitors allow, so a pad
+    # path with another gain shows as error rather than being fitted away.
+    fitted = float(np.dot(measured, expected) / np.dot(expected, expected))
+    alpha = float(np.clip(fitted, *ALPHA_RANGE))
     pad_errors = measured - alpha * expected
     return {
         "gain": gain,
         "delay_ps": delay * 1e12,
         "alpha": alpha,
+        "alpha_fitted": fitted,
         "held_error_mv": float(np.max(np.abs(errors))) * 1e3,
         "pad_error_mv": float(np.max(np.abs(pad_errors))) * 1e3,
         "held_samples": len(held),
@@ -112,6 +114,8 @@ def main(folder):
     print(f"# {result['held_samples']} held samples, {result['pad_samples']} pad samples "
           f"({', '.join(f'{v:.1f}' for v in result['pad_values_mv'])} mV)")
     print(f"gain = {result['gain']:.5f}")
+    if result["alpha"] != result["alpha_fitted"]:
+        print(f"# alpha fitted freely is {result['alpha_fitted']:.5f}, outside {ALPHA_RANGE}")
     print(f"alpha = {result['alpha']:.5f}")
     print(f"delay_ps = {result['delay_ps']:.1f}")
     print(f"held_error_mv = {result['held_error_mv']:.3f}")

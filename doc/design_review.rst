@@ -14,3 +14,10 @@ Second reading
 --------------
 
 SECOND_TABLE
+
+Review of the changed plan
+--------------------------
+
+The plan was changed to park the test capacitors at ``vcm`` in normal mode, to make the early switch, the ties and the hold switch lvt, to stiffen the ``vcm`` divider to 5 kohm a side, and to add a fifth corner (ss_hot_rc_low). A reviewer who had only the specification and the changed plan worked the cases below. One small DC circuit was simulated at ss_cold and ff_hot to size the lvt switches and the park device (found no fault), and the rest was worked by hand.
+
+CHANGE_TABLE

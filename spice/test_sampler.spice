@@ -1,4 +1,4 @@
-.subckt test_sampler x t tsamp tclear vcm guard vdd vss
+.subckt test_sampler x t tsamp tclear vcm guard park vdd vss
 
 * PHASE DRIVERS
 * Both polarities are rebuilt locally, so the clock generator sees one small
@@ -35,6 +35,12 @@ xc2_n midc clear t vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 p
 xc2_p midc clearb t vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xc3_n guard clearb midc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc3_p guard clear midc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* NORMAL-MODE PARK
+* Holds the test capacitor at vcm outside test mode, so that the first clear
+* after entry does not pull vcm down and the first sample starts where the
+* later ones do. Small and long, so its leakage and injection stay small.
+xpark t park vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * TEST CAPACITOR
 * The bottom plate is tied to vss, which shorts its own parasitic.

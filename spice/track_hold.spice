@@ -9,11 +9,11 @@ xclock clk tclr tsel trk_e trk hold tclear tsamp vdd vss clock_gen
 xlogic trk_e rst_n test_en tclr tsel tvalid test_on vdd vss decimator
 
 * TEST PATH
-xtestp outp testp tsamp tclear vcm padp vdd vss test_sampler
-xtestn outn testn tsamp tclear vcm padn vdd vss test_sampler
+xtestp outp testp tsamp tclear vcm padp off vdd vss test_sampler
+xtestn outn testn tsamp tclear vcm padn off vdd vss test_sampler
 xbias iref test_on on off vbn vbp vsteer vdd vss buffer_bias
-xbufferp testp padp padp on off vbn vbp vsteer vdd vss pad_buffer
-xbuffern testn padn padn on off vbn vbp vsteer vdd vss pad_buffer
+xbufferp testp padp padp on off vbn vbp vsteer vcm vdd vss pad_buffer
+xbuffern testn padn padn on off vbn vbp vsteer vcm vdd vss pad_buffer
 
 * ESTIMATED WIRING
 * Routes from the core's outputs to the test samplers and from the clock

@@ -3,15 +3,16 @@ pad buffer loop gain in unity gain into 20 pF
 * SUPPLY
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+vcommon vcm 0 {vdd/2}
 
 * ONE BIAS BLOCK AND BOTH BUFFERS PER INPUT LEVEL
 * Each loop is broken at the feedback input: the inductor closes it for the
 * operating point and the capacitor injects the test signal.
-.subckt loop_pair vin vdd en
+.subckt loop_pair vin vdd en vcm
 iref 0 iref 10u
 xbias iref en on off vbn vbp vsteer vdd 0 buffer_bias
-xpadp vin outp fbp on off vbn vbp vsteer vdd 0 pad_buffer
-xpadn vin outn fbn on off vbn vbp vsteer vdd 0 pad_buffer
+xpadp vin outp fbp on off vbn vbp vsteer vcm vdd 0 pad_buffer
+xpadn vin outn fbn on off vbn vbp vsteer vcm vdd 0 pad_buffer
 cpadp outp 0 20p
 cpadn outn 0 20p
 lbreakp outp fbp 1g
@@ -24,9 +25,9 @@ vinj inj 0 dc 0 ac 1
 vlow low 0 0.65
 vmid mid 0 0.9
 vhigh high 0 1.15
-xlow low vdd en loop_pair
-xmid mid vdd en loop_pair
-xhigh high vdd en loop_pair
+xlow low vdd en vcm loop_pair
+xmid mid vdd en vcm loop_pair
+xhigh high vdd en vcm loop_pair
 
 .control
 set num_threads=1

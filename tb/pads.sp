@@ -9,8 +9,8 @@ xdut vdd 0 inp inn outp outn clk rst_n test_en iref padp padn tvalid track_hold
 vsupply vdd 0 {vdd}
 
 * INPUT
-* +0.5 V differential. The pads start from vss, where normal mode holds them,
-* so each one steps by its whole value, more than between two samples.
+* +0.5 V differential, a full-scale first sample after entry. The buffers
+* start from their bias-off state with the pads parked at vcm.
 vsourcep srcp 0 dc 1.15
 vsourcen srcn 0 dc 0.65
 rsourcep srcp inp 50

@@ -67,8 +67,20 @@ def test_swapped_sign_fails():
 
 
 def test_pad_factor_of_two_fails():
-    with pytest.raises(ValueError):
-        evaluate(record(alpha=0.445))
+    result = evaluate(record(alpha=0.445))
+    assert result["alpha"] == pytest.approx(0.84)
+    assert result["pad_error_mv"] > 50
+
+
+def test_pad_gain_above_the_capacitor_ratio_fails():
+    result = evaluate(record(alpha=0.99))
+    assert result["alpha"] == pytest.approx(0.94)
+    assert result["pad_error_mv"] > 5
+
+
+def test_pad_swapped_sign_fails():
+    result = evaluate(record(alpha=-0.89))
+    assert result["pad_error_mv"] > 100
 
 
 def test_no_tvalid_fails():
