@@ -44,22 +44,22 @@ The project needs these tools on the path: ngspice, Yosys with `read_slang`, Pyt
 
 ## CPU time
 
-Each bench was run once with `signoff sim` at the corner given, on 2026-12-24. One ngspice run uses one thread.
+Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, while the circuit was being finished, so a figure may be a few percent off for the final netlists. One ngspice run uses one thread.
 
 | Bench | Corner | CPU time |
 |---|---|---|
-| `function` | tt | 8 min 13 s |
-| `pads` | tt | 7 min 26 s |
-| `sfdr` | tt | 2 min 13 s |
-| `power` | tt | 2 min 1 s |
+| `function` | tt | 10 min 2 s |
+| `pads` | tt | 4 min 3 s |
+| `power` | tt | 2 min 55 s |
+| `sfdr` | ss_cold | 2 min 1 s |
 | `offset` | tt, 30 samples in all | 1 min 48 s |
-| `stress` | ff_hot | 1 min 39 s |
+| `stress` | ff_hot | 1 min 41 s |
 | `startup` | tt | 56 s |
 | `loop` | tt | 18 s |
 | `settle` | tt | 3 s |
 | `noise` | tt | 2 s |
 
-The benches that run at every corner run at six corners, so a whole sign-off run takes about 130 CPU minutes. On 8 cores it needs about 20 minutes of wall time, because the function and pads runs are the longest single jobs. The plan's budget of 5 minutes a corner for the function, pads and stress benches is not met by the first two.
+CI_TOTAL The plan's budget of 5 minutes a corner for the function, pads and stress benches is not met by the function bench.
 
 ## Contents
 

@@ -10,7 +10,7 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 
 ## Sampling core and common mode
 
-- **Early and hold switches nearly off at ss_cold.** Both switches work at the common mode, about 0.9 V, with the gate at vdd. At ss_cold a regular nfet there reads about 1 kohm (early switch, w=24) and 26 kohm (hold switch, w=4), against budgets of 250 ohm and 1.5 kohm, and the held record at ss_cold read 27 dBc. Fix: the early switch, the ties and the hold switch are nfet_01v8_lvt, and the hold switch is 10 um wide (about 240 ohm and 1.2 kohm at ss_cold). The sfdr bench at ss_cold then read 50.1 dBc, still short of the row.
+- **Early and hold switches nearly off at ss_cold.** Both switches work at the common mode, about 0.9 V, with the gate at vdd. At ss_cold a regular nfet there reads about 1 kohm (early switch, w=24) and 26 kohm (hold switch, w=4), against budgets of 250 ohm and 1.5 kohm, and the held record at ss_cold read 27 dBc. Fix: the early switch, the ties and the hold switch are nfet_01v8_lvt, and the hold switch is 10 um wide (about 240 ohm and 1.2 kohm at ss_cold). The sfdr bench at ss_cold then read 50.1 dBc, and 59.7 dBc with the stiffer `vcm` below, still short of the row.
 - **Common mode pulled down at start and at the first clear.** With a 20 kohm source, `vcm` fell to 0.62 V when the ties first charged the top plates and when the first test-mode clear took the test capacitors' charge, and needed about 200 ns to recover. The first decimated sample after entry then reached the pads at 0.45 and 0.77 V, partly below the buffers' input range. Fix: a 5 kohm divider, 0.32 mW at tt.
 
 ## Clock generator and controller gates
@@ -26,7 +26,9 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 ## Test path
 
 - **Pad buffers biased a microsecond late.** With the output sink and the tails at L = 2 um, the 10 uA reference charged about 17 pF of gate on `vbn`, so the buffers came up about 1.3 us after test entry and the first decimated sample never reached the pads. The function bench showed the pads near 0 V until 800 ns. Fix: the mirror on `vbn` uses L = 0.5 um, which leaves about 1 pF of gate load.
-- **Pad buffer loop at ss_hot with low passives.** At 1.15 V input, one of the two identical buffers read 1.2 MHz of bandwidth and 1.4 dB of gain margin while the other read 5 MHz and 39 dB. Not understood yet; the row stays open.
+- **Pad buffer loop at ss_hot with low passives.** At 1.15 V input, one of the two identical buffers in the loop bench read 1.2 MHz of bandwidth and 1.4 dB of gain margin while the other read 5 MHz and 39 dB. The case went away when the buffers gained their `vcm` port, and both then read 39.4 dB. We take it for an operating-point artefact of that bench, which is not shown yet.
+- **First decimated sample after entry from pads at vss.** In normal mode the pads were pulled to vss, so the first sample after entry was a step of up to 1 V, and the T-switch guards, driven from the pads, sat at vss when the first sample was taken. At ss_cold the pad still moved 2.4 mV between 500 ns and the next clear. Fix: small lvt devices gated by `off` park the pads and the test capacitors at `vcm` in normal mode. The pads bench then read 0.02 mV at tt and at ss_cold.
+- **Pads above the held value (open).** Each T-switch's inner gate opens onto the test capacitor with charge that depends on the sampled level, so the pads read 8 to 24 % above the shared value on `x`, and by a different factor for a sample that follows a parked pad than for one that follows an earlier sample. The function bench at tt read 5.8 mV with 12 um gates and no parking. With all four gates at 6, 4 and 2 um it read 6.8, 7.5 and 8.4 mV, with the inner gate alone at 4 and 3 um 8.1 and 8.3 mV, with a later test entry 5.9 mV, and with the pads and test capacitors parked 13.8 mV, where the freely fitted alpha of 0.970 lies above the capacitor range. The sampler needs a lower and level-independent injection, for example bottom-plate switching of the test capacitor.
 - **Output stage as one device with m.** The first output stage used `m` copies, which share one mismatch draw. Fix: fingered devices (`nf`) with their shared diffusions.
 
 ## Benches
