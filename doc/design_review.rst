@@ -3,21 +3,192 @@ Design review record
 
 The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner with real loads. A second reading of the plan added five cases (C1 to C5). Each finding below has its failing case, its severity, the fix in the circuit or the reason for none, and the bench or run that covers it with its result now.
 
-Results are from the sign-off run ``signoff run signoff/track_hold.toml`` of 2026-12-24 on the schematic netlists, unless a row names another run. "Not run yet" means that nothing in the project covers the case so far.
+Results are from the sign-off run ``signoff run signoff/track_hold.toml`` of 2026-12-25 on the schematic netlists, unless a row names another run. "Not run yet" means that nothing in the project covers the case so far.
 
 Plan review
 -----------
 
-REVIEW_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - R1
+     - The test capacitors are never cleared, so each pad sample keeps about a tenth of the previous one and misses its held value by about 40 mV at 1.27 MHz.
+     - serious
+     - The test capacitors are cleared to ``vcm`` in the hold of the cycle before the selected one (``tclr``, ``tclear``).
+     - Function bench, two decimated samples of opposite sign 640 ns apart (+164 and -228 mV at the pads at tt). On a synthetic record with the clear missing, the post script reads more than 5 mV (its unit test). The row misses for another reason, the T-switch injection (13.8 mV at tt). The model test record is not built yet.
+   * - R2
+     - At track start ``a`` sits at the common mode while the gate is at the input plus k vdd, which reaches 1.95 V or more at ff_hot with the input at 1.15 V and k of 0.9 or more.
+     - serious
+     - k between 0.80 and 0.87, and the main switch sized for the lower drive at ss_hot.
+     - Stress bench, input at 1.15 V at every track start, clock started 20 ns after the supply ramp. The main switches' gate-to-``a`` voltage peaked at 1.64 V at ff_hot (read from the stress waveform of a ff_hot run on 2026-12-24, before the early and hold switches became lvt, with the scan limited to the main switches), and 1.74 V at ff with high MIM capacitance in a short core-only run. Met.
+   * - R3
+     - An nfet charger pumped to twice vdd sees 2.08 V at ff_hot, and a pfet charger forward-biases its vdd diffusion.
+     - serious
+     - nfet charger pumped to at most vdd + 0.9 V, with a diode-connected keeper from vdd.
+     - Same stress bench. The chargers peaked at 1.09 V gate-source and 1.42 V gate-drain, the keepers at 0.84 V (same ff_hot run). In the sign-off run the bootstrap pfet between gate and top plate reads 2.30 V drain-source at hold start at ff_hot. Open and listed under stress_vds.
+   * - R4
+     - Nodes released from vss dip below it, and kit cells driven by fast edges overshoot vdd, so the junction row cannot read 0 mV.
+     - serious
+     - Half-size dummies on released nodes and release ordering; the scan keeps every device; an inherent overshoot goes the three-attempt way.
+     - The stress post script names the worst device for each figure, and again outside the standard cells. Junctions: 0.52 V at ss_cold on a stack node of a kit logic cell in the controller; outside the cells 0.17 V, at the bootstrap switches' pgate pull-up and in the clock generator's sample gate. Open and listed.
+   * - R5
+     - A plain transmission gate leaks up to 1 nA at ff_hot, and 1 mV of droop over 500 ns gives HD3 near -53 dBc at the tester.
+     - serious
+     - T-switch with its middle node driven from the pad, and a droop term in the model.
+     - The pads bench prints the test capacitor's droop from 500 ns to the next clear: 0.02 mV or less at every corner. The T-switch is built. The model's droop term is not built yet, so the HD3 part is not run yet.
+   * - R6
+     - Where both input pairs conduct the buffer's gm doubles, so a buffer sized for the range edges runs twice as fast mid-range with less phase margin.
+     - serious
+     - 3 to 6 MHz over the range at every corner, output stage of 170 uA or more.
+     - Loop bench at 0.65, 0.9 and 1.15 V at every corner: phase margin 69.0 deg or more, gain margin 37.8 dB or more, unity-gain bandwidth 3.8 to 5.2 MHz. Output stage 300 uA. Met.
+   * - R7
+     - The n-to-p handover inside the pad band turns pair mismatch into an offset step, for a median test-path SFDR of 49 to 62 dBc.
+     - serious
+     - Handover below the pad band by tail steering, large-area pairs.
+     - Tail steering is built, and the pfet pair carries 0.06 to 0.17 uA across the pad band against a 10 uA tail (loop bench). The test-path SFDR with buffer mismatch is not run yet.
+   * - R8
+     - A model without the early switch misses the transistors by far more than 2 dB, and a loose reltol puts the numerical floor near the spurs.
+     - serious
+     - The model carries the early switch's current; transistor records at reltol 1e-5 with a maximum step.
+     - The sfdr deck runs a linear RC network through the same run: its floor was 137 to 142 dBc against circuit spurs at 59.7 to 91.1 dBc, so at least 45 dB under them, and the post script fails a floor less than 10 dB under. The model's part is not run yet.
+   * - R9
+     - A function bench that waits a full decimation period before ``tvalid`` takes 6.5 min a corner, as do stress and pads.
+     - serious
+     - First decimated sample within four cycles of entry, per-bench budgets, faults on short benches.
+     - CPU time per bench is in the README. The whole sign-off run took 13 minutes on 8 cores and 95 CPU minutes. The function bench needs about 10 minutes a corner, over the plan's 5.
+   * - R10
+     - If the controller's clock-to-q beats the generator's hold fall, ``tsel`` rises while the previous hold is still high and ``tsamp`` glitches.
+     - minor
+     - The controller is clocked by the rising edge of ``trk_e``.
+     - The controller is clocked by ``trk_e``. The function bench at ff_hot sees both decimated samples, but its error is dominated by the T-switch (17.3 mV), so a ``tsamp`` glitch is not shown to be absent. The logic bench is not built yet.
+   * - R11
+     - Raised at cycle 50, ``tvalid`` comes 490 ns after the sample, before the pads are due.
+     - minor
+     - ``tvalid`` from 52 cycles after the selected cycle.
+     - The controller raises ``tvalid`` 52 cycles after the selected cycle, and the function post script reads the pads only while ``tvalid`` is high. The logic bench that checks the interval is not built yet.
+   * - R12
+     - The noise basis leaves out the top-plate load and the hold switch's loop.
+     - minor
+     - Ch = 1.5 pF; hold-phase .noise added, referred to the input.
+     - Noise bench (an estimate): 144 to 182 uV input-referred, largest at ss_hot, under the 200 uV stretch row. The ``op`` of the track network needs ngspice's transient fallback, which the sign-off run notes.
+   * - R13
+     - The hold switch has about 0.8 V of gate drive at 0.9 V against a threshold near 0.8 V at ss_cold.
+     - minor
+     - Its own budget of 1.5 kohm at ss_cold.
+     - The hold switch is now lvt and 10 um wide, about 1.2 kohm at ss_cold. Settle bench 0.024 mV at ss_cold. The function bench at ss_cold misses for other reasons (listed).
+   * - R14
+     - With the mirror off, an open ``iref`` path drives the pin to the source's compliance.
+     - minor
+     - The current is steered to vss in normal mode.
+     - In normal mode the power bench reads the ``iref`` pin at 3.9 mV, fed from a pfet mirror with the supply's compliance. Met.
+   * - R15
+     - With Ch = 2 pF the held ``x`` range leaves only 12 mV to the buffers' range.
+     - minor
+     - Ch = 1.5 pF.
+     - Ch = 1.5 pF. The held common mode sits 30 to 70 mV under ``vcm`` after the main switches' injection, so with a full-scale sample at ss_hot the lower pad reads 0.642 V, just under the buffers' 0.65 V range (pads bench). The pad still settles, to 0.02 mV. Open and listed (pad_range).
 
 Second reading
 --------------
 
-SECOND_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - C1
+     - The function bench compared each pad with its own test capacitor, so a missed clear, a late ``tsamp`` or a leaking T-switch would pass.
+     - serious
+     - Each pad sample is compared with alpha times the held value expected from the input, with alpha fitted within 0.84 to 0.94, on two samples of opposite sign 640 ns apart. Fixed.
+     - The function bench compares each pad with alpha times the held value expected from the input, alpha fitted within 0.84 to 0.94. Tests cover a missed clear, a pad gain of 0.445 and 0.99 and a swapped sign. Fixed; the row now reads 13.8 mV at tt, listed.
+   * - C2
+     - The model's test path has ideal switches, while the T-switches' injection is strongly nonlinear, so the 60 dBc row could pass with the pads short of it.
+     - serious
+     - The model's test path is to take the held voltage against input from a clear, share and open sweep of the transistor test sampler at each corner. Still open and listed.
+     - Not simulated as a sweep. The function bench shows the effect: the pads read 8 to 24 % above the shared value. Still open and listed (function rows, model rows).
+   * - C3
+     - Nothing made the sfdr bench use the extracted core, so a schematic record could pass the main row.
+     - serious
+     - The rule is in the sfdr bench's description. Not built yet and listed.
+     - The rule is in tb/sfdr.sp, and the pending list carries the drawn core. Not built yet.
+   * - C4
+     - Plain complementary pairs hand over inside the pad band, and no row saw it.
+     - serious
+     - Tail steering sends the pfet pair's tail current to vss above a level set by an lvt diode, so the pfet pair is off across the pad band; the loop bench prints the pfet pair's current across the band at every corner. Fixed.
+     - Loop bench at every corner: pfet pair current in the band 0.06 to 0.17 uA. Fixed.
+   * - C5
+     - The crossings left out fast transistors with high passives, which raise k and the gate-to-``a`` voltage of the main switch.
+     - serious
+     - Slow transistors with low passives are a corner of the CI run; fast transistors with high passives were run once in a whole run. Fixed.
+     - A short core-only run at ff, 1.89 V, 100 C with high MIM capacitance read 1.74 V gate-to-``a`` against 1.61 V with low capacitance. The crossing ff_hot_rc_high was run once in a whole sign-off run on 2026-12-24, before the last changes to the core (stress 2.35 V drain-source, as at ff_hot). ss_hot_rc_low is a CI corner. Fixed.
 
 Review of the changed plan
 --------------------------
 
-The plan was changed to park the test capacitors at ``vcm`` in normal mode, to make the early switch, the ties and the hold switch lvt, to stiffen the ``vcm`` divider to 5 kohm a side, and to add a fifth corner (ss_hot_rc_low). A reviewer who had only the specification and the changed plan worked the cases below. One small DC circuit was simulated at ss_cold and ff_hot to size the lvt switches and the park device (found no fault), and the rest was worked by hand.
+The plan was changed to park the test capacitors at ``vcm`` in normal mode, to make the early switch, the ties and the hold switch lvt, to stiffen the ``vcm`` divider to 5 kohm a side, and to add a fifth corner (ss_hot_rc_low). The changed plan was then reviewed with only the specification and the plan in hand, and the cases below were worked from them. One small DC circuit was simulated at ss_cold and ff_hot to size the lvt switches and the park device (found no fault), and the rest was worked by hand.
 
-CHANGE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - F1
+     - The fifth corner pairs slow transistors with low passives, while track, hold and pad settling are worst with high passives.
+     - minor
+     - Already handled: the locked corners ss_cold and ss_hot carry high resistors and capacitors and ff_hot low ones, so the fifth corner adds the opposite direction. It showed a gain-margin case on one buffer of the loop bench, which went away when the bench's netlist changed, and is kept among the design failures.
+     - The fifth corner runs in CI; every row met there except those that also miss at a locked corner.
+   * - F2
+     - With high MIM capacitance at ff_hot, k rises to about 0.88 and the gate-to-``a`` voltage to about 1.92 V by the plan's formula.
+     - minor
+     - Already handled: the drawn k is lower than the plan's, and the crossing was simulated.
+     - 1.74 V in the core-only run above.
+   * - F3
+     - The first decimated sample after entry starts from a pad at vss, a step of up to 1.1 V, which a Miller buffer of 2 to 4 V/us cannot settle to 1 mV in 500 ns at ss_cold.
+     - serious
+     - The pads and the test capacitors are parked at ``vcm`` in normal mode, so the first step is a quarter volt at most.
+     - Fixed after the review: the pads and the test capacitors are parked at ``vcm`` in normal mode, and the pads bench, which measures the first sample after entry, reads 0.05 mV or less at every corner.
+   * - F4
+     - Five corners and the model's record leave little of the 30 minutes.
+     - minor
+     - Watched: the whole run is timed in CI.
+     - 95 CPU minutes and 13 minutes of wall time for the whole sign-off run.
+
+A second change parked the pads at ``vcm`` too, in place of the pull-down to vss. It was reviewed in the same way, with a small circuit of the divider, the parking devices and the pad loads simulated at four corners, and these cases were found. The parking devices read 31 to 60 kohm rather than the 100 kohm first written, and the comment in the pad buffer was corrected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - P1
+     - At power-up the pads' 20 pF, parked through 30 to 60 kohm, pull ``vcm`` about 0.1 V low for several microseconds, so single-ended outputs settle late.
+     - minor
+     - Still open and listed (vcm_pad_loading). A separate high-value divider for the pads would remove it.
+     - Simulated in that review with ideal divider parts: 89 to 110 mV low at the end of a 1 us ramp, within 1 mV after 3.8 to 5.0 us. The start-up row reads the differential value and is met.
+   * - P2
+     - A tester driving a pad in normal mode drags ``vcm`` by up to 0.26 V through the parking device.
+     - minor
+     - Still open and listed (vcm_pad_loading). The pads are outputs, and the specification loads them with 20 pF only.
+     - Operating points from that review at four corners.
+   * - P3
+     - On a fast supply collapse the charged pads forward-bias the output pfet's drain into the well.
+     - minor
+     - No fix. The stress rows cover power-up, not power-down.
+     - Worked by hand, not simulated.

@@ -23,9 +23,31 @@ The core is still a schematic. No block is drawn or extracted yet, so every figu
 
 ## Results
 
-Figures from the whole sign-off run `signoff run signoff/track_hold.toml` of 2026-12-24 (the run that `make test` makes), on the schematic. Where a figure was taken at several corners, the worst is given with its corner.
+Figures from the whole sign-off run `signoff run signoff/track_hold.toml` of 2026-12-25 (the run that `make test` makes, in CI on a clean clone), on the schematic. Where a figure was taken at several corners, the worst is given with its corner.
 
-RESULTS_TABLE
+Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), as locked, and ss_hot_rc_low (slow transistors with low resistors and capacitors, 1.71 V, 100 C). Every figure is from the schematic.
+
+| Row | Limit | Worst (corner) | Typical | Status |
+|---|---|---|---|---|
+| SFDR near Nyquist, core extracted | at least 64 dBc | 59.65 dBc (ss_cold) | 88.97 dBc | pending: core not drawn, misses at ss_cold |
+| Track settling of a 1 V step | at most 1 mV | 0.046 mV (ss_hot_rc_low) | 0.030 mV | met |
+| Offset, 3 sigma of 30 mismatch samples | within 4 mV | 0.033 mV (tt) | 0.033 mV | met |
+| Function, normal and test mode, typical | at most 5 mV | 13.85 mV (tt) | 13.85 mV | pending: test path injection |
+| Function, normal and test mode, every corner | at most 5 mV | 57.10 mV (ss_cold) | 13.85 mV | pending |
+| Power in normal mode | at most 1.2 mW | 0.472 mW (tt) | 0.472 mW | met |
+| Largest gate-source voltage | at most 1.95 V | 2.125 V (ff_hot) | 2.028 V | pending: kit logic cells |
+| Largest gate-drain voltage | at most 1.95 V | 2.125 V (ff_hot) | 2.028 V | pending: kit logic cells |
+| Largest drain-source voltage | at most 1.95 V | 2.304 V (ff_hot) | 2.281 V | pending: kit logic cells, bootstrap pfet |
+| Largest junction forward bias | at most 0 mV | 518.7 mV (ss_cold) | 502.1 mV | pending: kit logic cells |
+| Cycles to a settled held value after power-up | at most 4 | 2 (ss_hot_rc_low) | 1 | met |
+| Pad settling 500 ns after the test sample | at most 1 mV | 0.049 mV (ff_hot) | 0.020 mV | met |
+| Pad buffer phase margin | at least 60 deg | 69.0 deg (ff_hot) | 74.2 deg | met |
+| Pad buffer gain margin | at least 10 dB | 37.8 dB (ss_cold) | 38.9 dB | met |
+| Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 181.7 uV (ss_hot) | 148.4 uV | met |
+| Model: test-path SFDR, agreement, stretch SFDR | 60 dBc, 2 dB, 70 dBc | - | - | not run yet: model not built |
+| Controller: logic bench, reset test, flow slack and routing | as locked | - | - | not run yet: not built |
+
+The whole run ends in `SIGNOFF OPEN`: every item that fails is on the pending list.
 
 The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -59,7 +81,7 @@ Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, 
 | `settle` | tt | 3 s |
 | `noise` | tt | 2 s |
 
-CI_TOTAL The plan's budget of 5 minutes a corner for the function, pads and stress benches is not met by the function bench.
+The whole sign-off run in CI took 13 minutes of wall time on 8 cores and 95 CPU minutes (five corners, 2026-12-25). The plan's budget of 5 minutes a corner for the function, pads and stress benches is not met by the function bench.
 
 ## Contents
 
