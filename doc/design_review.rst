@@ -61,7 +61,7 @@ Plan review
      - A function bench that waits a full decimation period before ``tvalid`` takes 6.5 min a corner, as do stress and pads.
      - serious
      - First decimated sample within four cycles of entry, per-bench budgets, faults on short benches.
-     - CPU time per bench is in the README. The whole sign-off run took 13 minutes on 8 cores and 95 CPU minutes. The function bench needs about 10 minutes a corner, over the plan's 5.
+     - CPU time per bench is in the README. The whole sign-off run took 14 minutes on 8 cores and 99 CPU minutes. The function bench needs about 10 minutes a corner, over the plan's 5.
    * - R10
      - If the controller's clock-to-q beats the generator's hold fall, ``tsel`` rises while the previous hold is still high and ``tsamp`` glitches.
      - minor
@@ -164,7 +164,7 @@ The plan was changed to park the test capacitors at ``vcm`` in normal mode, to m
      - Five corners and the model's record leave little of the 30 minutes.
      - minor
      - Watched: the whole run is timed in CI.
-     - 95 CPU minutes and 13 minutes of wall time for the whole sign-off run.
+     - 99 CPU minutes and 14 minutes of wall time for the whole sign-off run.
 
 A second change parked the pads at ``vcm`` too, in place of the pull-down to vss. It was reviewed in the same way, with a small circuit of the divider, the parking devices and the pad loads simulated at four corners, and these cases were found. The parking devices read 31 to 60 kohm rather than the 100 kohm first written, and the comment in the pad buffer was corrected.
 

@@ -81,7 +81,7 @@ Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, 
 | `settle` | tt | 3 s |
 | `noise` | tt | 2 s |
 
-The whole sign-off run in CI took 13 minutes of wall time on 8 cores and 95 CPU minutes (five corners, 2026-12-25). The plan's budget of 5 minutes a corner for the function, pads and stress benches is not met by the function bench.
+The whole sign-off run in CI took 14 minutes of wall time on 8 cores and 99 CPU minutes (five corners, 2026-12-25). The plan's budget of 5 minutes a corner for the function, pads and stress benches is not met by the function bench.
 
 ## Contents
 
