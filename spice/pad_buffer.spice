@@ -45,8 +45,8 @@ xlb d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd
 * Sixty load units at 5 uA each give 300 uA with no systematic offset.
 * Fingered devices, with shared diffusions between fingers.
 xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=20 as=38.3 ad=34.8 ps=30.1 pd=5.8
-* Short channels on vbn keep its gate load near 1 pF, so the 10 uA reference
-* biases the buffers within about 100 ns of test entry.
+* Short channels keep the gate load on vbn near 1 pF by area. At L = 2 um it
+* was about 17 pF, and the 10 uA reference took over a microsecond to bias it.
 xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 as=18.6 ad=17.4 ps=17.3 pd=8.7
 
 * COMPENSATION

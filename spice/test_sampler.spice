@@ -38,8 +38,8 @@ xc3_p guard clear midc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.2
 
 * NORMAL-MODE PARK
 * Holds the test capacitor at vcm outside test mode, so that the first clear
-* after entry does not pull vcm down and the first sample starts where the
-* later ones do. Small and long, so its leakage and injection stay small.
+* after entry does not pull vcm down and the first sample starts from the
+* same common mode as the later ones. Small and long for little leakage.
 xpark t park vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * TEST CAPACITOR

@@ -24,7 +24,7 @@ cbottomn an vss 40f
 * EARLY SWITCH
 * Sets the sampling instant. Both plates sit at vcm, where a regular nfet of
 * w=24 reads about 1 kohm at ss_cold, so it is lvt, about 240 ohm there. In
-* hold its gate is 0.65 V or more below both plates.
+* hold its gate is about 0.6 V or more below both plates.
 xearly outn trk_e outp vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 as=3.77 ad=3.77 ps=52.6 pd=52.6
 
 * COMMON-MODE TIES

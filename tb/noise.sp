@@ -24,8 +24,8 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 * BOOST CHARGE
-* The DC solution leaves the boost capacitors empty and the main switches
-* nearly off. These bench sources put back the charge that each capacitor
+* The DC solution leaves the boost capacitors nearly empty and the main
+* switches nearly off. These bench sources put back the charge that each capacitor
 * holds in track, near 0.84 vdd, so that .noise sees the switches as they
 * conduct. They short the boost capacitors for small signals, which a 0.34 pF
 * capacitor against the gate's own load nearly does too.

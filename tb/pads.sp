@@ -1,4 +1,4 @@
-track_hold pad settling after the first decimated sample of a test-mode entry
+track_hold pad settling after test entry and after a full-scale step between decimated samples
 
 .include $ROOT/spice/th_core.spice
 .include $ROOT/spice/track_hold.spice
@@ -9,10 +9,11 @@ xdut vdd 0 inp inn outp outn clk rst_n test_en iref padp padn tvalid track_hold
 vsupply vdd 0 {vdd}
 
 * INPUT
-* +0.5 V differential, a full-scale first sample after entry. The buffers
-* start from their bias-off state with the pads parked at vcm.
-vsourcep srcp 0 dc 1.15
-vsourcen srcn 0 dc 0.65
+* +0.5 V differential for the first decimated sample, taken with the buffers
+* just out of their bias-off state and the pads parked at vcm, then -0.5 V
+* for the second, a full-scale step at each pad.
+vsourcep srcp 0 pwl(0 1.15 400n 1.15 401n 0.65)
+vsourcen srcn 0 pwl(0 0.65 400n 0.65 401n 1.15)
 rsourcep srcp inp 50
 rsourcen srcn inn 50
 
@@ -38,54 +39,56 @@ cpadn padn 0 20p
 .control
 set num_threads=1
 save v(padp) v(padn) v(xdut.tsamp) v(xdut.tclear) v(xdut.testp) v(xdut.testn)
-tran 20p 720n 0 100p
+tran 20p 1400n 0 100p
 
-* First decimated sample after entry
-let sampled = -1
-meas tran sampled when v(xdut.tsamp)=0.9 fall=1
-if sampled = -1
-  echo "pads: first test sample not found"
-  quit 1
-end
-* The final value is read 1 ns before the next clear starts.
-let cleared = -1
-meas tran cleared when v(xdut.tclear)=0.9 rise=1 td=$&sampled
-if cleared = -1
-  echo "pads: clear after the first test sample not found"
-  quit 1
-end
-let at_limit = sampled + 500n
-let at_final = cleared - 1n
+* Each pad 500 ns after each of the first two decimated samples, against its
+* final value 1 ns before the next clear starts
 let worst = 0
 let droop = 0
-foreach pad padp padn
-  let early = 1e3
-  let late = 1e3
-  meas tran early find v($pad) at=$&at_limit
-  meas tran late find v($pad) at=$&at_final
-  if early = 1e3
+foreach sample 1 2
+  let sampled = -1
+  meas tran sampled when v(xdut.tsamp)=0.9 fall=$sample
+  if sampled = -1
+    echo "pads: test sample $sample not found"
     quit 1
   end
-  if late = 1e3
+  let cleared = -1
+  meas tran cleared when v(xdut.tclear)=0.9 rise=1 td=$&sampled
+  if cleared = -1
+    echo "pads: clear after test sample $sample not found"
     quit 1
   end
-  if abs(early - late) > worst
-    let worst = abs(early - late)
+  let at_limit = sampled + 500n
+  let at_final = cleared - 1n
+  foreach pad padp padn
+    let early = 1e3
+    let late = 1e3
+    meas tran early find v($pad) at=$&at_limit
+    meas tran late find v($pad) at=$&at_final
+    if early = 1e3
+      quit 1
+    end
+    if late = 1e3
+      quit 1
+    end
+    if abs(early - late) > worst
+      let worst = abs(early - late)
+    end
   end
-end
-foreach node testp testn
-  let start = 1e3
-  let stop = 1e3
-  meas tran start find v(xdut.$node) at=$&at_limit
-  meas tran stop find v(xdut.$node) at=$&at_final
-  if start = 1e3
-    quit 1
-  end
-  if stop = 1e3
-    quit 1
-  end
-  if abs(stop - start) > droop
-    let droop = abs(stop - start)
+  foreach node testp testn
+    let start = 1e3
+    let stop = 1e3
+    meas tran start find v(xdut.$node) at=$&at_limit
+    meas tran stop find v(xdut.$node) at=$&at_final
+    if start = 1e3
+      quit 1
+    end
+    if stop = 1e3
+      quit 1
+    end
+    if abs(stop - start) > droop
+      let droop = abs(stop - start)
+    end
   end
 end
 let settle_mv = worst * 1e3
