@@ -41,7 +41,7 @@ Plan review
      - A plain transmission gate leaks up to 1 nA at ff_hot, and 1 mV of droop over 500 ns gives HD3 near -53 dBc at the tester.
      - serious
      - T-switch with its middle node driven from the pad, and a droop term in the model.
-     - The pads bench prints the test capacitor's droop from 500 ns to the next clear: 0.02 mV or less at every corner. The T-switch is built. The model's droop term is not built yet, so the HD3 part is not run yet.
+     - The pads bench prints the test capacitor's droop from 500 ns to the next clear: 0.022 mV or less at every corner. The T-switch is built. The model's droop term is not built yet, so the HD3 part is not run yet.
    * - R6
      - Where both input pairs conduct the buffer's gm doubles, so a buffer sized for the range edges runs twice as fast mid-range with less phase margin.
      - serious
@@ -61,7 +61,7 @@ Plan review
      - A function bench that waits a full decimation period before ``tvalid`` takes 6.5 min a corner, as do stress and pads.
      - serious
      - First decimated sample within four cycles of entry, per-bench budgets, faults on short benches.
-     - CPU time per bench is in the README. The whole sign-off run took 14 minutes on 8 cores and 99 CPU minutes. The function bench needs about 10 minutes a corner, over the plan's 5.
+     - CPU time per bench is in the README. The whole sign-off run took 16 minutes on 8 cores and 107 CPU minutes. The function bench needs about 10 minutes a corner, over the plan's 5.
    * - R10
      - If the controller's clock-to-q beats the generator's hold fall, ``tsel`` rises while the previous hold is still high and ``tsamp`` glitches.
      - minor
@@ -159,12 +159,12 @@ The plan was changed to park the test capacitors at ``vcm`` in normal mode, to m
      - The first decimated sample after entry starts from a pad at vss, a step of up to 1.1 V, which a Miller buffer of 2 to 4 V/us cannot settle to 1 mV in 500 ns at ss_cold.
      - serious
      - The pads and the test capacitors are parked at ``vcm`` in normal mode, so the first step is a quarter volt at most.
-     - Fixed after the review: the pads and the test capacitors are parked at ``vcm`` in normal mode, and the pads bench, which measures the first sample after entry, reads 0.05 mV or less at every corner.
+     - Fixed after the review: the pads and the test capacitors are parked at ``vcm`` in normal mode, and the pads bench, which measures the first sample after entry and the full-scale step to the second, reads 0.07 mV or less at every corner.
    * - F4
      - Five corners and the model's record leave little of the 30 minutes.
      - minor
      - Watched: the whole run is timed in CI.
-     - 99 CPU minutes and 14 minutes of wall time for the whole sign-off run.
+     - 107 CPU minutes and 16 minutes of wall time for the whole sign-off run.
 
 A second change parked the pads at ``vcm`` too, in place of the pull-down to vss. It was reviewed in the same way, with a small circuit of the divider, the parking devices and the pad loads simulated at four corners, and these cases were found. The parking devices read 31 to 60 kohm rather than the 100 kohm first written, and the comment in the pad buffer was corrected.
 
