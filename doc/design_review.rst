@@ -239,7 +239,7 @@ The plan was changed to park the test capacitors at ``vcm`` in normal mode, to m
    * - F1
      - The fifth corner pairs slow transistors with low passives, while track, hold and pad settling are worst with high passives.
      - minor
-     - Already handled: the locked corners ss_cold and ss_hot carry high resistors and capacitors and ff_hot low ones, so the fifth corner adds the opposite direction. It showed a gain-margin case on one buffer of the loop bench, which went away when the bench's netlist changed, and is kept among the design failures.
+     - Already handled: the locked corners ss_cold and ss_hot carry high resistors and capacitors and ff_hot low ones, so the fifth corner adds the opposite direction. It showed a gain-margin case on one buffer of the loop bench, which was traced to the bench's 1 GH inductor break giving a numerically noisy ac solution under the sign-off's ngspice settings; the bench now breaks the loop with a replica buffer and a copying source (doc/failures.md).
      - The fifth corner runs in CI; every row met there except those that also miss at a locked corner.
    * - F2
      - With high MIM capacitance at ff_hot, k rises to about 0.88 and the gate-to-``a`` voltage to about 1.92 V by the plan's formula.

@@ -6,20 +6,29 @@ ven en 0 {vdd}
 vcommon vcm 0 {vdd/2}
 
 * ONE BIAS BLOCK AND BOTH BUFFERS PER INPUT LEVEL
-* Each loop is broken at the feedback input: the inductor closes it for the
-* operating point and the capacitor injects the test signal.
+* Each loop is broken at the feedback input. A replica buffer in unity gain,
+* with its own bias block, sets the operating point: the voltage-controlled
+* source copies its output to the broken input, and the series source injects
+* the test signal. The replica sees no signal, so the copy adds none. A
+* 1 GH inductor with a 1 F injection capacitor served before; with the
+* sign-off's ngspice settings its ac solution at 1.15 V was numerical noise
+* (the two identical loops differed by 80 dB), doc/failures.md.
+* The out node loses the pair's gate load, about 0.08 pF beside the 20 pF pad.
 .subckt loop_pair vin vdd en vcm
 iref 0 iref 10u
 xbias iref en on off vbn vbp vsteer vdd 0 buffer_bias
+iref_rep 0 iref_rep 10u
+xbias_rep iref_rep en on_rep off_rep vbn_rep vbp_rep vsteer_rep vdd 0 buffer_bias
+xrep vin outrep outrep on_rep off_rep vbn_rep vbp_rep vsteer_rep vcm vdd 0 pad_buffer
+crep outrep 0 20p
 xpadp vin outp fbp on off vbn vbp vsteer vcm vdd 0 pad_buffer
 xpadn vin outn fbn on off vbn vbp vsteer vcm vdd 0 pad_buffer
 cpadp outp 0 20p
 cpadn outn 0 20p
-lbreakp outp fbp 1g
-lbreakn outn fbn 1g
-cinjp fbp inj 1
-cinjn fbn inj 1
-vinj inj 0 dc 0 ac 1
+ecopyp fbdcp 0 outrep 0 1
+ecopyn fbdcn 0 outrep 0 1
+vinjp fbp fbdcp dc 0 ac 1
+vinjn fbn fbdcn dc 0 ac 1
 .ends loop_pair
 
 vlow low 0 0.65

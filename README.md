@@ -47,7 +47,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 | Boost top plate under vdd at the end of hold | 50 mV at ss_cold (plan) | 4.6 mV (ss_cold), 48.6 mV (ss_hot_rc_low) | 0 mV | extracted core | met (`signoff sim` run, see below) |
 | Pad settling 500 ns after the test sample | at most 1 mV | met at every corner | 0.036 mV | extracted core | met |
 | Pad band, test capacitor droop, phase gaps | 0.70 to 1.10 V, 0.3 mV, 100 ps | met at every corner | 0.78 to 1.04 V, 0.187 mV, 196 ps | extracted core | met |
-| Pad buffer phase and gain margin | 60 deg, 10 dB | no margin read at ss_hot (one loop of two identical ones at 1.15 V finds another operating point) | 75.0 deg, 44.5 dB | schematic | pending |
+| Pad buffer phase and gain margin | 60 deg, 10 dB | 71.9 deg, 45.4 dB (ss_hot_rc_low) | | schematic | met (`signoff sim` loop runs at ss_hot and ss_hot_rc_low) |
 | Buffer offset step across the pad band, 30 samples | at most 0.26 mV | 0.246 mV (tt) | 0.246 mV | schematic | met (`signoff sim` buffer_offset run) |
 | Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 159.6 uV (ss_hot) | | extracted core | stretch, met |
 | Model: test-path SFDR, agreement, stretch SFDR | 60 dBc, 2 dB, 70 dBc | - | - | - | not run yet: model not built |

@@ -50,7 +50,7 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 ## Test path
 
 - **Pad buffers biased a microsecond late.** With the output sink and the tails at L = 2 um, the 10 uA reference charged about 17 pF of gate on `vbn`, so the buffers came up about 1.3 us after test entry and the first decimated sample never reached the pads. The function bench showed the pads near 0 V until 800 ns. Fix: the mirror on `vbn` uses L = 0.5 um, which leaves about 1 pF of gate load.
-- **Pad buffer loop at ss_hot with low passives.** At 1.15 V input, one of the two identical buffers in the loop bench read 1.2 MHz of bandwidth and 1.4 dB of gain margin while the other read 5 MHz and 39 dB. The case went away when the buffers gained their `vcm` port, and both then read 39.4 dB. We take it for an operating-point artefact of that bench, which is not shown yet.
+- **Pad buffer loop at ss_hot with low passives.** At 1.15 V input, one of the two identical buffers in the loop bench read 1.2 MHz of bandwidth and 1.4 dB of gain margin while the other read 5 MHz and 39 dB. The case went away when the buffers gained their `vcm` port, and both then read 39.4 dB. It came back later and was then traced to the bench's inductor break (see the loop bench entry below).
 - **First decimated sample after entry from pads at vss.** In normal mode the pads were pulled to vss, so the first sample after entry was a step of up to 1 V, and the T-switch guards, driven from the pads, sat at vss when the first sample was taken. At ss_cold the pad still moved 2.4 mV between 500 ns and the next clear. Fix: small lvt devices gated by `off` park the pads and the test capacitors at `vcm` in normal mode. The pads bench then read 0.02 mV at tt and at ss_cold.
 - **Pads above the held value.** Each T-switch's inner gate opens onto the test capacitor with charge that depends on the sampled level, so the pads read 8 to 24 % above the shared value on `x`, and by a different factor for a sample that follows a parked pad than for one that follows an earlier sample. The function bench at tt read 5.8 mV with 12 um gates and no parking. With all four gates at 6, 4 and 2 um it read 6.8, 7.5 and 8.4 mV, with the inner gate alone at 4 and 3 um 8.1 and 8.3 mV, with a later test entry 5.9 mV, and with the pads and test capacitors parked 13.8 mV, where the freely fitted alpha of 0.970 lies above the capacitor range. Fix: the test capacitors are sampled bottom-plate (below).
 - **Output stage as one device with m.** The first output stage used `m` copies, which share one mismatch draw. Fix: fingered devices (`nf`) with their shared diffusions.
@@ -62,7 +62,7 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 - **Junction leakage on the held plates at ff_hot.** About 42 pA on each `t` and 84 pA on each `s`, 0.38 mV over 640 ns. Fix: the switches on `t` and `s` use two fingers with those nodes on the shared middle diffusion.
 - **Droop read on a clock glitch.** Each rising clock edge puts a 1 mV, 0.3 ns glitch on `t`, and the droop window started on one (0.48 mV at tt). Fix: the window starts 2.5 ns later.
 - **Pad buffer memory of the previous sample.** At the sampling instant the buffer is unbalanced (input at `vcm`, output at the old pad), so its input pair's gate charge depends on the old pad and redistributes onto `t` as the loop settles. Each pad sample read -7.3 % of the previous pad difference, 4.0 mV of function error at tt. Fix: a smaller nfet pair (0.9/0.6 um, four a side) and a 3 fF MIM from the input to the mirror node, whose swing takes back the rest. The memory is -0.24 % and the function error 0.24 mV at tt. On the way, 1/0.25 um pairs failed the buffer's offset-step row (2 of 30 samples over 0.26 mV), and 1/0.5 um pairs gave loop results that differed between two identical buffers at ff_hot, which sits on a model bin edge.
-- **Loop bench with the smaller input pair (open).** In the sign-off run the n-side loop at 1.15 V at ss_hot read 1.08 MHz with no -180 deg crossing, while its identical p-side twin read 80 deg and 37 dB, so the margin rows printed -1000. The same split between two identical buffers was seen once at ss_hot_rc_low with the first buffer. Not yet analysed; listed.
+- **Loop bench break numerically unsound.** In the sign-off run the n-side loop at 1.15 V at ss_hot read 1.08 MHz with no -180 deg crossing, while its identical p-side twin read 80 deg and 37 dB, so the margin rows printed -1000. Cause, found on a copy of the run folder: the bench broke each loop with a 1 GH inductor and fed it through a 1 F capacitor, and under the sign-off's ngspice start-up file (`ngbehavior=hsa`) the ac solution of that network was numerical noise above about 1 kHz; the two identical loops differed by up to 81 dB. Run by hand without that file, the same deck gave equal loops and 78.6 deg. A 1 mF capacitor still left 41 dB between them. Fix: a replica buffer in unity gain with its own bias block sets the operating point, a controlled source copies its output to the broken input, and a series source injects the signal; the two loops then agree to 1e-9 dB, and ss_hot reads 78.2 deg and 44.9 dB, ss_hot_rc_low 71.9 deg and 45.4 dB (`signoff sim signoff/track_hold.toml loop`, one corner each). The earlier splits between identical buffers at ss_hot_rc_low and ff_hot were the same artefact.
 
 ## Benches
 
