@@ -129,7 +129,7 @@ Second reading
      - The crossings left out fast transistors with high passives, which raise k and the gate-to-``a`` voltage of the main switch.
      - serious
      - Slow transistors with low passives are a corner of the CI run; fast transistors with high passives were run once in a whole run. Fixed.
-     - A short core-only run at ff, 1.89 V, 100 C with high MIM capacitance read 1.74 V gate-to-``a`` against 1.61 V with low capacitance. The crossing ff_hot_rc_high was run once in a whole sign-off run on 2026-12-24, before the last changes to the core (stress 2.35 V drain-source, as at ff_hot). ss_hot_rc_low is a CI corner. Fixed.
+     - A short core-only run at ff, 1.89 V, 100 C with high MIM capacitance read 1.74 V gate-to-``a`` against 1.61 V with low capacitance. `make crossings` of 2026-12-25 on the extracted core (doc/crossings.md): ff_hot_rc_high reads 1.731 V gate-to-``a``, and the highest of the seven crossings is 1.876 V at ss_cold_high_vdd, under the 1.9 V row. ss_hot_rc_low is a CI corner. Fixed.
 
 Review of the first whole circuit
 ---------------------------------
