@@ -61,7 +61,7 @@ Plan review
      - A function bench that waits a full decimation period before ``tvalid`` takes 6.5 min a corner, as do stress and pads.
      - serious
      - First decimated sample within four cycles of entry, per-bench budgets, faults on short benches.
-     - CPU time per bench is in the README. The whole sign-off run took 16 minutes on 8 cores and 107 CPU minutes. The function bench needs about 10 minutes a corner, over the plan's 5.
+     - CPU time per bench is in the README. The clean-clone CI run of 2026-12-25, with the drawn core and every bench, took 41.2 minutes on 8 cores and 218 CPU minutes while other simulations shared the machine, over the budgets as measured; a quiet-machine measurement is still to be made. The function bench needs about 10 minutes a corner, over the plan's first 5 and within its later 10. Open.
    * - R10
      - If the controller's clock-to-q beats the generator's hold fall, ``tsel`` rises while the previous hold is still high and ``tsamp`` glitches.
      - minor
@@ -154,7 +154,7 @@ The first whole circuit was run in CI on a clean clone, and its netlists, benche
      - The 26 um early switch has little overdrive at ss_cold, and its resistance, modulated by the sampling current, gave HD3 at -59.7 dBc on the schematic.
      - serious
      - The early switch is 64 um of nfet_01v8_lvt, 98 ohm at ss_cold with ``x`` at 0.86 V (26 um read 244 ohm).
-     - sfdr on the extracted core: 71.13 dBc at ss_cold, 78.9 to 90.9 dBc at the other CI corners; core_sfdr on the core alone 71.5 dBc at ss_cold (th_core run, SIGNOFF PASS). The schematic read 78.8 dBc at ss_cold before drawing. Met.
+     - sfdr on the extracted core: 71.13 dBc at ss_cold, 78.9 to 90.9 dBc at the other CI corners; core_sfdr on the core alone 71.13 dBc at ss_cold (th_core run of the clean-clone CI run of 2026-12-25, SIGNOFF PASS). The schematic read 78.8 dBc at ss_cold before drawing. Met.
    * - V3
      - From a hold-phase start at ss_cold the top plates' common mode took about 30 cycles to reach ``vcm`` and the held difference was halved meanwhile. The start-up bench missed it.
      - serious
@@ -255,7 +255,7 @@ The plan was changed to park the test capacitors at ``vcm`` in normal mode, to m
      - Five corners and the model's record leave little of the 30 minutes.
      - minor
      - Watched: the whole run is timed in CI.
-     - 107 CPU minutes and 16 minutes of wall time for the whole sign-off run.
+     - 218 CPU minutes and 41.2 minutes of wall time for the whole sign-off run of 2026-12-25 on a shared machine, before the model, the logic bench and the flow were added. Open.
 
 A second change parked the pads at ``vcm`` too, in place of the pull-down to vss. It was reviewed in the same way, with a small circuit of the divider, the parking devices and the pad loads simulated at four corners, and these cases were found. The parking devices read 31 to 60 kohm rather than the 100 kohm first written, and the comment in the pad buffer was corrected.
 

@@ -30,7 +30,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 | Row | Limit | Worst (corner) | Typical | Source | Status |
 |---|---|---|---|---|---|
 | SFDR near Nyquist, whole circuit | at least 64 dBc | 71.13 dBc (ss_cold) | 88.99 dBc | extracted core | met |
-| SFDR near Nyquist, core alone (`core_sfdr`) | at least 64 dBc | 71.5 dBc (ss_cold) | 90.7 dBc | extracted core | met |
+| SFDR near Nyquist, core alone (`core_sfdr`) | at least 64 dBc | 71.13 dBc (ss_cold) | 88.99 dBc | extracted core | met |
 | Track settling of a 1 V step | at most 1 mV | 0.064 mV (ss_hot) | 0.047 mV | extracted core | met |
 | Offset, 3 sigma of 30 mismatch samples | within 4 mV | 1.0 mV (tt) | 1.0 mV | extracted core | met |
 | Function, normal and test mode, typical | at most 5 mV | 0.956 mV (tt) | 0.956 mV | extracted core | met |
@@ -43,17 +43,17 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 | Own devices: gate-source, gate-drain, drain-source | at most 1.95 V | 1.992, 1.992, 1.991 V (ff_hot) | 1.912, 1.912, 1.914 V | test sampler | pending: rail overshoot at ff_hot |
 | Own devices: junction forward bias | at most 0 mV | 112 mV (tt) | 112 mV | test sampler | pending |
 | Gate-to-`a` voltage at track start | at most 1.9 V | 1.742 V (tt) | 1.742 V | extracted core | met |
-| Cycles to a settled held value after power-up | at most 4 | 3 (ss_cold) | 2 | extracted core | met (`signoff sim` run, see below) |
+| Cycles to a settled held value after power-up | at most 4 | 3 (ss_cold) | 2 | extracted core | met |
 | Boost top plate under vdd at the end of hold | 50 mV at ss_cold (plan) | 4.6 mV (ss_cold), 48.6 mV (ss_hot_rc_low) | 0 mV | extracted core | met (`signoff sim` run, see below) |
-| Pad settling 500 ns after the test sample | at most 1 mV | met at every corner | 0.036 mV | extracted core | met |
-| Pad band, test capacitor droop, phase gaps | 0.70 to 1.10 V, 0.3 mV, 100 ps | met at every corner | 0.78 to 1.04 V, 0.187 mV, 196 ps | extracted core | met |
-| Pad buffer phase and gain margin | 60 deg, 10 dB | 71.9 deg, 45.4 dB (ss_hot_rc_low) | | schematic | met (`signoff sim` loop runs at ss_hot and ss_hot_rc_low) |
-| Buffer offset step across the pad band, 30 samples | at most 0.26 mV | 0.246 mV (tt) | 0.246 mV | schematic | met (`signoff sim` buffer_offset run) |
-| Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 159.6 uV (ss_hot) | | extracted core | stretch, met |
+| Pad settling 500 ns after the test sample | at most 1 mV | 0.167 mV (ss_hot) | 0.036 mV | extracted core | met |
+| Pad band, test capacitor droop, phase gaps | 0.70 to 1.10 V, 0.3 mV, 100 ps | 0.726 V (ss_cold) to 1.080 V (ff_hot), 0.187 mV (tt), 138.7 ps (ff_hot) | 0.78 to 1.04 V, 0.187 mV, 196 ps | extracted core | met |
+| Pad buffer phase and gain margin | 60 deg, 10 dB | 69.9 deg (ff_hot), 43.7 dB (ss_cold) | 75.0 deg, 44.5 dB | schematic | met |
+| Buffer offset step across the pad band, 30 samples | at most 0.26 mV | 0.246 mV (tt, sample 2) | 0.246 mV | schematic | met |
+| Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 159.6 uV (ss_hot) | 135.2 uV | extracted core | stretch, met |
 | Model: test-path SFDR, agreement, stretch SFDR | 60 dBc, 2 dB, 70 dBc | - | - | - | not run yet: model not built |
 | Controller: logic bench, reset test, flow slack and routing | as locked | - | - | - | not run yet: not built |
 
-The start-up and boost figures come from `signoff sim signoff/track_hold.toml boost settle startup` at the five corners on the final netlists, on 2026-12-25. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
+The boost figures come from `signoff sim signoff/track_hold.toml boost` at the five corners on 2026-12-25; the boost bench holds no row and is left out of CI. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
 
 The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. In the run of 2026-12-25 every block worked at every crossing: sfdr read 86.1 to 92.7 dBc on the extracted core, settling, start-up, loop margins, buffer offset step and gate-to-`a` (1.876 V at ss_cold_high_vdd) were met, and the stress rows missed as at the CI corners (kit cells up to 2.35 V, our own devices up to 2.005 V and 116 mV), which their pending rows give.
 
@@ -87,7 +87,7 @@ Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, 
 | `settle` | tt | 3 s |
 | `noise` | tt | 2 s |
 
-The whole sign-off run on a clean clone took 32.5 minutes of wall time on 8 cores and 202 CPU minutes (2026-12-25, the core extracted, with `make crossings` running beside it at low priority), over the 30 minute and 160 CPU minute budgets. The plan's budget of 5 minutes a corner for the function, pads and stress benches is not met by the function bench.
+The last sign-off run on a clean clone (`CI=true bash .ci/run`, 2026-12-25, the core extracted, green with SIGNOFF PASS on th_core and SIGNOFF OPEN on track_hold) took 41.2 minutes of wall time and 218 CPU minutes on 8 cores. Other simulations shared the machine during that run (a load of 10 to 16), so the figures are high, but they are over the 30 minute and 160 CPU minute budgets as measured, and a run on a quiet machine has not been made. The function bench alone takes about 10 minutes a corner, which the plan allows.
 
 ## Contents
 
