@@ -1,0 +1,7 @@
+# WORST SLACK BY CORNER
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  puts $report [format "%s setup %.3f ns" $corner [sta::worst_slack -max -corner $corner]]
+  puts $report [format "%s hold %.3f ns" $corner [sta::worst_slack -min -corner $corner]]
+}
+close $report
