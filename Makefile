@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all test crossings clean
+.PHONY: all test crossings logic flow clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -30,6 +30,16 @@ build/decimator.json: rtl/decimator.sv scripts/synth_decimator.tcl | build
 
 build/decimator.spice: build/decimator.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py build/decimator.json $@
+
+# CONTROLLER BENCH, RESET TEST AND FLOW
+logic: build/decimator_gates.v
+	tb/logic/run.sh
+
+build/decimator_gates.v: build/decimator.json
+	yosys -q -p "read_json $<; rename decimator decimator_gates; write_verilog -noattr $@"
+
+flow:
+	flow/run.sh
 
 # DRAWN CORE
 build/layout/th_core.gds: layout/th_core.tcl
