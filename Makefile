@@ -5,18 +5,30 @@ PYTHON ?= python3
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all test crossings clean
+.PHONY: all test crossings datasheet-plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # WHOLE CIRCUIT AT TYPICAL
-all: build/decimator.spice
-	signoff sim signoff/track_hold.toml function --corner tt
+# signoff sim also exits non-zero when a row misses. The summary sets the exit
+# code instead, 0 for a run that measured every row and 1 for one that could not.
+FUNCTION_RUN := build/function-tt
+
+all: build/decimator.spice build/layout/th_core.gds
+	@echo "make: running the function bench on the whole circuit at tt:"
+	@echo "make:   signoff sim signoff/track_hold.toml function --corner tt"
+	@echo "make: it takes about 10 minutes on one core and prints nothing until it ends"
+	@signoff sim signoff/track_hold.toml function --corner tt --out $(FUNCTION_RUN) >$(FUNCTION_RUN).log 2>&1; \
+		$(PYTHON) scripts/run_summary.py $(FUNCTION_RUN).log
 
 # UNIT TESTS, THEN SIGN-OFF
 test: build/decimator.spice build/layout/th_core.gds
+	@echo "make: unit tests"
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
 
 # CROSSINGS, OUTSIDE CI
 crossings: build/decimator.spice
@@ -41,6 +53,10 @@ build/layout/th_core.gds: layout/th_core.tcl
 
 doc/th_core_layout.png: build/layout/th_core.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# DATASHEET PLOTS, FROM THE LAST SIGN-OFF RUN
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py --run build/signoff/track_hold/spec --out doc
 
 clean:
 	rm -rf build

@@ -203,5 +203,19 @@ echo "readout_to_sample_ps = $&readout_to_sample_ps"
 echo "reference_to_sample_ps = $&reference_to_sample_ps"
 echo "sample_to_readout_ps = $&sample_to_readout_ps"
 echo "reference_after_clock_ps = $&reference_after_clock_ps"
+
+* WAVEFORM FOR THE DATASHEET
+* The whole run on a 2 ns grid
+set simulation = $curplot
+setplot new
+let time = 2n * vector(700)
+setscale time
+let padp = interpolate({$simulation}.padp)
+let padn = interpolate({$simulation}.padn)
+let tvalid = interpolate({$simulation}.tvalid)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata pads_waveform.txt padp padn tvalid
 .endc
 .end

@@ -49,5 +49,20 @@ meas tran vtracked find tracked at=tend
 meas tran vfinal find final at=tend
 let err = 1000 * abs(vtracked - vfinal)
 echo "error_mv = $&err"
+
+* WAVEFORM FOR THE DATASHEET
+* From just before the step to 1 ns after the end of track, on a 20 ps grid
+set simulation = $curplot
+let window_start = tend - 5.5n
+setplot new
+let time = {$simulation}.window_start + 20p * vector(330)
+setscale time
+let since_end = time - {$simulation}.tend
+let tracked = interpolate({$simulation}.tracked)
+let final = interpolate({$simulation}.final)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata settle_track.txt since_end tracked final
 .endc
 .end
