@@ -161,14 +161,14 @@ def spectrum_axes(axes, frequency, levels, label, color, marker):
     axes.plot(frequency, levels, marker, color=color, markersize=3, label=label)
 
 
-def draw_held_spectrum(data, path):
+def draw_held_spectrum(data, path, run):
     held, sfdr = spectrum_dbc(data["held"], HELD_CYCLES)
     reference, _ = spectrum_dbc(data["reference"], HELD_CYCLES)
     frequency = np.arange(1, held.size + 1) * SAMPLE_RATE / HELD_POINTS / 1e6
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     spectrum_axes(axes, frequency, reference, "linear reference (numerical floor)", "0.7", "s")
     spectrum_axes(axes, frequency, held, "held samples", "C0", "o")
-    axes.set_ylim(-150, 10)
+    axes.set_ylim(FLOOR_DB - 5, 10)
     axes.set_xlim(0, SAMPLE_RATE / 2e6)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power (dBc)")
@@ -176,10 +176,10 @@ def draw_held_spectrum(data, path):
                    f"SFDR {sfdr:.1f} dBc", fontsize=9)
     axes.legend(fontsize=8, loc="upper left")
     axes.grid(alpha=0.3)
-    save(figure, path)
+    save(figure, path, run)
 
 
-def draw_track_settling(data, path):
+def draw_track_settling(data, path, run):
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     for corner, columns in sorted(data.items()):
         since_end = columns["since_end"] * 1e9
@@ -197,10 +197,10 @@ def draw_track_settling(data, path):
     axes.set_title("Track settling of a 1 V differential step", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3, which="both")
-    save(figure, path)
+    save(figure, path, run)
 
 
-def draw_pad_settling(data, path):
+def draw_pad_settling(data, path, run):
     time = data["time"] * 1e6
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     valid = data["tvalid"] > 0.5 * np.max(data["tvalid"])
@@ -214,16 +214,16 @@ def draw_pad_settling(data, path):
     axes.set_title(f"Pads into 20 pF at {PAD_CORNER}, test mode entry and a full-scale step", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    save(figure, path)
+    save(figure, path, run)
 
 
-def draw_test_spectrum(data, path):
+def draw_test_spectrum(data, path, run):
     levels, sfdr = spectrum_dbc(data["samples"], TEST_CYCLES)
     rate = SAMPLE_RATE / DECIMATION
     frequency = np.arange(1, levels.size + 1) * rate / TEST_POINTS / 1e3
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     spectrum_axes(axes, frequency, levels, "pad difference (model)", "C1", "o")
-    axes.set_ylim(-150, 10)
+    axes.set_ylim(FLOOR_DB - 5, 10)
     axes.set_xlim(0, rate / 2e3)
     axes.set_xlabel("Frequency at the pads (kHz)")
     axes.set_ylabel("Power (dBc)")
@@ -231,7 +231,7 @@ def draw_test_spectrum(data, path):
                    f"{DECIMATION}, SFDR {sfdr:.1f} dBc", fontsize=9)
     axes.legend(fontsize=8, loc="upper left")
     axes.grid(alpha=0.3)
-    save(figure, path)
+    save(figure, path, run)
 
 
 DRAW = {
@@ -242,9 +242,11 @@ DRAW = {
 }
 
 
-def save(figure, path):
+def save(figure, path, run):
+    parts = Path(run).parts
+    source = Path(*parts[parts.index("build"):]) if "build" in parts else Path(run)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
+    figure.savefig(path, metadata={"Software": "scripts/plot_datasheet.py", "Source": str(source)})
     plt.close(figure)
 
 
@@ -270,7 +272,7 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     for name in names:
         path = Path(args.out) / PLOTS[name]
-        DRAW[name](data[name], path)
+        DRAW[name](data[name], path, args.run)
         print(f"plot_datasheet: wrote {path}")
     return 0
 
