@@ -1,0 +1,114 @@
+# Track-and-hold datasheet (draft)
+
+The IP is the differential track-and-hold at the input of a 100 MS/s ADC on SKY130. Each side samples the input onto a 1.5 pF cap_mim_m3_1 hold capacitor through an nfet_01v8 switch with a classic bootstrap circuit. Sampling is bottom-plate. An early nfet_01v8_lvt switch between the two top plates opens first and sets the sampling instant, and in hold a switch between the two bottom plates presents the held difference at the outputs with a gain g of about 0.70 (0.703 at tt in the function bench). A non-overlapping clock generator derives the track, early-hold and boost phases from the sample clock.
+
+A test mode decimates the held samples by 64. A smaller capacitor pair samples the held value once every 64 hold phases, and two unity-gain two-stage Miller buffers drive it to a pad pair, so that a tester's slow digitizer can measure coherent THD. The buffers and their bias are off in normal mode, and the pads are then parked at the common mode.
+
+The sampling core (`th_core`: both bootstrap switches, the hold capacitors, the early switch, the common-mode ties and the hold switch) is drawn in Magic and extracted. The clock generator, the common-mode reference, the test sampler, the pad buffers and their bias are schematics with estimated junction and wiring loads. The decimation controller is synthesised to sky130_fd_sc_hd cells, simulated at transistor level from the kit's extracted cells.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.71 to 1.89 V |
+| `inp`, `inn` | input | 1.0 Vpp differential at 0.9 V common mode |
+| `outp`, `outn` | output | held output to the ADC, valid in the hold phase |
+| `clk` | input | 100 MHz sample clock, high is track |
+| `rst_n` | input | controller reset, active low, asynchronous assert |
+| `test_en` | input | test mode, quasi-static |
+| `iref` | input | 10 uA bias current sourced into the pin |
+| `padp`, `padn` | output | test outputs, decimated by 64 |
+| `tvalid` | output | high while the pads hold a settled decimated sample |
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | 0 to 100 C |
+| Sample rate | 100 MS/s, 5 ns track phase |
+| Input source | 50 ohm per side |
+| Output load | 0.5 pF per side (ADC) |
+| Pad load | 20 pF per pad |
+| Bias current | 10 uA into `iref` in test mode |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high passives), ss_hot (1.71 V, 100 C, high passives), ff_hot (1.89 V, 100 C, low passives) and ss_hot_rc_low (slow transistors with low passives, 1.71 V, 100 C). The last one is the project's own crossing, kept in CI because it gives the weakest boosted drive and the buffers' weakest loop. The other crossings are run outside CI (`doc/crossings.md`).
+
+## Results
+
+The figures below come from the clean-clone CI run of 2026-12-25 (`make test`, which runs `signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`). That run ended in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the whole circuit, with every failing item on the pending list. The source column says which netlist set the figure:
+
+- extracted core: `th_core` from its layout, the other blocks as schematics,
+- schematic: the pad buffer and its bias alone, from their schematics,
+- model: the real-number model.
+
+Note that the sign-off tool labels every figure of the whole-circuit configuration "on the schematic", although every bench that holds the core simulates its extraction.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 88.99 | 71.13 | 78.89 | 90.86 | 81.04 | extracted core | met |
+| SFDR near Nyquist, core alone (dBc) | at least 64 | 88.99 | 71.13 | 78.89 | 90.86 | - | extracted core | met |
+| Track settling of a 1 V step (mV) | at most 1 | 0.0468 | 0.0056 | 0.0637 | 0.0454 | 0.0634 | extracted core | met |
+| Held offset, 3 sigma of 30 samples (mV) | within 4 | 0.997 | | | | | extracted core | met |
+| Function, typical (mV) | at most 5 | 0.956 | | | | | extracted core | met |
+| Function, every corner (mV) | at most 5 | 0.956 | 1.167 | 0.905 | 1.047 | 1.010 | extracted core | met |
+| Power in normal mode (mW) | at most 1.2 | 0.630 | | | | | extracted core | met |
+| Cycles to a settled held value after power-up | at most 4 | 2 | 3 | 2 | 1 | 3 | extracted core | met |
+| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0364 | 0.0156 | 0.1669 | 0.0360 | 0.1529 | extracted core | met |
+| Pad buffer phase margin (deg) | at least 60 | 75.0 | 79.6 | 78.2 | 69.9 | 71.9 | schematic | met |
+| Pad buffer gain margin (dB) | at least 10 | 44.5 | 43.7 | 44.9 | 44.4 | 45.4 | schematic | met |
+| Buffer offset step across the pad band, 30 samples (mV) | at most 0.26 | 0.246 | | | | | schematic | met |
+| Gate-to-`a` voltage at track start (V) | at most 1.9 | 1.742 | 1.702 | 1.650 | 1.730 | 1.649 | extracted core | met |
+| Lowest pad while `tvalid` is high (V) | at least 0.70 | 0.780 | 0.726 | 0.727 | 0.841 | 0.745 | extracted core | met |
+| Highest pad while `tvalid` is high (V) | at most 1.10 | 1.035 | 0.990 | 0.993 | 1.080 | 0.981 | extracted core | met |
+| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.187 | 0.060 | 0.150 | 0.105 | 0.131 | extracted core | met |
+| Reference opening to sample T-switch opening (ps) | at least 100 | 229.3 | 291.9 | 310.3 | 195.4 | 310.4 | extracted core | met |
+| Readout opening to sample T-switch closing (ps) | at least 100 | 301.7 | 413.3 | 372.4 | 229.0 | 372.3 | extracted core | met |
+| Sample T-switch opening to readout closing (ps) | at least 100 | 196.1 | 277.6 | 254.3 | 138.7 | 254.9 | extracted core | met |
+| Largest gate-source voltage, all devices (V) | at most 1.95 | 1.966 | 1.894 | 1.856 | 2.080 | 1.855 | extracted core | unmet, 2.080 V |
+| Largest gate-drain voltage, all devices (V) | at most 1.95 | 1.966 | 1.865 | 1.847 | 2.081 | 1.855 | extracted core | unmet, 2.081 V |
+| Largest drain-source voltage, all devices (V) | at most 1.95 | 2.231 | 2.166 | 2.102 | 2.247 | 2.095 | extracted core | unmet, 2.247 V |
+| Largest junction forward bias, all devices (mV) | at most 0 | 442 | 462 | 401 | 373 | 390 | extracted core | unmet, 462 mV |
+| Own devices, gate-source (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.806 | extracted core | unmet, 1.992 V |
+| Own devices, gate-drain (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.806 | extracted core | unmet, 1.992 V |
+| Own devices, drain-source (V) | at most 1.95 | 1.914 | 1.839 | 1.806 | 1.991 | 1.807 | extracted core | unmet, 1.991 V |
+| Own devices, junction forward bias (mV) | at most 0 | 112 | 108 | 95 | 102 | 95 | extracted core | unmet, 112 mV |
+| Sampled noise, input-referred (uV rms), an estimate | at most 200 (stretch) | 135.2 | 130.7 | 159.6 | 155.2 | 156.9 | extracted core | stretch, met |
+| Model: test-mode SFDR at the pads (dBc) | at least 60 | | | | | | model | not yet run |
+| Model: agreement with the transistors (dB) | at most 2 | | | | | | model | not yet run |
+| Model: SFDR, 4096 points (dBc) | at least 70 (stretch) | | | | | | model | not yet run |
+| Controller: logic bench, reset test, flow slack and routing | as specified | | | | | | | not yet run |
+
+The offset, function-typical, power and buffer offset-step rows are taken at tt alone, as the specification bounds them. The core-alone row runs in the core's own configuration, which has the four locked corners.
+
+The drawn core passes DRC with no violation and LVS with 52 devices and 10 ports matched. Its area is 21,427 um2, and the extraction adds 748 fF of wiring capacitance (same run).
+
+### Unmet rows
+
+The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions. The rows on our own devices miss at ff_hot by up to 42 mV, on the test sampler's reference-gate stack node, and every corner shows up to 112 mV of junction forward bias where fast switching nodes overshoot a rail at 50 ps edges. Each of these rows stands in `signoff/pending` with its reason, and the attempts made are recorded in `doc/failures.md`. The figures in the status column are the worst of the run.
+
+### Sampled noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. The sampled noise is therefore an estimate: kT/C of the track network plus `.noise` integrals of the track network and of the hold switch's loop, referred to the input. It is not a measurement of the sampled output.
+
+## Plots
+
+The held spectrum at the worst sfdr corner, from the CI run above (ss_cold, 71.1 dBc). The grey markers are a linear network run through the same deck, which shows the numerical floor.
+
+![Held spectrum at ss_cold](held_spectrum.png)
+
+The track settling of a 1 V differential step at the five corners, from a `signoff sim signoff/track_hold.toml settle` run at every corner on 2026-12-25, whose figures equal those of the CI run.
+
+![Track settling](track_settling.png)
+
+The pads at tt in test mode, from the test-mode entry through the first decimated sample and a full-scale step to the second, from a `signoff sim signoff/track_hold.toml pads --corner tt` run on 2026-12-25, whose figures equal those of the CI run. Note that both pads dip to about 0.30 V at 122 ns, after test-mode entry at 17 ns, and are back above 0.70 V by 230 ns. This is long before `tvalid` is asserted (592 ns), so the pad band rows do not see it, and its cause has not been looked at yet.
+
+![Pad settling at tt](pad_settling.png)
+
+The test-mode spectrum at the pads will come from the model command's run folder, and is not drawn yet.
+
+`make datasheet-plots` draws all four from the last sign-off run (`scripts/plot_datasheet.py`). It fails and names the file when an input is missing, so it fails until the model has run.
+
+The drawn core:
+
+![th_core layout](th_core_layout.png)
