@@ -51,7 +51,8 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 | Buffer offset step across the pad band, 30 samples | at most 0.26 mV | 0.246 mV (tt, sample 2) | 0.246 mV | schematic | met |
 | Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 159.6 uV (ss_hot) | 135.2 uV | extracted core | stretch, met |
 | Model: test-path SFDR, agreement, stretch SFDR | 60 dBc, 2 dB, 70 dBc | - | - | - | not run yet: model not built |
-| Controller: logic bench, reset test, flow slack and routing | as locked | - | - | - | not run yet: not built |
+| Controller: logic bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | RTL and gate netlist in Icarus | met (`signoff sim` logic run) |
+| Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met (`signoff sim` flow run) |
 
 The boost figures come from `signoff sim signoff/track_hold.toml boost` at the five corners on 2026-12-25; the boost bench holds no row and is left out of CI. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
 
@@ -63,10 +64,12 @@ Two commands set up and check the project on a fresh machine with the tools belo
 
 | Command | Does |
 |---|---|
-| `make` | synthesises the decimation controller, writes its gate netlist and runs the whole circuit at the typical corner, printing its figures |
+| `make` | synthesises the controller, draws the core and runs the function bench on the whole circuit at tt (about 10 minutes on one core), then prints its figures and rows as a table; it exits 0 when every row was measured |
 | `make test` | draws the core, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make datasheet-plots` | draws the datasheet's plots in `doc/` from the last sign-off run |
+| `make logic`, `make flow` | the controller's Icarus benches, and the stock OpenROAD flow on it |
 
-CI runs `.ci/run`, which installs the Python packages of `requirements.txt` (numpy and pytest, from PyPI) and calls `make test` with an empty home folder.
+CI runs `.ci/run`, which installs the Python packages of `requirements.txt` (matplotlib, numpy and pytest, from PyPI) and calls `make test` with an empty home folder.
 
 The project needs these tools on the path: ngspice, Yosys with `read_slang`, Magic, Netgen, Python 3, and `signoff`, the project's sign-off command. The SKY130 kit must be installed under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
@@ -97,9 +100,10 @@ The last sign-off run on a clean clone (`CI=true bash .ci/run`, 2026-12-25, the 
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `spice/` | one subcircuit a block: `bootstrap_switch`, `th_core`, `clock_gen`, `vcm_ref`, `test_sampler`, `pad_buffer`, `buffer_bias` and the top `track_hold` |
 | `rtl/` | `decimator.sv`, the test-mode decimation controller |
-| `scripts/` | Yosys script and the writer of the controller's gate netlist (`build/decimator.spice`, generated) |
-| `tb/` | ngspice benches, one a figure |
+| `scripts/` | Yosys script and the writer of the controller's gate netlist (`build/decimator.spice`, generated), the crossings run, the run summary of `make` and the datasheet plots |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the controller, and its run script |
+| `tb/` | ngspice benches, one a figure, and the controller's Icarus benches in `tb/logic/` |
 | `analysis/` | spectrum code and the post scripts of the function, sfdr and stress benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | design review record and design failures |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review record, design failures, crossings and plots |
