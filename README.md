@@ -23,7 +23,7 @@ The sampling core `th_core` (both bootstrap switches, the hold capacitors, the e
 
 ## Results
 
-Figures from the sign-off run `make test` (`signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`) of 2026-12-25 on a clean clone, unless a row names another run. "Extracted" means the core comes from its layout; the other blocks are schematics. Where a figure was taken at several corners, the worst is given with its corner.
+Figures from the sign-off run `make test` (`signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`) of 2026-12-25 on a clean clone, unless a row names another run. "Extracted" means the core comes from its layout; the other blocks are schematics. Note that signoff's own table of a models run says "on the schematic" for every row, although the core in those runs is the extraction (the run folders' `cells.spice` holds it as extracted by Magic). Where a figure was taken at several corners, the worst is given with its corner.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), as locked, and ss_hot_rc_low (slow transistors with low resistors and capacitors, 1.71 V, 100 C).
 
