@@ -37,7 +37,7 @@ cpadn padn 0 20p
 .control
 set num_threads=1
 save v(srcp) v(srcn) v(outp) v(outn) v(padp) v(padn) v(tvalid) v(xdut.trk_e) v(xdut.tsamp) v(xdut.tclear) v(vdd)
-tran 20p 1300n 0 50p
+tran 100p 1300n 0 100p
 write function.raw
 .endc
 .end

@@ -79,7 +79,7 @@ Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, 
 
 | Bench | Corner | CPU time |
 |---|---|---|
-| `function` | tt | 10 min 2 s |
+| `function` | tt | 9 min 35 s (100 ps maximum step; 11 min 18 s with 50 ps, which read 0.956 against 0.957 mV, 2026-12-25) |
 | `pads` | tt | 6 min 21 s |
 | `power` | tt | 2 min 55 s |
 | `sfdr` | ss_cold | 2 min 1 s |
@@ -89,6 +89,8 @@ Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, 
 | `loop` | tt | 18 s |
 | `settle` | tt | 3 s |
 | `noise` | tt | 2 s |
+| `logic` | none | 2 s |
+| `flow` | none | 1 min 22 s |
 
 The last sign-off run on a clean clone (`CI=true bash .ci/run`, 2026-12-25, the core extracted, green with SIGNOFF PASS on th_core and SIGNOFF OPEN on track_hold) took 41.2 minutes of wall time and 218 CPU minutes on 8 cores. Other simulations shared the machine during that run (a load of 10 to 16), so the figures are high, but they are over the 30 minute and 160 CPU minute budgets as measured, and a run on a quiet machine has not been made. The function bench alone takes about 10 minutes a corner, which the plan allows.
 
