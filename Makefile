@@ -5,9 +5,10 @@ PYTHON ?= python3
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all test crossings logic flow datasheet-plots clean
-
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+.PHONY: all test crossings logic flow datasheet-plots clean $(SIGNOFF_RUNS)
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim also exits non-zero when a row misses. The summary sets the exit
@@ -22,13 +23,17 @@ all: build/decimator.spice build/layout/th_core.gds
 		$(PYTHON) scripts/run_summary.py $(FUNCTION_RUN).log
 
 # UNIT TESTS, THEN SIGN-OFF
+# The configurations run at once, so the short core run hides behind the long
+# one. Each report is printed whole when its run ends.
 test: build/decimator.spice build/layout/th_core.gds
 	@echo "make: unit tests"
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@echo "make: signoff run on $(CONFIGS) at once, about 30 minutes on 8 cores"
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%: build/decimator.spice build/layout/th_core.gds
+	@echo "make: signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 # CROSSINGS, OUTSIDE CI
 crossings: build/decimator.spice
