@@ -1,0 +1,163 @@
+"""Model bench: block simulations at the corner, parameter fit, transistor and model records."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from analysis import sfdr_post
+from analysis.spectrum import metrics
+from model import blocks, extract
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "model")
+
+# RECORDS
+# name: (figure, points, cycles, decimation, mode)
+RECORDS = {
+    "held": ("model_sfdr_dbc", sfdr_post.POINTS, sfdr_post.CYCLES, 1, "held"),
+    "stretch": ("stretch_sfdr_dbc", 4096, 997, 1, "held"),
+    "test": ("test_sfdr_dbc", 128, 3903, 64, "pads"),
+}
+STRETCH_CORNERS = ("tt",)
+MODEL_SOURCES = ("model/track_hold.sv", "model/track_hold_tb.sv", "rtl/decimator.sv")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def template(name):
+    return os.path.join(MODEL, name)
+
+
+def run_blocks(folder, header, netlist):
+    """Every block at the corner, two ngspice runs at a time with the transistor record."""
+    blocks_folder = os.path.join(folder, "blocks")
+    replica = blocks.replica_text(netlist)
+
+    schedule, stop = blocks.schedule_text()
+    core = blocks.start(template("core_block.sp"), os.path.join(blocks_folder, "core"), header, netlist,
+                        {"schedule.spice": schedule, "stop.spice": stop})
+    blocks.finish(core, ["core.raw"])
+    core_result = extract.core_block(os.path.join(blocks_folder, "core", "core.raw"))
+    operating = {name: core_result[name] for name in ("vdd", "vcm", "xcm", "boost0", "boost1", "boost2")}
+    shared = {"replica.spice": replica, "operating.spice": blocks.operating_text(operating)}
+
+    switches, switches_control = blocks.switches_text()
+    track = blocks.start(template("track_block.sp"), os.path.join(blocks_folder, "track"), header, netlist,
+                         dict(shared, **{"switches.spice": switches, "switches.control": switches_control}))
+    blocks.finish(track, ["main.raw", "early.raw", "ties.raw"])
+
+    circuit, control = blocks.capacitance_text(operating)
+    matrix = blocks.start(template("capacitance_block.sp"), os.path.join(blocks_folder, "capacitance"),
+                          header, netlist,
+                          dict(shared, **{"capacitance.spice": circuit, "capacitance.control": control}))
+    blocks.finish(matrix, [f"column_{name}.txt" for name in blocks.MATRIX_NODES])
+
+    # One run a mismatch sample, each with its own header and fixed seed
+    for sample in range(blocks.BUFFER_SAMPLES):
+        sample_folder = os.path.join(blocks_folder, "buffer", f"sample{sample}")
+        os.makedirs(sample_folder, exist_ok=True)
+        sample_header = os.path.join(sample_folder, "header.spice")
+        with open(sample_header, "w") as handle:
+            handle.write(blocks.mismatch_header(header, sample + 1))
+        buffer = blocks.start(template("buffer_block.sp"), sample_folder, sample_header, netlist, {})
+        blocks.finish(buffer, ["buffers.raw"])
+
+    settle = blocks.start(template("settle_block.sp"), os.path.join(blocks_folder, "settle"), header, netlist, {})
+    blocks.finish(settle, ["settle.raw"])
+
+    droop = blocks.start(template("droop_block.sp"), os.path.join(blocks_folder, "droop"), header, netlist,
+                         {"operating.spice": blocks.operating_text(operating)})
+    blocks.finish(droop, ["droop.raw", "plate.txt"])
+    return blocks_folder
+
+
+def start_record(folder, header, netlist):
+    """The transistor record of the first row: the sfdr deck at this corner."""
+    return blocks.start(os.path.join(ROOT, "tb", "sfdr.sp"), os.path.join(folder, "record"), header, netlist, {})
+
+
+def transistor_sfdr(process):
+    blocks.finish(process, ["sfdr_samples.txt"])
+    held, reference = sfdr_post.read_samples(os.path.join(process.folder, "sfdr_samples.txt"))
+    sfdr, floor = sfdr_post.figures(held, reference)
+    if floor < sfdr + sfdr_post.FLOOR_MARGIN_DB:
+        raise BenchError(f"transistor record: numerical floor {floor:.1f} dBc is not "
+                         f"{sfdr_post.FLOOR_MARGIN_DB:.0f} dB under the spurs at {sfdr:.1f} dBc")
+    return sfdr, floor
+
+
+def compile_model(folder):
+    binary = os.path.join(folder, "track_hold.vvp")
+    command = ["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, name) for name in MODEL_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise BenchError("model does not compile: " + (result.stderr or result.stdout).strip())
+    return binary
+
+
+def run_record(binary, parameter_file, folder, name):
+    _, points, cycles, decimation, mode = RECORDS[name]
+    output = os.path.join(folder, f"model_{name}.txt")
+    command = ["vvp", "-n", binary, f"+params={parameter_file}", f"+record={mode}", f"+points={points}",
+               f"+cycles={cycles}", f"+decimation={decimation}", f"+out={output}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    with open(os.path.join(folder, f"model_{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"model record {name} failed: " + (result.stdout + result.stderr).strip()[-400:])
+    values = np.loadtxt(output, ndmin=1)
+    if values.size != points:
+        raise BenchError(f"model record {name} holds {values.size} of {points} samples")
+    return metrics(values, cycles)["sfdr_dbc"]
+
+
+def main():
+    try:
+        names = environment()
+        folder = names["SIGNOFF_DIR"]
+        header, netlist = names["SIGNOFF_HEADER"], names["SIGNOFF_NETLIST"]
+
+        record = start_record(folder, header, netlist)
+        try:
+            blocks_folder = run_blocks(folder, header, netlist)
+            parameter_file = os.path.join(folder, "model_parameters.txt")
+            extract.write(extract.parameters(blocks_folder), parameter_file)
+
+            binary = compile_model(folder)
+            model = {"held": run_record(binary, parameter_file, folder, "held"),
+                     "test": run_record(binary, parameter_file, folder, "test")}
+            if names["SIGNOFF_CORNER"] in STRETCH_CORNERS:
+                model["stretch"] = run_record(binary, parameter_file, folder, "stretch")
+            transistor, floor = transistor_sfdr(record)
+        finally:
+            if record.poll() is None:
+                record.kill()
+                record.wait()
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"transistor_sfdr_dbc = {transistor:.2f}")
+    print(f"transistor_floor_dbc = {floor:.2f}")
+    print(f"model_sfdr_dbc = {model['held']:.2f}")
+    print(f"agreement_db = {abs(model['held'] - transistor):.2f}")
+    print(f"test_sfdr_dbc = {model['test']:.2f}")
+    if "stretch" in model:
+        print(f"stretch_sfdr_dbc = {model['stretch']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

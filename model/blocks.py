@@ -1,0 +1,255 @@
+"""Block decks of the model bench: generated inputs and ngspice runs."""
+
+import math
+import os
+import re
+import subprocess
+
+# CORE STAIRCASE
+# Differential input levels in V. Each level has a clear cycle and a sample
+# cycle; its test plates are read in the track phase of the cycle after.
+LEVELS = (0.0, 0.5, -0.5, 1 / 3, -1 / 3, 1 / 6, -1 / 6)
+START_CYCLES = 4
+PERIOD = 10e-9
+COMMON = 0.9
+HELD_READ = 9e-9          # after the start of a cycle, 1 ns before track
+PLATE_READ = 4.5e-9       # after the start of the readout cycle, still in track
+SELECT_DELAY = 1e-9       # controller outputs change early in track
+LEVEL_CHANGE = -3e-9      # mid-hold of the cycle before
+EDGE = 100e-12
+
+# TRACK-STATE CORE
+# Nodes whose capacitance matrix the model needs, in its own order.
+MATRIX_NODES = ("inp", "ap", "outn", "outp", "an", "inn")
+MATRIX_FREQUENCY = 10e6
+
+# DC SWEEPS
+SWITCH_SWEEP = (0.55, 1.25, 0.01)      # input level, V
+DROP_SWEEP = (-0.03, 0.03, 0.0075)     # across the switch, V
+GATE_STEPS = (-0.01, 0.0, 0.01)        # gate against its boosted level, V
+BUFFER_SAMPLES = 30
+
+
+def clear_cycle(index):
+    return START_CYCLES + 2 * index
+
+
+def sample_cycle(index):
+    return clear_cycle(index) + 1
+
+
+def readout_cycle(index):
+    return clear_cycle(index) + 2
+
+
+def core_stop():
+    return readout_cycle(len(LEVELS) - 1) * PERIOD + PLATE_READ + 0.5e-9
+
+
+def _pwl(points):
+    return " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points)
+
+
+def schedule_text():
+    """Input staircase, select lines and the transient's stop time of the core block."""
+    sources = []
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, f"{COMMON + sign * LEVELS[0] / 2:.6f}")]
+        for index in range(1, len(LEVELS)):
+            change = clear_cycle(index) * PERIOD + LEVEL_CHANGE
+            points += [(change, points[-1][1]),
+                       (change + EDGE, f"{COMMON + sign * LEVELS[index] / 2:.6f}")]
+        sources.append(f"vsource{side} src{side} 0 pwl({_pwl(points)})")
+    for name, cycle in (("tclr", clear_cycle), ("tsel", sample_cycle)):
+        points = [(0.0, 0)]
+        for index in range(len(LEVELS)):
+            rise = cycle(index) * PERIOD + SELECT_DELAY
+            fall = rise + PERIOD
+            points += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
+        sources.append(f"v{name} {name} 0 pwl({_pwl(points)})")
+    stop = f"tran 5p {core_stop() * 1e9:.3f}n 0 10p"
+    return "\n".join(sources) + "\n", stop + "\n"
+
+
+# EXTRACTED CORE
+
+def subckt(path, name):
+    """Header line and body lines (continuations joined) of a subcircuit."""
+    header, lines, inside = None, [], False
+    with open(path, encoding="latin-1") as handle:
+        for raw in handle:
+            text = raw.strip()
+            lower = text.lower()
+            if not inside:
+                if lower.startswith(".subckt") and lower.split()[1] == name:
+                    header, inside = text, True
+                continue
+            if lower.startswith(".ends"):
+                return header, lines
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+"):
+                if not lines:
+                    raise ValueError(f"{path}: continuation before any line in {name}")
+                lines[-1] += " " + text[1:].strip()
+            else:
+                lines.append(text)
+    raise ValueError(f"{path}: no subcircuit {name}")
+
+
+def _mos(line):
+    fields = line.split()
+    if len(fields) < 6 or fields[0][0] not in "xXmM" or "fet" not in fields[5]:
+        return None
+    return fields
+
+
+def devices_between(lines, ends, gate):
+    """MOS lines whose drain and source are the two given nets and whose gate is given."""
+    found = []
+    for line in lines:
+        fields = _mos(line)
+        if fields and {fields[1], fields[3]} == set(ends) and fields[2] == gate:
+            found.append(fields)
+    return found
+
+
+def replica_text(netlist):
+    """Subcircuits of the extracted core's track-phase devices, and the core in track state."""
+    header, lines = subckt(netlist, "th_core")
+    groups = (
+        ("main_p", ("inp", "ap"), "xswitchp_gate", ("in", "a", "gate")),
+        ("main_n", ("inn", "an"), "xswitchn_gate", ("in", "a", "gate")),
+        ("early", ("outn", "outp"), "trk_e", ("xp", "xn", "gate")),
+        ("tie_p", ("outn", "vcm"), "trk_e", ("x", "ref", "gate")),
+        ("tie_n", ("outp", "vcm"), "trk_e", ("x", "ref", "gate")),
+    )
+    text = []
+    for name, ends, gate, ports in groups:
+        found = devices_between(lines, ends, gate)
+        if not found:
+            raise ValueError(f"{netlist}: no devices of {name} in th_core")
+        rename = {ends[0]: ports[0], ends[1]: ports[1], gate: ports[2]}
+        text.append(f".subckt {name} {' '.join(ports)} body")
+        for number, fields in enumerate(found):
+            nets = [rename.get(net, "body" if net in ("vss", "0") else None) for net in fields[1:5]]
+            if None in nets:
+                raise ValueError(f"{netlist}: {name} device {fields[0]} reaches an unexpected net")
+            text.append(" ".join([f"x{number}"] + nets + fields[5:]))
+        text.append(".ends")
+
+    # The boosted gates and the bottom plates become ports, so that the bench
+    # can hold the core in its track state without the clock.
+    ports = header.split()[2:]
+    text.append(".subckt th_core_track " + " ".join(ports + ["ap", "an", "xswitchp_gate", "xswitchn_gate"]))
+    text += lines
+    text.append(".ends")
+    return "\n".join(text) + "\n"
+
+
+def operating_text(operating):
+    return "".join(f".param {name}={value:.9g}\n" for name, value in operating.items())
+
+
+def boost_expression(level, offset=0.0):
+    """The boosted gate against the switch's input node, as the core block measured it."""
+    w = f"(v({level})-{COMMON})"
+    return f"v({level}) + {{boost0}} + {{boost1}}*{w} + {{boost2}}*{w}^2 + {offset:g}"
+
+
+def switches_text():
+    circuit, currents = [], []
+    for side in ("p", "n"):
+        for number, offset in enumerate(GATE_STEPS):
+            name = f"{side}{number}"
+            circuit.append(f"bgate{name} gate{name} 0 v = {boost_expression('level', offset)}")
+            circuit.append(f"ba{name} a{name} 0 v = v(level) - v(drop)")
+            circuit.append(f"xmain{name} level a{name} gate{name} 0 main_{side}")
+            currents.append(f"i(ba{name})")
+    control = [f"dc vlevel {SWITCH_SWEEP[0]} {SWITCH_SWEEP[1]} {SWITCH_SWEEP[2]} "
+               f"vdrop {DROP_SWEEP[0]} {DROP_SWEEP[1]} {DROP_SWEEP[2]}",
+               "write main.raw v(level) v(drop) " + " ".join(currents)]
+    return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch switched on and the sample's own seed."""
+    with open(header) as handle:
+        text = handle.read()
+    switch = re.compile(r"^\.param MC_MM_SWITCH=0$", re.MULTILINE)
+    option = re.compile(r"^\.option seed=\d+", re.MULTILINE)
+    if not switch.search(text) or not option.search(text):
+        raise ValueError(f"{header}: no mismatch switch or seed to set")
+    return option.sub(f".option seed={seed}", switch.sub(".param MC_MM_SWITCH=1", text))
+
+
+def capacitance_text(operating):
+    """The core held in track state, and an AC run with a unit drive on each matrix node in turn."""
+    values = {"inp": COMMON, "inn": COMMON, "ap": COMMON, "an": COMMON,
+              "outp": operating["xcm"], "outn": operating["xcm"]}
+    circuit = [f"vf_{name} {name} 0 dc {values[name]:.9g} ac 0" for name in MATRIX_NODES]
+    for side in ("p", "n"):
+        circuit.append(f"bgate{side} gate{side} 0 v = {boost_expression('in' + side)}")
+    circuit += ["xcore inp inn outp outn vdd vdd 0 vcm vdd 0 ap an gatep gaten th_core_track",
+                "xtest outn outp testp testn vdd 0 0 vdd vcm vcm vcm vdd 0 test_sampler",
+                "cloadp outp 0 0.5p", "cloadn outn 0 0.5p", "cwire_outp outp 0 10f", "cwire_outn outn 0 10f"]
+    omega = 2 * math.pi * MATRIX_FREQUENCY
+    control = ["set wr_vecnames", "option numdgt=12"]
+    for column, driven in enumerate(MATRIX_NODES):
+        if column:
+            control.append(f"alter @vf_{MATRIX_NODES[column - 1]}[acmag] = 0")
+        control.append(f"alter @vf_{driven}[acmag] = 1")
+        control.append(f"ac lin 1 {MATRIX_FREQUENCY:g} {MATRIX_FREQUENCY:g}")
+        for name in MATRIX_NODES:
+            control.append(f"let c_{name} = -imag(i(vf_{name}))/{omega:.12g}")
+        control.append(f"wrdata column_{driven}.txt " + " ".join(f"c_{name}" for name in MATRIX_NODES))
+    return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
+
+
+# RUNS
+
+def deck(template, header, netlist):
+    """A block deck as signoff writes one: title, header, cells, then the body."""
+    with open(template) as handle:
+        title, body = handle.read().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def start(template, folder, header, netlist, inputs):
+    """Write a block's folder and start ngspice in it."""
+    os.makedirs(folder, exist_ok=True)
+    for name, text in inputs.items():
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck(template, header, netlist))
+    log = open(os.path.join(folder, "run.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    process.log = log
+    process.folder = folder
+    return process
+
+
+ERROR = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
+                   r"singular matrix|no such vector|could not find", re.IGNORECASE | re.MULTILINE)
+
+
+def finish(process, outputs):
+    """Wait for a block and check its log and output files."""
+    code = process.wait()
+    process.log.close()
+    with open(os.path.join(process.folder, "run.log"), encoding="latin-1") as handle:
+        log = handle.read()
+    problem = ERROR.search(log)
+    if code != 0 or problem:
+        detail = problem.group(0).strip() if problem else f"exit code {code}"
+        raise SimulationError(f"{process.folder}: {detail}")
+    for name in outputs:
+        path = os.path.join(process.folder, name)
+        if not os.path.isfile(path) or os.path.getsize(path) == 0:
+            raise SimulationError(f"{process.folder}: {name} was not written")

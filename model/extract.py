@@ -1,0 +1,421 @@
+"""Fits the model's parameters from the block results of one corner.
+
+    python3 -m model.extract BLOCK_FOLDER PARAMETER_FILE
+
+The parameter file holds one name a line, followed by its value or its table.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from analysis.rawfile import read_raw
+from model import blocks
+
+GAIN_RANGE = (0.5, 1.0)
+PLATE_GAIN_RANGE = (0.5, 1.0)       # plate difference against the held difference
+SAMPLING_WINDOW = (4e-9, 7e-9)      # trk_e fall after the start of a cycle
+TRACK_WINDOW = (3.5e-9, 4.9e-9)     # boosted gate read here in each track phase
+BEFORE_SAMPLING = 50e-12
+
+
+class ExtractError(ValueError):
+    pass
+
+
+def _vector(vectors, name):
+    if name not in vectors:
+        raise ExtractError(f"block result has no vector {name}")
+    values = np.asarray(vectors[name], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ExtractError(f"vector {name} holds a value that is not finite")
+    return values
+
+
+def _at(vectors, name, when):
+    time = _vector(vectors, "time")
+    if np.min(when) < time[0] or np.max(when) > time[-1]:
+        raise ExtractError(f"{name} is read outside the simulated time")
+    return np.interp(when, time, _vector(vectors, name))
+
+
+def _falling(time, signal, level, start, stop):
+    window = np.nonzero((time >= start) & (time <= stop))[0]
+    for index in window[:-1]:
+        if signal[index] >= level > signal[index + 1]:
+            fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
+            return time[index] + fraction * (time[index + 1] - time[index])
+    raise ExtractError(f"no falling edge between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+
+
+def _fit(x, y, degree):
+    """Polynomial coefficients, lowest order first, and the largest residual."""
+    coefficients = np.polynomial.polynomial.polyfit(x, y, degree)
+    residual = y - np.polynomial.polynomial.polyval(x, coefficients)
+    return coefficients, float(np.max(np.abs(residual)))
+
+
+# CORE BLOCK
+
+def core(vectors, vdd):
+    """Held transfer, boosted gate, sampling instant and test plate transfer."""
+    period = blocks.PERIOD
+    levels = np.array(blocks.LEVELS)
+    count = len(levels)
+    time = _vector(vectors, "time")
+    clear = np.array([blocks.clear_cycle(i) for i in range(count)]) * period
+    sample = np.array([blocks.sample_cycle(i) for i in range(count)]) * period
+    readout = np.array([blocks.readout_cycle(i) for i in range(count)]) * period
+
+    def held(at):
+        return _at(vectors, "outp", at) - _at(vectors, "outn", at)
+
+    # HELD TRANSFER
+    # The clear cycle holds the level alone; the sample cycle also shares it
+    # with the test capacitors.
+    normal = held(clear + blocks.HELD_READ)
+    shared = held(sample + blocks.HELD_READ)
+    held_fit, held_residual = _fit(levels, normal, 3)
+    gain = held_fit[1]
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise ExtractError(f"held gain {gain:.4f} outside {GAIN_RANGE}")
+    share = float(np.dot(shared, normal) / np.dot(normal, normal))
+    if not 0.5 < share < 1.0:
+        raise ExtractError(f"share factor {share:.4f} out of range")
+
+    # SAMPLING INSTANT
+    # trk_e crosses half the supply; the top plates' common mode just before it
+    instants = np.array([_falling(time, _vector(vectors, "trk_e"), vdd / 2,
+                                  start + SAMPLING_WINDOW[0], start + SAMPLING_WINDOW[1])
+                         for start in clear])
+    common = 0.5 * (_at(vectors, "outp", instants - BEFORE_SAMPLING)
+                    + _at(vectors, "outn", instants - BEFORE_SAMPLING))
+    held_common = 0.5 * (_at(vectors, "outp", clear + blocks.HELD_READ)
+                         + _at(vectors, "outn", clear + blocks.HELD_READ))
+
+    # BOOSTED GATES
+    # Gate-source voltage of both main switches late in each track phase,
+    # against the input and against the input of the cycle before, since the
+    # boost keeps a little of the previous sample. Both sides share one fit.
+    rows, values = [], []
+    for side in ("p", "n"):
+        levels_in = []
+        for start in np.arange(blocks.START_CYCLES - 1, blocks.readout_cycle(count - 1)) * period:
+            window = (time > start + TRACK_WINDOW[0]) & (time < start + TRACK_WINDOW[1])
+            if np.count_nonzero(window) < 3:
+                raise ExtractError("track phase too sparsely sampled")
+            level = np.mean(_vector(vectors, "in" + side)[window])
+            gate = np.mean(_vector(vectors, f"xcore.xswitch{side}_gate")[window])
+            if levels_in:
+                w = level - blocks.COMMON
+                rows.append([1.0, w, w * w, levels_in[-1] - level])
+                values.append(gate - level)
+            levels_in.append(level)
+    boost, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    boost_residual = float(np.max(np.abs(np.array(values) - np.array(rows) @ boost)))
+    if not 0.5 < boost[0] < 2.5 or not -0.5 < boost[1] < 0.0:
+        raise ExtractError(f"boosted gate does not follow its input: {boost}")
+    parameters = {"boost0": boost[0], "boost1": boost[1], "boost2": boost[2],
+                  "boost_memory": boost[3], "boost_residual": boost_residual}
+
+    # TEST PLATES
+    # Read after the readout switch has joined the pair, against the held
+    # difference that the level gives in a normal cycle. The plates' common
+    # mode moves with the level, so it is fitted apart from their difference.
+    plate_p = _at(vectors, "testp", readout + blocks.PLATE_READ)
+    plate_n = _at(vectors, "testn", readout + blocks.PLATE_READ)
+    plate_fit, plate_residual = _fit(normal, plate_p - plate_n, 3)
+    if not PLATE_GAIN_RANGE[0] <= plate_fit[1] <= PLATE_GAIN_RANGE[1]:
+        raise ExtractError(f"test plate gain {plate_fit[1]:.4f} out of range")
+    plate_common, _ = _fit(normal, 0.5 * (plate_p + plate_n), 2)
+
+    parameters.update({
+        "vdd": vdd,
+        "vcm": float(np.mean(_at(vectors, "vcm", clear + blocks.HELD_READ))),
+        "sample_delay": float(np.mean(instants - clear) - period / 2),
+        "xcm": float(np.mean(common)),
+        "xcm_level2": float(np.polynomial.polynomial.polyfit(levels ** 2, common, 1)[1]),
+        "held_common": float(np.mean(held_common)),
+        "share": share,
+        "held_residual": held_residual,
+    })
+    for order, value in enumerate(held_fit):
+        parameters[f"held{order}"] = value
+    for order, value in enumerate(plate_fit):
+        parameters[f"plate{order}"] = value
+    for order, value in enumerate(plate_common):
+        parameters[f"plate_common{order}"] = value
+    parameters["plate_residual"] = plate_residual
+    return parameters
+
+
+def core_block(path):
+    vectors = read_raw(path)
+    return core(vectors, float(np.max(_vector(vectors, "vdd"))))
+
+
+# TRACK BLOCK
+
+def main_switch(vectors, memory):
+    """Switch current against input level w = in - 0.9, drop u = in - a and gate step d:
+    i = u (c0 + c1 w + c2 w^2 + c3 w^3 + c7 d + c8 d w) + u^2 (c4 + c5 w) + c6 u^3 for each side.
+    The gate step is returned per volt of the previous sample's input, through the boost memory."""
+    level = _vector(vectors, "level")
+    drop = _vector(vectors, "drop")
+    if level.size < 20:
+        raise ExtractError("main switch: sweep cut short")
+    w = level - blocks.COMMON
+    parameters = {}
+    for side in ("p", "n"):
+        basis, currents = [], []
+        for number, step in enumerate(blocks.GATE_STEPS):
+            current = _vector(vectors, f"i(ba{side}{number})")
+            basis.append(np.column_stack([drop, drop * w, drop * w ** 2, drop * w ** 3,
+                                          drop ** 2, drop ** 2 * w, drop ** 3,
+                                          drop * step, drop * step * w]))
+            currents.append(current)
+        basis, current = np.vstack(basis), np.concatenate(currents)
+        coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+        residual = float(np.max(np.abs(current - basis @ coefficients)))
+        if not 1e-3 < coefficients[0] < 0.1:
+            raise ExtractError(f"main switch {side}: {1 / coefficients[0]:.1f} ohm at mid-range")
+        if residual > 0.01 * float(np.max(np.abs(current))):
+            raise ExtractError(f"main switch {side}: fit misses by {residual:.3g} A")
+        coefficients[7:] *= memory
+        for order, value in enumerate(coefficients):
+            parameters[f"main_{side}{order}"] = value
+    return parameters
+
+
+def early_switch(vectors):
+    """Early switch current from xp to xn against xp - xn: coefficients of v to v^5."""
+    difference = _vector(vectors, "difference")
+    current = _vector(vectors, "i(vsensep)")
+    if difference.size < 20:
+        raise ExtractError("early switch: sweep cut short")
+    basis = np.column_stack([difference ** order for order in range(1, 6)])
+    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    residual = float(np.max(np.abs(current - basis @ coefficients)))
+    if not 1e-4 < coefficients[0] < 1.0:
+        raise ExtractError(f"early switch: {1 / coefficients[0]:.1f} ohm at zero")
+    if residual > 0.01 * float(np.max(np.abs(current))):
+        raise ExtractError(f"early switch: fit misses by {residual:.3g} A")
+    return {f"early{order + 1}": value for order, value in enumerate(coefficients)}
+
+
+def ties(vectors, xcm):
+    """Conductance of the two common-mode ties at the top plates' common mode."""
+    level = _vector(vectors, "tie")
+    near = np.abs(level - xcm) <= 0.03
+    if np.count_nonzero(near) < 5:
+        raise ExtractError("ties: too few points near the common mode")
+    conductances = []
+    for side in ("p", "n"):
+        slope = np.polynomial.polynomial.polyfit(level[near], _vector(vectors, f"i(vsenset{side})")[near], 1)[1]
+        if not 1e-5 < slope < 0.1:
+            raise ExtractError(f"tie {side}: conductance {slope:.3g} S out of range")
+        conductances.append(slope)
+    return {"tie": float(np.mean(conductances))}
+
+
+def read_columns(path):
+    """Named columns of a wrdata file (scale and value pairs), first row only."""
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) < 2:
+        raise ExtractError(f"{path} holds no data")
+    names, values = rows[0], rows[1]
+    if len(names) != len(values):
+        raise ExtractError(f"{path}: {len(names)} names for {len(values)} values")
+    try:
+        return {name: float(value) for name, value in zip(names, values)}
+    except ValueError as error:
+        raise ExtractError(f"{path} holds a value that is not a number") from error
+
+
+def capacitance(columns):
+    """Capacitance matrix of the track state (F), rows and columns in blocks.MATRIX_NODES order."""
+    nodes = blocks.MATRIX_NODES
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for column, driven in enumerate(nodes):
+        if driven not in columns:
+            raise ExtractError(f"capacitance column {driven} missing")
+        for row, name in enumerate(nodes):
+            key = "c_" + name
+            if key not in columns[driven]:
+                raise ExtractError(f"capacitance column {driven} has no row {name}")
+            matrix[row, column] = columns[driven][key]
+    if not np.all(np.isfinite(matrix)) or np.any(np.diag(matrix) <= 0):
+        raise ExtractError("capacitance matrix has a node with no capacitance")
+    return matrix
+
+
+def track_network(matrix):
+    """Inverse of the bottom plates' capacitance block, and the top plates' coupling to them."""
+    index = {name: number for number, name in enumerate(blocks.MATRIX_NODES)}
+    ap, an, xp, xn = index["ap"], index["an"], index["outn"], index["outp"]
+    plates = matrix[np.ix_([ap, an], [ap, an])]
+    inverse = np.linalg.inv(plates)
+    coupling = [matrix[xp, ap] - matrix[xn, ap], matrix[xp, an] - matrix[xn, an]]
+    hold = -matrix[xp, ap]
+    if not 0.5e-12 < hold < 5e-12 or coupling[0] >= 0 or coupling[1] <= 0:
+        raise ExtractError("capacitance matrix does not show the hold capacitors")
+    return {"inverse11": inverse[0, 0], "inverse12": inverse[0, 1],
+            "inverse21": inverse[1, 0], "inverse22": inverse[1, 1],
+            "coupling_p": coupling[0], "coupling_n": coupling[1]}
+
+
+# PAD BUFFERS
+
+def buffers(samples):
+    """Offset against input of both buffers of the worst mismatch sample, on the sweep's grid.
+
+    The worst sample has the largest deviation from a straight line across the
+    pad band in either buffer, as the pair handover would leave it."""
+    start, stop, step = 0.65, 1.15, 0.01
+    if len(samples) != blocks.BUFFER_SAMPLES:
+        raise ExtractError(f"{len(samples)} buffer samples, {blocks.BUFFER_SAMPLES} expected")
+    worst, worst_step = None, -1.0
+    for sample, vectors in enumerate(samples):
+        level = _vector(vectors, "in")
+        grid = np.round((level - start) / step)
+        if level.size != round((stop - start) / step) + 1 or np.any(np.abs(level - start - grid * step) > 1e-6):
+            raise ExtractError(f"buffer sample {sample}: sweep is not on its grid")
+        band = (level >= 0.70 - 1e-9) & (level <= 1.10 + 1e-9)
+        steps = []
+        for side in ("p", "n"):
+            offset = _vector(vectors, "out" + side) - level
+            fit, residual = _fit(level[band], offset[band], 1)
+            if not 0.9 < 1 + fit[1] < 1.1:
+                raise ExtractError(f"buffer {side} of sample {sample} does not follow its input")
+            steps.append(residual)
+        if max(steps) > worst_step:
+            worst, worst_step = sample, max(steps)
+    result = {"buffer_start": start, "buffer_step": step, "buffer_sample": worst,
+              "buffer_deviation": worst_step}
+    level = _vector(samples[worst], "in")
+    for side in ("p", "n"):
+        result[f"buffer_{side}"] = list(_vector(samples[worst], "out" + side) - level)
+    return result
+
+
+def settling(vectors):
+    """Time constant of the pad's approach to its final value after a full pad step."""
+    time = _vector(vectors, "time")
+    pad = _vector(vectors, "pad")
+    final = pad[-1]
+    step = final - pad[0]
+    if abs(step) < 0.1:
+        raise ExtractError("settle block: the pad did not follow its step")
+    error = np.abs(pad - final) / abs(step)
+    early, late = 0.1, 0.01
+    crossing = []
+    for level in (early, late):
+        above = np.nonzero(error > level)[0]
+        if not above.size or above[-1] + 1 >= time.size:
+            raise ExtractError("settle block: the pad did not settle")
+        crossing.append(time[above[-1] + 1])
+    tau = (crossing[1] - crossing[0]) / math.log(early / late)
+    if not 1e-9 < tau < 200e-9:
+        raise ExtractError(f"settle block: time constant {tau * 1e9:.1f} ns out of range")
+    return {"buffer_tau": tau}
+
+
+def droop(vectors, plate_capacitance, vcm):
+    """Drift of each held test plate in V/s against its level, quadratic fit."""
+    level = _vector(vectors, "testp")
+    if level.size < 5:
+        raise ExtractError("droop block: sweep cut short")
+    if not 0.05e-12 < plate_capacitance < 2e-12:
+        raise ExtractError(f"droop block: plate capacitance {plate_capacitance:.3g} F out of range")
+    result = {"plate_capacitance": plate_capacitance}
+    for side, name, plate in (("p", "i(vplatep)", level), ("n", "i(bplaten)", 2 * vcm - level)):
+        rate = _vector(vectors, name) / plate_capacitance
+        fit, _ = _fit(plate, rate, 2)
+        for order, value in enumerate(fit):
+            result[f"droop_{side}{order}"] = value
+    return result
+
+
+# PARAMETER FILE
+
+def source_resistance(deck):
+    """The 50 ohm source of the core block, as its deck gives it."""
+    with open(deck) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 4 and fields[0].lower() == "rsourcep":
+                return float(fields[3])
+    raise ExtractError(f"{deck} has no source resistor")
+
+
+def parameters(folder):
+    """Every model parameter from the block results in folder."""
+    def path(*parts):
+        return os.path.join(folder, *parts)
+
+    result = core_block(path("core", "core.raw"))
+    result["source_ohm"] = source_resistance(path("core", "run.sp"))
+    result["common"] = blocks.COMMON
+    result["drop_limit"] = max(abs(limit) for limit in blocks.DROP_SWEEP[:2])
+    result.update(main_switch(read_raw(path("track", "main.raw")), result["boost_memory"]))
+    result.update(early_switch(read_raw(path("track", "early.raw"))))
+    result.update(ties(read_raw(path("track", "ties.raw")), result["xcm"]))
+    columns = {name: read_columns(path("capacitance", f"column_{name}.txt")) for name in blocks.MATRIX_NODES}
+    result.update(track_network(capacitance(columns)))
+    result.update(buffers([read_raw(path("buffer", f"sample{sample}", "buffers.raw"))
+                           for sample in range(blocks.BUFFER_SAMPLES)]))
+    result.update(settling(read_raw(path("settle", "settle.raw"))))
+    plate_capacitance = read_columns(path("droop", "plate.txt")).get("plate_capacitance")
+    if plate_capacitance is None:
+        raise ExtractError("droop block: no plate capacitance")
+    result.update(droop(read_raw(path("droop", "droop.raw")), plate_capacitance, result["vcm"]))
+    return result
+
+
+# Scalars and lists that the model reads, in the file's order
+MODEL_SCALARS = ("vdd", "vcm", "source_ohm", "sample_delay", "common", "drop_limit", "xcm", "held_common", "share",
+                 "inverse11", "inverse12", "inverse21", "inverse22", "coupling_p", "coupling_n", "tie",
+                 "buffer_start", "buffer_step", "buffer_tau")
+MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),
+               ("plate_common", 3), ("droop_p", 3), ("droop_n", 3))
+MODEL_LIST_START = {"early": 1}
+
+
+def write(result, path):
+    """The model's parameter file, and the fit records beside it."""
+    lines = [f"{name} {result[name]:.12g}" for name in MODEL_SCALARS]
+    for name, count in MODEL_LISTS:
+        first = MODEL_LIST_START.get(name, 0)
+        values = [result[f"{name}{order}"] for order in range(first, first + count)]
+        lines.append(name + " " + " ".join(f"{value:.12g}" for value in values))
+    for side in ("p", "n"):
+        table = result[f"buffer_{side}"]
+        lines.append(f"buffer_{side} {len(table)} " + " ".join(f"{value:.9g}" for value in table))
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    used = set(MODEL_SCALARS) | {f"buffer_{side}" for side in ("p", "n")}
+    for name, count in MODEL_LISTS:
+        first = MODEL_LIST_START.get(name, 0)
+        used |= {f"{name}{order}" for order in range(first, first + count)}
+    with open(os.path.splitext(path)[0] + "_fit.txt", "w") as handle:
+        for name in sorted(set(result) - used):
+            handle.write(f"{name} {result[name]:.9g}\n")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m model.extract BLOCK_FOLDER PARAMETER_FILE", file=sys.stderr)
+        return 2
+    try:
+        write(parameters(argv[1]), argv[2])
+    except (OSError, ValueError, KeyError, IndexError) as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,40 @@
+model block: track-phase devices of the extracted core at DC
+
+* The main switches, early switch and ties are copies of the extracted
+* core's own devices.
+.include replica.spice
+.include operating.spice
+
+vsupply vdd 0 {vdd}
+vcommon vcm 0 {vcm}
+
+* MAIN SWITCHES
+* Current against input level and drop, with the gate at the boosted level
+* that the core block measured. Three copies a side step the gate from that
+* level, because the boost also depends on the previous sample.
+vlevel level 0 0.9
+vdrop drop 0 0
+.include switches.spice
+
+* EARLY SWITCH AND TIES
+* Top plates either side of their common mode at the sampling instant
+vdifference difference 0 0
+bxp xp 0 v = {xcm} + v(difference)/2
+bxn xn 0 v = {xcm} - v(difference)/2
+vsensep xp xpe 0
+xearly xpe xn vdd 0 early
+vtie tie 0 {xcm}
+vsensetp tie tiep 0
+vsensetn tie tien 0
+xtiep tiep vcm vdd 0 tie_p
+xtien tien vcm vdd 0 tie_n
+
+.control
+set num_threads=1
+.include switches.control
+dc vdifference -0.08 0.08 0.002
+write early.raw i(vsensep) v(difference)
+dc vtie 0.75 1.05 0.005
+write ties.raw i(vsensetp) i(vsensetn) v(tie)
+.endc
+.end

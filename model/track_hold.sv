@@ -1,0 +1,391 @@
+// Real-number model of the bootstrapped track-and-hold with its test path and pads.
+`timescale 1ns / 1fs
+
+module track_hold (
+    input  real  inp,      // source voltage behind its 50 ohm
+    input  real  inn,
+    input  logic clk,
+    input  logic rst_n,
+    input  logic test_en,
+    output real  outp,
+    output real  outn,
+    output real  padp,
+    output real  padn,
+    output logic tvalid
+);
+
+  localparam real Unset = 1.0e300;
+  localparam int TableSize = 64;
+
+  // PARAMETERS
+  // Read from the file named by +params= at time zero. Every one must be
+  // present, so each starts unset and is checked after the file is read.
+  real vdd = Unset, vcm = Unset, source_ohm = Unset, sample_delay = Unset;
+  real common = Unset, xcm = Unset, held_common = Unset, share = Unset;
+  real held[4];                      // held difference against bottom-plate difference
+  real main_p[9], main_n[9];         // switch current against level, drop and boost memory
+  real inverse11 = Unset, inverse12 = Unset, inverse21 = Unset, inverse22 = Unset;
+  real coupling_p = Unset, coupling_n = Unset;
+  real early[5];                     // early switch current against xp - xn
+  real tie = Unset;
+  real plate[4], plate_common[3];    // test plates against the held difference
+  real droop_p[3], droop_n[3];       // plate drift in V/s against plate level
+  real buffer_start = Unset, buffer_step = Unset, buffer_tau = Unset;
+  real buffer_p[TableSize], buffer_n[TableSize];
+  int buffer_points = 0;
+  real step = 0.05;                  // integration step in ns, +step= to change
+  real drop_limit = Unset;
+
+  // STATE
+  logic trk_e = 1'b0;
+  logic ready = 1'b0;
+  logic plates_held = 1'b0;
+  logic hold;
+  logic tclr, tsel, test_on;
+  real bottom_p, bottom_n;           // bottom plates a
+  real current_p, current_n;         // main switch currents, kept as Newton's start
+  real previous_p, previous_n;       // switch inputs at the last sampling instant
+  real last_time, last_p, last_n;    // time and source at the last step
+  realtime fall_time, rise_time;
+  real track_length = 0.0;          // of the previous track phase, ns
+  real window;                      // integrated end of each track phase, ns
+  real held_now = 0.0;
+  real plate_target_p, plate_target_n, plate_time;
+  logic plate_pending = 1'b0;
+  real plate_value_p, plate_value_n;
+  real pad_time = 0.0;
+
+  // PARAMETER FILE
+  function automatic void check(input real value, input string name);
+    if (value == Unset) $fatal(1, "track_hold: parameter %s missing", name);
+  endfunction
+
+`define READ_LIST(array, count) \
+  for (int i = 0; i < (count); i++) begin \
+    code = $fscanf(fd, "%f", array[i]); \
+    if (code != 1) $fatal(1, "track_hold: parameter %s has too few values", name); \
+  end
+
+  task automatic read_parameters;
+    string path, name;
+    int fd, code, count;
+    real value;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "track_hold: no +params=FILE");
+    void'($value$plusargs("step=%f", step));
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "track_hold: cannot open %s", path);
+    for (int i = 0; i < 4; i++) begin held[i] = Unset; plate[i] = Unset; end
+    for (int i = 0; i < 3; i++) begin
+      plate_common[i] = Unset; droop_p[i] = Unset; droop_n[i] = Unset;
+    end
+    for (int i = 0; i < 9; i++) begin main_p[i] = Unset; main_n[i] = Unset; end
+    for (int i = 0; i < 5; i++) early[i] = Unset;
+    while ($fscanf(fd, "%s", name) == 1) begin
+      code = 1;
+      if (name == "held") begin
+        `READ_LIST(held, 4)
+      end else if (name == "main_p") begin
+        `READ_LIST(main_p, 9)
+      end else if (name == "main_n") begin
+        `READ_LIST(main_n, 9)
+      end else if (name == "early") begin
+        `READ_LIST(early, 5)
+      end else if (name == "plate") begin
+        `READ_LIST(plate, 4)
+      end else if (name == "plate_common") begin
+        `READ_LIST(plate_common, 3)
+      end else if (name == "droop_p") begin
+        `READ_LIST(droop_p, 3)
+      end else if (name == "droop_n") begin
+        `READ_LIST(droop_n, 3)
+      end else if (name == "buffer_p" || name == "buffer_n") begin
+        code = $fscanf(fd, "%d", count);
+        if (code != 1 || count < 2 || count > TableSize)
+          $fatal(1, "track_hold: table %s has a bad length", name);
+        if (buffer_points != 0 && count != buffer_points)
+          $fatal(1, "track_hold: buffer tables differ in length");
+        buffer_points = count;
+        if (name == "buffer_p") begin
+          `READ_LIST(buffer_p, count)
+        end else begin
+          `READ_LIST(buffer_n, count)
+        end
+      end else begin
+        code = $fscanf(fd, "%f", value);
+        if (name == "vdd") vdd = value;
+        else if (name == "vcm") vcm = value;
+        else if (name == "source_ohm") source_ohm = value;
+        else if (name == "sample_delay") sample_delay = value;
+        else if (name == "common") common = value;
+        else if (name == "drop_limit") drop_limit = value;
+        else if (name == "xcm") xcm = value;
+        else if (name == "held_common") held_common = value;
+        else if (name == "share") share = value;
+        else if (name == "inverse11") inverse11 = value;
+        else if (name == "inverse12") inverse12 = value;
+        else if (name == "inverse21") inverse21 = value;
+        else if (name == "inverse22") inverse22 = value;
+        else if (name == "coupling_p") coupling_p = value;
+        else if (name == "coupling_n") coupling_n = value;
+        else if (name == "tie") tie = value;
+        else if (name == "buffer_start") buffer_start = value;
+        else if (name == "buffer_step") buffer_step = value;
+        else if (name == "buffer_tau") buffer_tau = value;
+        else $fatal(1, "track_hold: unknown parameter %s", name);
+      end
+      if (code != 1) $fatal(1, "track_hold: parameter %s has no value", name);
+    end
+    $fclose(fd);
+
+    check(vdd, "vdd"); check(vcm, "vcm"); check(source_ohm, "source_ohm");
+    check(sample_delay, "sample_delay"); check(common, "common"); check(xcm, "xcm");
+    check(drop_limit, "drop_limit");
+    check(held_common, "held_common"); check(share, "share");
+    check(inverse11, "inverse11"); check(inverse12, "inverse12");
+    check(inverse21, "inverse21"); check(inverse22, "inverse22");
+    check(coupling_p, "coupling_p"); check(coupling_n, "coupling_n"); check(tie, "tie");
+    check(buffer_start, "buffer_start"); check(buffer_step, "buffer_step");
+    check(buffer_tau, "buffer_tau");
+    for (int i = 0; i < 4; i++) begin check(held[i], "held"); check(plate[i], "plate"); end
+    for (int i = 0; i < 3; i++) begin
+      check(plate_common[i], "plate_common"); check(droop_p[i], "droop_p"); check(droop_n[i], "droop_n");
+    end
+    for (int i = 0; i < 9; i++) begin check(main_p[i], "main_p"); check(main_n[i], "main_n"); end
+    for (int i = 0; i < 5; i++) check(early[i], "early");
+    if (buffer_points == 0) $fatal(1, "track_hold: buffer tables missing");
+    if (step <= 0.0) $fatal(1, "track_hold: step must be positive");
+  endtask
+
+  initial begin
+    read_parameters();
+    window = 12.0e9 * (source_ohm + 1.0 / main_p[0]) / inverse11;
+    ready = 1'b1;
+    bottom_p = common;
+    bottom_n = common;
+    previous_p = common;
+    previous_n = common;
+    current_p = 0.0;
+    current_n = 0.0;
+    plate_value_p = vcm;
+    plate_value_n = vcm;
+    padp = vcm;
+    padn = vcm;
+    outp = held_common;
+    outn = held_common;
+  end
+
+  // CLOCK PHASES
+  // trk_e follows the clock by the generator's delay; its fall is the
+  // sampling instant. hold covers the rest of the cycle.
+  always @(clk) begin
+    wait (ready);
+    trk_e <= #(1.0e9 * sample_delay) clk;
+  end
+  assign hold = !trk_e;
+
+  // MAIN SWITCH
+  // Current i from the source through 50 ohm and the switch into the bottom
+  // plate, i = f(in, in - a) with in = source - R i, solved by Newton's method
+  // from the last step's current. The drop terms are held at the edge of the
+  // fitted range, which only the first nanosecond of a track phase leaves.
+  function automatic real switch_current(input real source, input real bottom, input real previous,
+                                         input real start, input bit side_n);
+    real c0, c1, c2, c3, c4, c5, c6, c7, c8;
+    real i, level, w, u, clipped, memory, conductance, value, slope_w, slope_u;
+    if (side_n) begin
+      c0 = main_n[0]; c1 = main_n[1]; c2 = main_n[2]; c3 = main_n[3]; c4 = main_n[4];
+      c5 = main_n[5]; c6 = main_n[6]; c7 = main_n[7]; c8 = main_n[8];
+    end else begin
+      c0 = main_p[0]; c1 = main_p[1]; c2 = main_p[2]; c3 = main_p[3]; c4 = main_p[4];
+      c5 = main_p[5]; c6 = main_p[6]; c7 = main_p[7]; c8 = main_p[8];
+    end
+    i = start;
+    repeat (2) begin
+      level = source - source_ohm * i;
+      w = level - common;
+      u = level - bottom;
+      clipped = u > drop_limit ? drop_limit : (u < -drop_limit ? -drop_limit : u);
+      memory = previous - level;
+      conductance = c0 + w * (c1 + w * (c2 + w * c3)) + memory * (c7 + c8 * w);
+      value = u * conductance + clipped * clipped * (c4 + c5 * w + c6 * clipped);
+      slope_w = u * (c1 + w * (2.0 * c2 + 3.0 * w * c3) - (c7 + c8 * w) + c8 * memory)
+                + clipped * clipped * c5;
+      slope_u = conductance;
+      if (clipped == u) slope_u = slope_u + clipped * (2.0 * (c4 + c5 * w) + 3.0 * c6 * clipped);
+      i = i - (i - value) / (1.0 + source_ohm * (slope_w + slope_u));
+    end
+    return i;
+  endfunction
+
+  // TRACK NETWORK
+  // Bottom plates through the inverse of their capacitance block; the top
+  // plates sit at their common mode, joined by the early switch.
+  task automatic slopes(input real bottom_p_now, input real bottom_n_now, input real source_p,
+                        input real source_n, output real slope_p, output real slope_n);
+    current_p = switch_current(source_p, bottom_p_now, previous_p, current_p, 1'b0);
+    current_n = switch_current(source_n, bottom_n_now, previous_n, current_n, 1'b1);
+    slope_p = 1.0e-9 * (inverse11 * current_p + inverse12 * current_n);
+    slope_n = 1.0e-9 * (inverse21 * current_p + inverse22 * current_n);
+  endtask
+
+  task automatic advance(input real to_time, input real source_p, input real source_n);
+    real h, slope_p1, slope_n1, slope_p2, slope_n2;
+    h = to_time - last_time;
+    if (h <= 0.0) return;
+    slopes(bottom_p, bottom_n, last_p, last_n, slope_p1, slope_n1);
+    slopes(bottom_p + h * slope_p1, bottom_n + h * slope_n1, source_p, source_n, slope_p2, slope_n2);
+    bottom_p = bottom_p + 0.5 * h * (slope_p1 + slope_p2);
+    bottom_n = bottom_n + 0.5 * h * (slope_n1 + slope_n2);
+    last_time = to_time;
+    last_p = source_p;
+    last_n = source_n;
+  endtask
+
+  // EARLY SWITCH AT THE SAMPLING INSTANT
+  // 2 Ie(v) + Gtie v equals the difference of the currents through the hold
+  // capacitors into the two top plates.
+  function automatic real top_difference(input real slope_p, input real slope_n);
+    real target, v, value, slope;
+    target = -1.0e9 * (coupling_p * slope_p + coupling_n * slope_n);
+    v = target / (2.0 * early[0] + tie);
+    repeat (4) begin
+      value = 2.0 * (v * (early[0] + v * (early[1] + v * (early[2] + v * (early[3] + v * early[4])))))
+              + tie * v - target;
+      slope = 2.0 * (early[0] + v * (2.0 * early[1] + v * (3.0 * early[2] + v * (4.0 * early[3]
+              + 5.0 * v * early[4])))) + tie;
+      v = v - value / slope;
+    end
+    return v;
+  endfunction
+
+  // TRACK PHASE
+  // The sample forgets the start of the track phase within a few time
+  // constants, so only its last twelve are integrated, from the bottom plates
+  // at the source. The previous phase's length places them.
+  always @(posedge trk_e) begin : track_phase
+    real fraction, source_p, source_n, slope_p, slope_n, difference, top, wait_for;
+    rise_time = $realtime;
+    outp = xcm;
+    outn = xcm;
+    wait_for = track_length - window;
+    if (wait_for > 0.0) #(wait_for);
+    if (!trk_e) $fatal(1, "track_hold: track phase shorter than the one before");
+    last_time = $realtime;
+    last_p = inp;
+    last_n = inn;
+    bottom_p = inp;
+    bottom_n = inn;
+    current_p = 0.0;
+    current_n = 0.0;
+    forever begin
+      #(step);
+      if (trk_e) begin
+        advance($realtime, inp, inn);
+      end else begin
+        // Last part step to the fall of trk_e, the source taken linearly
+        fraction = (fall_time - last_time) / ($realtime - last_time);
+        source_p = last_p + fraction * (inp - last_p);
+        source_n = last_n + fraction * (inn - last_n);
+        advance(fall_time, source_p, source_n);
+        slopes(bottom_p, bottom_n, source_p, source_n, slope_p, slope_n);
+        top = top_difference(slope_p, slope_n);
+        difference = bottom_p - bottom_n;
+        held_now = held[0] + difference * (held[1] + difference * (held[2] + difference * held[3])) - top;
+        previous_p = source_p - source_ohm * current_p;
+        previous_n = source_n - source_ohm * current_n;
+        track_length = fall_time - rise_time;
+        sample_taken();
+        disable track_phase;
+      end
+    end
+  end
+
+  always @(negedge trk_e) fall_time = $realtime;
+
+  // HOLD OUTPUTS AND TEST SAMPLE
+  task automatic sample_taken;
+    real shared, level;
+    shared = (test_on && tsel) ? share * held_now : held_now;
+    outp = held_common + 0.5 * shared;
+    outn = held_common - 0.5 * shared;
+    if (test_on && tclr) begin
+      plate_value_p = vcm;
+      plate_value_n = vcm;
+      plate_pending = 1'b0;
+      plates_held = 1'b0;
+    end
+    if (test_on && tsel) begin
+      level = held_now;
+      plate_target_p = plate_common[0] + level * (plate_common[1] + level * plate_common[2])
+                       + 0.5 * (plate[0] + level * (plate[1] + level * (plate[2] + level * plate[3])));
+      plate_target_n = plate_common[0] + level * (plate_common[1] + level * plate_common[2])
+                       - 0.5 * (plate[0] + level * (plate[1] + level * (plate[2] + level * plate[3])));
+      plate_pending = 1'b1;
+    end
+  endtask
+
+  // DECIMATION CONTROLLER
+  decimator controller (
+      .clk(trk_e),
+      .rst_n(rst_n),
+      .test_en(test_en),
+      .tclr(tclr),
+      .tsel(tsel),
+      .tvalid(tvalid),
+      .test_on(test_on)
+  );
+
+  // TEST PLATES AND PADS
+  // The readout joins the plates as the selected hold ends. From then the
+  // plates drift by their leakage, and each pad follows its buffer's transfer
+  // of its plate with the buffer's settling time constant.
+  function automatic real offset(input real level, input bit side_n);
+    real position, fraction, low, high;
+    int index;
+    position = (level - buffer_start) / buffer_step;
+    if (position < 0.0) position = 0.0;
+    if (position > buffer_points - 1) position = buffer_points - 1;
+    index = int'($floor(position));
+    if (index > buffer_points - 2) index = buffer_points - 2;
+    fraction = position - index;
+    low = side_n ? buffer_n[index] : buffer_p[index];
+    high = side_n ? buffer_n[index + 1] : buffer_p[index + 1];
+    return low + fraction * (high - low);
+  endfunction
+
+  function automatic real drift(input real level, input bit side_n);
+    if (side_n) return droop_n[0] + level * (droop_n[1] + level * droop_n[2]);
+    return droop_p[0] + level * (droop_p[1] + level * droop_p[2]);
+  endfunction
+
+  always @(trk_e) begin : pads
+    real now, elapsed, plate_p, plate_n, target_p, target_n, weight;
+    now = $realtime;
+    if (trk_e && plate_pending) begin
+      plate_value_p = plate_target_p;
+      plate_value_n = plate_target_n;
+      plate_time = now;
+      plate_pending = 1'b0;
+      plates_held = 1'b1;
+    end
+    plate_p = plate_value_p;
+    plate_n = plate_value_n;
+    if (plates_held) begin
+      elapsed = 1.0e-9 * (now - plate_time);
+      plate_p = plate_p + drift(plate_value_p, 1'b0) * elapsed;
+      plate_n = plate_n + drift(plate_value_n, 1'b1) * elapsed;
+    end
+    if (test_on) begin
+      target_p = plate_p + offset(plate_p, 1'b0);
+      target_n = plate_n + offset(plate_n, 1'b1);
+    end else begin
+      target_p = vcm;
+      target_n = vcm;
+    end
+    weight = 1.0 - $exp(-1.0e-9 * (now - pad_time) / buffer_tau);
+    padp = padp + weight * (target_p - padp);
+    padn = padn + weight * (target_n - padn);
+    pad_time = now;
+  end
+
+endmodule

@@ -1,0 +1,340 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from model import blocks, extract
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+# CORE BLOCK
+# A staircase as the core block would record it, with a known held transfer,
+# boost, sampling instant and plate transfer.
+GAIN = 0.70
+CUBIC = -0.02
+SHARE = 0.82
+DELAY = 0.23e-9
+XCM = 0.895
+BOOST = (1.50, -0.086, -0.012)
+MEMORY = -0.006
+PLATE_GAIN = 0.705
+PLATE_CUBIC = 0.007
+
+
+def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1]):
+    period = blocks.PERIOD
+    count = len(blocks.LEVELS)
+    cycles = blocks.readout_cycle(count - 1) + 1
+    time = np.arange(0.0, cycles * period, 10e-12)
+    level = np.zeros_like(time)
+    for index, value in enumerate(blocks.LEVELS):
+        start = blocks.clear_cycle(index) * period + blocks.LEVEL_CHANGE if index else -1.0
+        level[time >= start] = value
+    cycle = np.floor(time / period).astype(int)
+    phase = time - cycle * period
+    track = phase < period / 2 + DELAY
+    vdd = np.full_like(time, 1.8)
+
+    # Level held in each cycle: the input at its sampling instant
+    sampled = np.array([level[np.searchsorted(time, k * period + period / 2)] for k in range(cycles)])
+    held = gain * sampled + CUBIC * sampled ** 3
+    selected = {blocks.sample_cycle(index) for index in range(count)}
+    held_now = np.array([held[k] * (SHARE if k in selected else 1.0) for k in range(cycles)])[cycle]
+    outp = np.where(track, XCM, 0.86 + held_now / 2)
+    outn = np.where(track, XCM, 0.86 - held_now / 2)
+
+    inputs = {}
+    gates = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        now = blocks.COMMON + sign * level / 2
+        before = blocks.COMMON + sign * np.concatenate([[sampled[0]], sampled[:-1]])[cycle] / 2
+        w = now - blocks.COMMON
+        gates[side] = now + BOOST[0] + boost_slope * w + BOOST[2] * w ** 2 + MEMORY * (before - now)
+        inputs[side] = now
+
+    # Test plates change at each readout to the plate transfer of the sampled level
+    plate = np.full_like(time, 0.0)
+    for index in range(count):
+        h = held[blocks.sample_cycle(index)]
+        plate[time >= blocks.readout_cycle(index) * period] = plate_gain * h + PLATE_CUBIC * h ** 3
+    trk_e = np.where(track, 1.8, 0.0)
+    return {"time": time, "outp": outp, "outn": outn, "inp": inputs["p"], "inn": inputs["n"],
+            "xcore.xswitchp_gate": gates["p"], "xcore.xswitchn_gate": gates["n"],
+            "testp": 0.903 + plate / 2, "testn": 0.903 - plate / 2,
+            "trk_e": trk_e, "vcm": np.full_like(time, 0.903), "vdd": vdd}
+
+
+def test_core_known_answer():
+    result = extract.core(staircase(), 1.8)
+    assert result["held1"] == pytest.approx(GAIN, abs=1e-6)
+    assert result["held3"] == pytest.approx(CUBIC, abs=1e-5)
+    assert result["share"] == pytest.approx(SHARE, abs=1e-6)
+    assert result["sample_delay"] == pytest.approx(DELAY, abs=15e-12)
+    assert result["xcm"] == pytest.approx(XCM, abs=1e-9)
+    assert result["boost0"] == pytest.approx(BOOST[0], abs=1e-6)
+    assert result["boost1"] == pytest.approx(BOOST[1], abs=1e-6)
+    assert result["boost2"] == pytest.approx(BOOST[2], abs=1e-5)
+    assert result["boost_memory"] == pytest.approx(MEMORY, abs=1e-6)
+    assert result["plate1"] == pytest.approx(PLATE_GAIN, abs=1e-6)
+    assert result["plate3"] == pytest.approx(PLATE_CUBIC, abs=1e-5)
+    assert result["plate_common0"] == pytest.approx(0.903, abs=1e-9)
+
+
+def test_core_gain_doubled_fails():
+    with pytest.raises(extract.ExtractError, match="held gain"):
+        extract.core(staircase(gain=2 * GAIN), 1.8)
+
+
+def test_core_plate_sign_swapped_fails():
+    with pytest.raises(extract.ExtractError, match="test plate gain"):
+        extract.core(staircase(plate_gain=-PLATE_GAIN), 1.8)
+
+
+def test_core_boost_sign_swapped_fails():
+    with pytest.raises(extract.ExtractError, match="boosted gate"):
+        extract.core(staircase(boost_slope=-BOOST[1]), 1.8)
+
+
+def test_core_missing_vector_fails():
+    vectors = staircase()
+    del vectors["testn"]
+    with pytest.raises(extract.ExtractError, match="testn"):
+        extract.core(vectors, 1.8)
+
+
+def test_core_cut_short_fails():
+    vectors = staircase()
+    keep = vectors["time"] < 100e-9
+    with pytest.raises(extract.ExtractError):
+        extract.core({name: values[keep] for name, values in vectors.items()}, 1.8)
+
+
+# MAIN SWITCH
+def switch_sweep(coefficients, memory=-0.006):
+    level, drop = np.meshgrid(np.arange(*blocks.SWITCH_SWEEP), np.arange(-0.03, 0.0301, 0.0075))
+    level, drop = level.ravel(), drop.ravel()
+    w = level - blocks.COMMON
+    vectors = {"level": level, "drop": drop}
+    for side in ("p", "n"):
+        for number, step in enumerate(blocks.GATE_STEPS):
+            c = coefficients
+            current = (drop * (c[0] + c[1] * w + c[2] * w ** 2 + c[3] * w ** 3 + c[7] * step + c[8] * step * w)
+                       + drop ** 2 * (c[4] + c[5] * w) + c[6] * drop ** 3)
+            vectors[f"i(ba{side}{number})"] = current
+    return vectors
+
+
+SWITCH = (0.0145, -0.003, 0.0003, -0.0002, 0.0088, 0.0008, -0.157, 0.016, 0.002)
+
+
+def test_main_switch_known_answer():
+    result = extract.main_switch(switch_sweep(SWITCH), -0.006)
+    for order, value in enumerate(SWITCH[:7]):
+        assert result[f"main_p{order}"] == pytest.approx(value, rel=1e-6, abs=1e-9)
+        assert result[f"main_n{order}"] == pytest.approx(value, rel=1e-6, abs=1e-9)
+    assert result["main_p7"] == pytest.approx(SWITCH[7] * -0.006, rel=1e-6)
+
+
+def test_main_switch_sign_swapped_fails():
+    vectors = switch_sweep(SWITCH)
+    for name in list(vectors):
+        if name.startswith("i("):
+            vectors[name] = -vectors[name]
+    with pytest.raises(extract.ExtractError, match="main switch"):
+        extract.main_switch(vectors, -0.006)
+
+
+# EARLY SWITCH AND TIES
+def test_early_switch_known_answer():
+    difference = np.arange(-0.08, 0.0801, 0.002)
+    current = 0.02 * difference + 0.22 * difference ** 3
+    result = extract.early_switch({"difference": difference, "i(vsensep)": current})
+    assert result["early1"] == pytest.approx(0.02, rel=1e-6)
+    assert result["early3"] == pytest.approx(0.22, rel=1e-4)
+    assert abs(result["early2"]) < 1e-9
+
+
+def test_early_switch_sign_swapped_fails():
+    difference = np.arange(-0.08, 0.0801, 0.002)
+    with pytest.raises(extract.ExtractError, match="early switch"):
+        extract.early_switch({"difference": difference, "i(vsensep)": -0.02 * difference})
+
+
+def test_ties_known_answer():
+    level = np.arange(0.75, 1.0501, 0.005)
+    vectors = {"tie": level, "i(vsensetp)": 1.2e-3 * (level - 0.9), "i(vsensetn)": 1.3e-3 * (level - 0.9)}
+    assert extract.ties(vectors, 0.90)["tie"] == pytest.approx(1.25e-3, rel=1e-6)
+
+
+# CAPACITANCE MATRIX
+def matrix_columns(hold=1.57e-12, load=0.65e-12, sign=-1):
+    nodes = blocks.MATRIX_NODES
+    matrix = np.zeros((6, 6))
+    index = {name: number for number, name in enumerate(nodes)}
+    for a, x in (("ap", "outn"), ("an", "outp")):
+        matrix[index[a], index[x]] = matrix[index[x], index[a]] = sign * hold
+        matrix[index[a], index[a]] = hold + 0.08e-12
+        matrix[index[x], index[x]] = hold + load
+    for node in ("inp", "inn"):
+        matrix[index[node], index[node]] = 0.08e-12
+    return {driven: {"c_" + name: matrix[row, column] for row, name in enumerate(nodes)}
+            for column, driven in enumerate(nodes)}
+
+
+def test_track_network_known_answer():
+    result = extract.track_network(extract.capacitance(matrix_columns()))
+    assert result["inverse11"] == pytest.approx(1 / 1.65e-12, rel=1e-9)
+    assert result["inverse12"] == pytest.approx(0.0, abs=1.0)
+    assert result["coupling_p"] == pytest.approx(-1.57e-12, rel=1e-9)
+    assert result["coupling_n"] == pytest.approx(1.57e-12, rel=1e-9)
+
+
+def test_track_network_sign_swapped_fails():
+    with pytest.raises(extract.ExtractError, match="hold capacitors"):
+        extract.track_network(extract.capacitance(matrix_columns(sign=1)))
+
+
+def test_capacitance_column_missing_fails():
+    columns = matrix_columns()
+    del columns["an"]
+    with pytest.raises(extract.ExtractError, match="column an"):
+        extract.capacitance(columns)
+
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "column.txt"
+    path.write_text(" frequency c_inp\n 1e7 nonsense\n")
+    with pytest.raises(extract.ExtractError, match="not a number"):
+        extract.read_columns(str(path))
+    path.write_text("")
+    with pytest.raises(extract.ExtractError, match="no data"):
+        extract.read_columns(str(path))
+
+
+# PAD BUFFERS
+def buffer_sample(step_p=0.0, step_n=0.0, offset=0.002):
+    level = np.round(np.arange(0.65, 1.1501, 0.01), 6)
+    bend_p = step_p * (level > 0.9)
+    bend_n = step_n * (level > 0.9)
+    return {"in": level, "outp": level * 0.999 + offset + bend_p, "outn": level * 0.999 - offset + bend_n}
+
+
+@pytest.mark.parametrize("worst", [3, 17])
+def test_buffers_pick_the_worst_sample(worst):
+    samples = [buffer_sample(step_p=1e-5 * (k % 5)) for k in range(blocks.BUFFER_SAMPLES)]
+    samples[worst] = buffer_sample(step_n=3e-4)
+    other = 20 if worst == 3 else 2
+    samples[other] = buffer_sample(step_p=2e-4)
+    result = extract.buffers(samples)
+    assert result["buffer_sample"] == worst
+    level = samples[worst]["in"]
+    assert result["buffer_n"] == pytest.approx(list(samples[worst]["outn"] - level))
+
+
+def test_buffers_count_checked():
+    with pytest.raises(extract.ExtractError, match="buffer samples"):
+        extract.buffers([buffer_sample()] * 3)
+
+
+def test_buffers_inverted_fails():
+    samples = [buffer_sample() for _ in range(blocks.BUFFER_SAMPLES)]
+    samples[5] = dict(samples[5], outp=1.8 - samples[5]["in"])
+    with pytest.raises(extract.ExtractError, match="does not follow"):
+        extract.buffers(samples)
+
+
+# SETTLING AND DROOP
+def test_settling_known_answer():
+    time = np.arange(0.0, 620e-9, 0.1e-9)
+    pad = np.where(time < 20e-9, 0.77, 1.03 - 0.26 * np.exp(-(time - 20e-9) / 21e-9))
+    assert extract.settling({"time": time, "pad": pad})["buffer_tau"] == pytest.approx(21e-9, rel=0.01)
+
+
+def test_settling_no_step_fails():
+    time = np.arange(0.0, 620e-9, 0.1e-9)
+    with pytest.raises(extract.ExtractError, match="did not follow"):
+        extract.settling({"time": time, "pad": np.full_like(time, 0.9)})
+
+
+def test_droop_known_answer():
+    level = np.arange(0.70, 1.101, 0.02)
+    capacitance = 0.29e-12
+    vectors = {"testp": level, "i(vplatep)": capacitance * (-12.0 - 5.0 * (level - 0.9)),
+               "i(bplaten)": capacitance * (-12.0 - 5.0 * (0.9 - level))}
+    result = extract.droop(vectors, capacitance, 0.9)
+    at = 1.0
+    assert result["droop_p0"] + at * result["droop_p1"] + at * at * result["droop_p2"] == pytest.approx(-12.5)
+    assert result["droop_n0"] + at * result["droop_n1"] + at * at * result["droop_n2"] == pytest.approx(-12.5)
+
+
+# WHOLE FOLDER
+def test_missing_block_fails(tmp_path):
+    assert extract.main(["extract", str(tmp_path), str(tmp_path / "parameters.txt")]) == 1
+    assert not (tmp_path / "parameters.txt").exists()
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "core").mkdir()
+    shutil.copy(os.path.join(CASES, "garbled.raw"), tmp_path / "core" / "core.raw")
+    assert extract.main(["extract", str(tmp_path), str(tmp_path / "parameters.txt")]) == 1
+
+
+# MODEL IN ICARUS
+def parameter_file(path, drop=None):
+    values = {
+        "vdd": 1.8, "vcm": 0.903, "source_ohm": 50, "sample_delay": 0.23e-9, "common": 0.9,
+        "drop_limit": 0.03, "xcm": 0.902, "held_common": 0.86, "share": 0.82,
+        "inverse11": 1 / 1.65e-12, "inverse12": 0.0, "inverse21": 0.0, "inverse22": 1 / 1.65e-12,
+        "coupling_p": -1.57e-12, "coupling_n": 1.57e-12, "tie": 1.2e-3,
+        "buffer_start": 0.65, "buffer_step": 0.01, "buffer_tau": 21e-9,
+        "held": [0.0, 0.70, 0.0, 0.0], "main_p": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0],
+        "main_n": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0], "early": [0.02, 0, 0.2, 0, 0],
+        "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0],
+        "droop_n": [0, 0, 0],
+    }
+    if drop:
+        del values[drop]
+    lines = [name + " " + (" ".join(str(v) for v in value) if isinstance(value, list) else str(value))
+             for name, value in values.items()]
+    lines += ["buffer_p 51 " + " ".join(["0.001"] * 51), "buffer_n 51 " + " ".join(["-0.001"] * 51)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(tmp_path, drop=None):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    binary = tmp_path / "model.vvp"
+    sources = [os.path.join(ROOT, name) for name in ("model/track_hold.sv", "model/track_hold_tb.sv",
+                                                      "rtl/decimator.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, check=True)
+    parameter_file(tmp_path / "parameters.txt", drop)
+    output = tmp_path / "held.txt"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={tmp_path / 'parameters.txt'}",
+                             "+record=held", "+points=8", "+cycles=3", f"+out={output}"],
+                            capture_output=True, text=True, timeout=60)
+    return result, output
+
+
+def test_model_runs_in_icarus(tmp_path):
+    result, output = run_model(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    held = np.loadtxt(output)
+    assert held.size == 8
+    # 3 cycles in 8 held samples of the 0.5 V differential amplitude: gain
+    # 0.70 less the track network's small loss, and no other content
+    phase = 2 * math.pi * 3 / 8 * (np.arange(8) + 17 + 0.523)
+    basis = np.column_stack([np.sin(phase), np.cos(phase)])
+    fit, *_ = np.linalg.lstsq(basis, held, rcond=None)
+    assert math.hypot(*fit) == pytest.approx(0.35, rel=0.01)
+    assert np.max(np.abs(held - basis @ fit)) < 1e-3
+
+
+def test_model_missing_parameter_fails(tmp_path):
+    result, output = run_model(tmp_path, drop="tie")
+    assert "parameter tie missing" in result.stdout + result.stderr
+    assert not output.exists() or output.read_text().strip() == ""
