@@ -54,15 +54,19 @@ def run_blocks(folder, header, netlist):
     shared = {"replica.spice": replica, "operating.spice": blocks.operating_text(operating)}
 
     switches, switches_control = blocks.switches_text()
+    early, early_control = blocks.early_text()
     track = blocks.start(template("track_block.sp"), os.path.join(blocks_folder, "track"), header, netlist,
-                         dict(shared, **{"switches.spice": switches, "switches.control": switches_control}))
+                         dict(shared, **{"switches.spice": switches, "switches.control": switches_control,
+                                         "early.spice": early, "early.control": early_control}))
     blocks.finish(track, ["main.raw", "early.raw", "ties.raw"])
 
     circuit, control = blocks.capacitance_text(operating)
     matrix = blocks.start(template("capacitance_block.sp"), os.path.join(blocks_folder, "capacitance"),
                           header, netlist,
                           dict(shared, **{"capacitance.spice": circuit, "capacitance.control": control}))
-    blocks.finish(matrix, [f"column_{name}.txt" for name in blocks.MATRIX_NODES])
+    blocks.finish(matrix, [f"column_{name}.txt" for name in blocks.MATRIX_NODES]
+                  + [f"level_{number}_{name}.txt" for number in range(len(blocks.MATRIX_LEVELS))
+                     for name in ("inp", "ap", "an", "inn")])
 
     # One run a mismatch sample, each with its own header and fixed seed
     for sample in range(blocks.BUFFER_SAMPLES):

@@ -22,11 +22,13 @@ EDGE = 100e-12
 # Nodes whose capacitance matrix the model needs, in its own order.
 MATRIX_NODES = ("inp", "ap", "outn", "outp", "an", "inn")
 MATRIX_FREQUENCY = 10e6
+MATRIX_LEVELS = (0.65, 0.775, 1.025, 1.15)   # input and bottom plates, for their own capacitance
 
 # DC SWEEPS
 SWITCH_SWEEP = (0.55, 1.25, 0.01)      # input level, V
 DROP_SWEEP = (-0.03, 0.03, 0.0075)     # across the switch, V
 GATE_STEPS = (-0.01, 0.0, 0.01)        # gate against its boosted level, V
+EARLY_COMMON_STEPS = (-0.02, 0.0, 0.02)  # top plates' common mode against its measured level, V
 BUFFER_SAMPLES = 30
 
 
@@ -172,6 +174,17 @@ def switches_text():
     return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
 
 
+def early_text():
+    circuit, currents = [], []
+    for number, step in enumerate(EARLY_COMMON_STEPS):
+        circuit.append(f"bxp{number} xp{number} 0 v = {{xcm}} + {step:g} + v(difference)/2")
+        circuit.append(f"bxn{number} xn{number} 0 v = {{xcm}} + {step:g} - v(difference)/2")
+        circuit.append(f"vsense{number} xp{number} xpe{number} 0")
+        circuit.append(f"xearly{number} xpe{number} xn{number} vdd 0 early")
+        currents.append(f"i(vsense{number})")
+    return "\n".join(circuit) + "\n", "write early.raw v(difference) " + " ".join(currents) + "\n"
+
+
 def mismatch_header(header, seed):
     """The corner's header with the kit's mismatch switched on and the sample's own seed."""
     with open(header) as handle:
@@ -203,6 +216,19 @@ def capacitance_text(operating):
         for name in MATRIX_NODES:
             control.append(f"let c_{name} = -imag(i(vf_{name}))/{omega:.12g}")
         control.append(f"wrdata column_{driven}.txt " + " ".join(f"c_{name}" for name in MATRIX_NODES))
+
+    # Own capacitance of the inputs and bottom plates at other levels, all
+    # four nodes moved together
+    control.append(f"alter @vf_{MATRIX_NODES[-1]}[acmag] = 0")
+    for number, level in enumerate(MATRIX_LEVELS):
+        for name in ("inp", "ap", "an", "inn"):
+            control.append(f"alter vf_{name} = {level:g}")
+        for driven in ("inp", "ap", "an", "inn"):
+            control.append(f"alter @vf_{driven}[acmag] = 1")
+            control.append(f"ac lin 1 {MATRIX_FREQUENCY:g} {MATRIX_FREQUENCY:g}")
+            control.append(f"let c_{driven} = -imag(i(vf_{driven}))/{omega:.12g}")
+            control.append(f"wrdata level_{number}_{driven}.txt c_{driven}")
+            control.append(f"alter @vf_{driven}[acmag] = 0")
     return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
 
 

@@ -18,7 +18,7 @@ GAIN_RANGE = (0.5, 1.0)
 PLATE_GAIN_RANGE = (0.5, 1.0)       # plate difference against the held difference
 SAMPLING_WINDOW = (4e-9, 7e-9)      # trk_e fall after the start of a cycle
 TRACK_WINDOW = (3.5e-9, 4.9e-9)     # boosted gate read here in each track phase
-BEFORE_SAMPLING = 50e-12
+BEFORE_SAMPLING = 100e-12     # clear of the kick that the falling trk_e gives the top plates
 
 
 class ExtractError(ValueError):
@@ -86,12 +86,19 @@ def core(vectors, vdd):
         raise ExtractError(f"share factor {share:.4f} out of range")
 
     # SAMPLING INSTANT
-    # trk_e crosses half the supply; the top plates' common mode just before it
+    # trk_e crosses half the supply. The top plates' common mode just before
+    # it moves with the square of this level and of the one before, through
+    # the main switches' injection and the charge that the ties draw from vcm.
+    starts = np.concatenate([clear, sample])
     instants = np.array([_falling(time, _vector(vectors, "trk_e"), vdd / 2,
                                   start + SAMPLING_WINDOW[0], start + SAMPLING_WINDOW[1])
-                         for start in clear])
+                         for start in starts])
     common = 0.5 * (_at(vectors, "outp", instants - BEFORE_SAMPLING)
                     + _at(vectors, "outn", instants - BEFORE_SAMPLING))
+    now = np.concatenate([levels, levels])
+    before = np.concatenate([np.concatenate([levels[:1], levels[:-1]]), levels])
+    common_fit, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(now), now ** 2, before ** 2]), common,
+                                     rcond=None)
     held_common = 0.5 * (_at(vectors, "outp", clear + blocks.HELD_READ)
                          + _at(vectors, "outn", clear + blocks.HELD_READ))
 
@@ -134,9 +141,9 @@ def core(vectors, vdd):
     parameters.update({
         "vdd": vdd,
         "vcm": float(np.mean(_at(vectors, "vcm", clear + blocks.HELD_READ))),
-        "sample_delay": float(np.mean(instants - clear) - period / 2),
+        "sample_delay": float(np.mean(instants - starts) - period / 2),
         "xcm": float(np.mean(common)),
-        "xcm_level2": float(np.polynomial.polynomial.polyfit(levels ** 2, common, 1)[1]),
+        "top_common0": common_fit[0], "top_common1": common_fit[1], "top_common2": common_fit[2],
         "held_common": float(np.mean(held_common)),
         "share": share,
         "held_residual": held_residual,
@@ -190,19 +197,29 @@ def main_switch(vectors, memory):
 
 
 def early_switch(vectors):
-    """Early switch current from xp to xn against xp - xn: coefficients of v to v^5."""
+    """Early switch current from xp to xn against v = xp - xn: coefficients of v to v^5 at the
+    measured common mode, and the relative change of the linear term per volt of common mode."""
     difference = _vector(vectors, "difference")
-    current = _vector(vectors, "i(vsensep)")
     if difference.size < 20:
         raise ExtractError("early switch: sweep cut short")
     basis = np.column_stack([difference ** order for order in range(1, 6)])
-    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
-    residual = float(np.max(np.abs(current - basis @ coefficients)))
-    if not 1e-4 < coefficients[0] < 1.0:
-        raise ExtractError(f"early switch: {1 / coefficients[0]:.1f} ohm at zero")
-    if residual > 0.01 * float(np.max(np.abs(current))):
-        raise ExtractError(f"early switch: fit misses by {residual:.3g} A")
-    return {f"early{order + 1}": value for order, value in enumerate(coefficients)}
+    fits = []
+    for number, _ in enumerate(blocks.EARLY_COMMON_STEPS):
+        current = _vector(vectors, f"i(vsense{number})")
+        coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+        residual = float(np.max(np.abs(current - basis @ coefficients)))
+        if not 1e-4 < coefficients[0] < 1.0:
+            raise ExtractError(f"early switch: {1 / coefficients[0]:.1f} ohm at zero")
+        if residual > 0.01 * float(np.max(np.abs(current))):
+            raise ExtractError(f"early switch: fit misses by {residual:.3g} A")
+        fits.append(coefficients)
+    middle = blocks.EARLY_COMMON_STEPS.index(0.0)
+    steps = np.array(blocks.EARLY_COMMON_STEPS)
+    linear = np.array([fit[0] for fit in fits])
+    slope = np.polynomial.polynomial.polyfit(steps, linear, 1)[1] / linear[middle]
+    result = {f"early{order + 1}": value for order, value in enumerate(fits[middle])}
+    result["early_common"] = slope
+    return result
 
 
 def ties(vectors, xcm):
@@ -253,18 +270,40 @@ def capacitance(columns):
 
 
 def track_network(matrix):
-    """Inverse of the bottom plates' capacitance block, and the top plates' coupling to them."""
+    """Bottom plates' capacitance block and its couplings to the inputs and top plates."""
     index = {name: number for number, name in enumerate(blocks.MATRIX_NODES)}
     ap, an, xp, xn = index["ap"], index["an"], index["outn"], index["outp"]
-    plates = matrix[np.ix_([ap, an], [ap, an])]
-    inverse = np.linalg.inv(plates)
+    inp, inn = index["inp"], index["inn"]
     coupling = [matrix[xp, ap] - matrix[xn, ap], matrix[xp, an] - matrix[xn, an]]
     hold = -matrix[xp, ap]
     if not 0.5e-12 < hold < 5e-12 or coupling[0] >= 0 or coupling[1] <= 0:
         raise ExtractError("capacitance matrix does not show the hold capacitors")
-    return {"inverse11": inverse[0, 0], "inverse12": inverse[0, 1],
-            "inverse21": inverse[1, 0], "inverse22": inverse[1, 1],
+    return {"bottom_pn": matrix[ap, an], "bottom_np": matrix[an, ap],
+            "cross_p": matrix[ap, inp], "cross_n": matrix[an, inn],
             "coupling_p": coupling[0], "coupling_n": coupling[1]}
+
+
+def own_capacitance(matrix, levels):
+    """Quadratic fits of each input's and bottom plate's own capacitance against its level.
+
+    levels maps a level in V to the own capacitances there, keyed by node."""
+    index = {name: number for number, name in enumerate(blocks.MATRIX_NODES)}
+    points = {blocks.COMMON: {name: matrix[index[name], index[name]] for name in ("inp", "ap", "an", "inn")}}
+    points.update(levels)
+    x = np.array(sorted(points)) - blocks.COMMON
+    result = {}
+    for name, key in (("inp", "input_p"), ("inn", "input_n"), ("ap", "bottom_p"), ("an", "bottom_n")):
+        try:
+            y = np.array([points[level]["c_" + name if level != blocks.COMMON else name]
+                          for level in sorted(points)])
+        except KeyError as error:
+            raise ExtractError(f"own capacitance of {name} missing at a level") from error
+        if np.any(y <= 0):
+            raise ExtractError(f"own capacitance of {name} is not positive")
+        fit, _ = _fit(x, y, 2)
+        for order, value in enumerate(fit):
+            result[f"{key}{order}"] = value
+    return result
 
 
 # PAD BUFFERS
@@ -364,7 +403,14 @@ def parameters(folder):
     result.update(early_switch(read_raw(path("track", "early.raw"))))
     result.update(ties(read_raw(path("track", "ties.raw")), result["xcm"]))
     columns = {name: read_columns(path("capacitance", f"column_{name}.txt")) for name in blocks.MATRIX_NODES}
-    result.update(track_network(capacitance(columns)))
+    matrix = capacitance(columns)
+    result.update(track_network(matrix))
+    levels = {}
+    for number, level in enumerate(blocks.MATRIX_LEVELS):
+        levels[level] = {}
+        for name in ("inp", "ap", "an", "inn"):
+            levels[level].update(read_columns(path("capacitance", f"level_{number}_{name}.txt")))
+    result.update(own_capacitance(matrix, levels))
     result.update(buffers([read_raw(path("buffer", f"sample{sample}", "buffers.raw"))
                            for sample in range(blocks.BUFFER_SAMPLES)]))
     result.update(settling(read_raw(path("settle", "settle.raw"))))
@@ -377,10 +423,11 @@ def parameters(folder):
 
 # Scalars and lists that the model reads, in the file's order
 MODEL_SCALARS = ("vdd", "vcm", "source_ohm", "sample_delay", "common", "drop_limit", "xcm", "held_common", "share",
-                 "inverse11", "inverse12", "inverse21", "inverse22", "coupling_p", "coupling_n", "tie",
-                 "buffer_start", "buffer_step", "buffer_tau")
+                 "bottom_pn", "bottom_np", "cross_p", "cross_n", "coupling_p", "coupling_n", "tie",
+                 "early_common", "buffer_start", "buffer_step", "buffer_tau")
 MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),
-               ("plate_common", 3), ("droop_p", 3), ("droop_n", 3))
+               ("plate_common", 3), ("droop_p", 3), ("droop_n", 3), ("input_p", 3), ("input_n", 3),
+               ("bottom_p", 3), ("bottom_n", 3), ("top_common", 3))
 MODEL_LIST_START = {"early": 1}
 
 

@@ -17,12 +17,10 @@ vdrop drop 0 0
 .include switches.spice
 
 * EARLY SWITCH AND TIES
-* Top plates either side of their common mode at the sampling instant
+* Top plates either side of their common mode at the sampling instant, and
+* of that common mode moved by a step either way
 vdifference difference 0 0
-bxp xp 0 v = {xcm} + v(difference)/2
-bxn xn 0 v = {xcm} - v(difference)/2
-vsensep xp xpe 0
-xearly xpe xn vdd 0 early
+.include early.spice
 vtie tie 0 {xcm}
 vsensetp tie tiep 0
 vsensetn tie tien 0
@@ -33,7 +31,7 @@ xtien tien vcm vdd 0 tie_n
 set num_threads=1
 .include switches.control
 dc vdifference -0.08 0.08 0.002
-write early.raw i(vsensep) v(difference)
+.include early.control
 dc vtie 0.75 1.05 0.005
 write ties.raw i(vsensetp) i(vsensetn) v(tie)
 .endc

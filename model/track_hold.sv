@@ -24,8 +24,13 @@ module track_hold (
   real common = Unset, xcm = Unset, held_common = Unset, share = Unset;
   real held[4];                      // held difference against bottom-plate difference
   real main_p[9], main_n[9];         // switch current against level, drop and boost memory
-  real inverse11 = Unset, inverse12 = Unset, inverse21 = Unset, inverse22 = Unset;
+  real bottom_pn = Unset, bottom_np = Unset;  // capacitance between the bottom plates
+  real cross_p = Unset, cross_n = Unset;      // bottom plate to its own input
   real coupling_p = Unset, coupling_n = Unset;
+  real input_p[3], input_n[3];       // own capacitance of each input against its level
+  real bottom_cap_p[3], bottom_cap_n[3];  // own capacitance of each bottom plate against its level
+  real top_common[3];                // top plates' common mode against this and the last level squared
+  real early_common = Unset;         // early switch conductance change per volt of common mode
   real early[5];                     // early switch current against xp - xn
   real tie = Unset;
   real plate[4], plate_common[3];    // test plates against the held difference
@@ -50,6 +55,7 @@ module track_hold (
   real track_length = 0.0;          // of the previous track phase, ns
   real window;                      // integrated end of each track phase, ns
   real held_now = 0.0;
+  real last_difference = 0.0;        // bottom-plate difference at the last sampling instant
   real plate_target_p, plate_target_n, plate_time;
   logic plate_pending = 1'b0;
   real plate_value_p, plate_value_n;
@@ -76,7 +82,8 @@ module track_hold (
     if (fd == 0) $fatal(1, "track_hold: cannot open %s", path);
     for (int i = 0; i < 4; i++) begin held[i] = Unset; plate[i] = Unset; end
     for (int i = 0; i < 3; i++) begin
-      plate_common[i] = Unset; droop_p[i] = Unset; droop_n[i] = Unset;
+      plate_common[i] = Unset; droop_p[i] = Unset; droop_n[i] = Unset; input_p[i] = Unset;
+      input_n[i] = Unset; bottom_cap_p[i] = Unset; bottom_cap_n[i] = Unset; top_common[i] = Unset;
     end
     for (int i = 0; i < 9; i++) begin main_p[i] = Unset; main_n[i] = Unset; end
     for (int i = 0; i < 5; i++) early[i] = Unset;
@@ -98,6 +105,16 @@ module track_hold (
         `READ_LIST(droop_p, 3)
       end else if (name == "droop_n") begin
         `READ_LIST(droop_n, 3)
+      end else if (name == "input_p") begin
+        `READ_LIST(input_p, 3)
+      end else if (name == "input_n") begin
+        `READ_LIST(input_n, 3)
+      end else if (name == "bottom_p") begin
+        `READ_LIST(bottom_cap_p, 3)
+      end else if (name == "bottom_n") begin
+        `READ_LIST(bottom_cap_n, 3)
+      end else if (name == "top_common") begin
+        `READ_LIST(top_common, 3)
       end else if (name == "buffer_p" || name == "buffer_n") begin
         code = $fscanf(fd, "%d", count);
         if (code != 1 || count < 2 || count > TableSize)
@@ -121,10 +138,11 @@ module track_hold (
         else if (name == "xcm") xcm = value;
         else if (name == "held_common") held_common = value;
         else if (name == "share") share = value;
-        else if (name == "inverse11") inverse11 = value;
-        else if (name == "inverse12") inverse12 = value;
-        else if (name == "inverse21") inverse21 = value;
-        else if (name == "inverse22") inverse22 = value;
+        else if (name == "bottom_pn") bottom_pn = value;
+        else if (name == "bottom_np") bottom_np = value;
+        else if (name == "cross_p") cross_p = value;
+        else if (name == "cross_n") cross_n = value;
+        else if (name == "early_common") early_common = value;
         else if (name == "coupling_p") coupling_p = value;
         else if (name == "coupling_n") coupling_n = value;
         else if (name == "tie") tie = value;
@@ -141,14 +159,16 @@ module track_hold (
     check(sample_delay, "sample_delay"); check(common, "common"); check(xcm, "xcm");
     check(drop_limit, "drop_limit");
     check(held_common, "held_common"); check(share, "share");
-    check(inverse11, "inverse11"); check(inverse12, "inverse12");
-    check(inverse21, "inverse21"); check(inverse22, "inverse22");
+    check(bottom_pn, "bottom_pn"); check(bottom_np, "bottom_np"); check(cross_p, "cross_p");
+    check(cross_n, "cross_n"); check(early_common, "early_common");
     check(coupling_p, "coupling_p"); check(coupling_n, "coupling_n"); check(tie, "tie");
     check(buffer_start, "buffer_start"); check(buffer_step, "buffer_step");
     check(buffer_tau, "buffer_tau");
     for (int i = 0; i < 4; i++) begin check(held[i], "held"); check(plate[i], "plate"); end
     for (int i = 0; i < 3; i++) begin
       check(plate_common[i], "plate_common"); check(droop_p[i], "droop_p"); check(droop_n[i], "droop_n");
+      check(input_p[i], "input_p"); check(input_n[i], "input_n"); check(bottom_cap_p[i], "bottom_p");
+      check(bottom_cap_n[i], "bottom_n"); check(top_common[i], "top_common");
     end
     for (int i = 0; i < 9; i++) begin check(main_p[i], "main_p"); check(main_n[i], "main_n"); end
     for (int i = 0; i < 5; i++) check(early[i], "early");
@@ -158,7 +178,7 @@ module track_hold (
 
   initial begin
     read_parameters();
-    window = 12.0e9 * (source_ohm + 1.0 / main_p[0]) / inverse11;
+    window = 12.0e9 * (source_ohm + 1.0 / main_p[0]) * bottom_cap_p[0];
     ready = 1'b1;
     bottom_p = common;
     bottom_n = common;
@@ -185,13 +205,19 @@ module track_hold (
 
   // MAIN SWITCH
   // Current i from the source through 50 ohm and the switch into the bottom
-  // plate, i = f(in, in - a) with in = source - R i, solved by Newton's method
+  // plate, i = f(in, in - a) with in = source - R (i + Cin dsource/dt),
+  // solved by Newton's method
   // from the last step's current. The drop terms are held at the edge of the
   // fitted range, which only the first nanosecond of a track phase leaves.
-  function automatic real switch_current(input real source, input real bottom, input real previous,
-                                         input real start, input bit side_n);
+  function automatic real switch_current(input real source, input real source_slope, input real bottom,
+                                         input real previous, input real start, input bit side_n);
     real c0, c1, c2, c3, c4, c5, c6, c7, c8;
-    real i, level, w, u, clipped, memory, conductance, value, slope_w, slope_u;
+    real i, level, w, u, clipped, memory, conductance, value, slope_w, slope_u, charging, d0, d1, d2;
+    if (side_n) begin
+      d0 = input_n[0]; d1 = input_n[1]; d2 = input_n[2];
+    end else begin
+      d0 = input_p[0]; d1 = input_p[1]; d2 = input_p[2];
+    end
     if (side_n) begin
       c0 = main_n[0]; c1 = main_n[1]; c2 = main_n[2]; c3 = main_n[3]; c4 = main_n[4];
       c5 = main_n[5]; c6 = main_n[6]; c7 = main_n[7]; c8 = main_n[8];
@@ -200,8 +226,12 @@ module track_hold (
       c5 = main_p[5]; c6 = main_p[6]; c7 = main_p[7]; c8 = main_p[8];
     end
     i = start;
+    w = source - common;
     repeat (2) begin
-      level = source - source_ohm * i;
+      // The input's own capacitance draws its current through the source
+      // resistor too, taken at the last level and the source's slope.
+      charging = 1.0e9 * source_slope * (d0 + w * (d1 + w * d2));
+      level = source - source_ohm * (i + charging);
       w = level - common;
       u = level - bottom;
       clipped = u > drop_limit ? drop_limit : (u < -drop_limit ? -drop_limit : u);
@@ -221,19 +251,32 @@ module track_hold (
   // Bottom plates through the inverse of their capacitance block; the top
   // plates sit at their common mode, joined by the early switch.
   task automatic slopes(input real bottom_p_now, input real bottom_n_now, input real source_p,
-                        input real source_n, output real slope_p, output real slope_n);
-    current_p = switch_current(source_p, bottom_p_now, previous_p, current_p, 1'b0);
-    current_n = switch_current(source_n, bottom_n_now, previous_n, current_n, 1'b1);
-    slope_p = 1.0e-9 * (inverse11 * current_p + inverse12 * current_n);
-    slope_n = 1.0e-9 * (inverse21 * current_p + inverse22 * current_n);
+                        input real source_n, input real slope_source_p, input real slope_source_n,
+                        output real slope_p, output real slope_n);
+    real wp, wn, own_p, own_n, drive_p, drive_n, determinant;
+    current_p = switch_current(source_p, slope_source_p, bottom_p_now, previous_p, current_p, 1'b0);
+    current_n = switch_current(source_n, slope_source_n, bottom_n_now, previous_n, current_n, 1'b1);
+    wp = bottom_p_now - common;
+    wn = bottom_n_now - common;
+    own_p = bottom_cap_p[0] + wp * (bottom_cap_p[1] + wp * bottom_cap_p[2]);
+    own_n = bottom_cap_n[0] + wn * (bottom_cap_n[1] + wn * bottom_cap_n[2]);
+    drive_p = current_p - 1.0e9 * cross_p * slope_source_p;
+    drive_n = current_n - 1.0e9 * cross_n * slope_source_n;
+    determinant = own_p * own_n - bottom_pn * bottom_np;
+    slope_p = 1.0e-9 * (own_n * drive_p - bottom_pn * drive_n) / determinant;
+    slope_n = 1.0e-9 * (own_p * drive_n - bottom_np * drive_p) / determinant;
   endtask
 
   task automatic advance(input real to_time, input real source_p, input real source_n);
     real h, slope_p1, slope_n1, slope_p2, slope_n2;
+    real rate_p, rate_n;
     h = to_time - last_time;
     if (h <= 0.0) return;
-    slopes(bottom_p, bottom_n, last_p, last_n, slope_p1, slope_n1);
-    slopes(bottom_p + h * slope_p1, bottom_n + h * slope_n1, source_p, source_n, slope_p2, slope_n2);
+    rate_p = (source_p - last_p) / h;
+    rate_n = (source_n - last_n) / h;
+    slopes(bottom_p, bottom_n, last_p, last_n, rate_p, rate_n, slope_p1, slope_n1);
+    slopes(bottom_p + h * slope_p1, bottom_n + h * slope_n1, source_p, source_n, rate_p, rate_n,
+           slope_p2, slope_n2);
     bottom_p = bottom_p + 0.5 * h * (slope_p1 + slope_p2);
     bottom_n = bottom_n + 0.5 * h * (slope_n1 + slope_n2);
     last_time = to_time;
@@ -244,14 +287,19 @@ module track_hold (
   // EARLY SWITCH AT THE SAMPLING INSTANT
   // 2 Ie(v) + Gtie v equals the difference of the currents through the hold
   // capacitors into the two top plates.
-  function automatic real top_difference(input real slope_p, input real slope_n);
-    real target, v, value, slope;
+  // The top plates' common mode at the instant follows the square of this
+  // sample and of the last, and sets the early switch's conductance.
+  function automatic real top_difference(input real slope_p, input real slope_n, input real level,
+                                         input real last_level);
+    real target, v, value, slope, scale, top;
+    top = top_common[0] + top_common[1] * level * level + top_common[2] * last_level * last_level;
+    scale = 1.0 + early_common * (top - xcm);
     target = -1.0e9 * (coupling_p * slope_p + coupling_n * slope_n);
-    v = target / (2.0 * early[0] + tie);
+    v = target / (2.0 * scale * early[0] + tie);
     repeat (4) begin
-      value = 2.0 * (v * (early[0] + v * (early[1] + v * (early[2] + v * (early[3] + v * early[4])))))
+      value = 2.0 * scale * (v * (early[0] + v * (early[1] + v * (early[2] + v * (early[3] + v * early[4])))))
               + tie * v - target;
-      slope = 2.0 * (early[0] + v * (2.0 * early[1] + v * (3.0 * early[2] + v * (4.0 * early[3]
+      slope = 2.0 * scale * (early[0] + v * (2.0 * early[1] + v * (3.0 * early[2] + v * (4.0 * early[3]
               + 5.0 * v * early[4])))) + tie;
       v = v - value / slope;
     end
@@ -263,7 +311,7 @@ module track_hold (
   // constants, so only its last twelve are integrated, from the bottom plates
   // at the source. The previous phase's length places them.
   always @(posedge trk_e) begin : track_phase
-    real fraction, source_p, source_n, slope_p, slope_n, difference, top, wait_for;
+    real fraction, source_p, source_n, slope_p, slope_n, difference, top, wait_for, rate_p, rate_n;
     rise_time = $realtime;
     outp = xcm;
     outn = xcm;
@@ -286,10 +334,13 @@ module track_hold (
         fraction = (fall_time - last_time) / ($realtime - last_time);
         source_p = last_p + fraction * (inp - last_p);
         source_n = last_n + fraction * (inn - last_n);
+        rate_p = (inp - last_p) / ($realtime - last_time);
+        rate_n = (inn - last_n) / ($realtime - last_time);
         advance(fall_time, source_p, source_n);
-        slopes(bottom_p, bottom_n, source_p, source_n, slope_p, slope_n);
-        top = top_difference(slope_p, slope_n);
+        slopes(bottom_p, bottom_n, source_p, source_n, rate_p, rate_n, slope_p, slope_n);
         difference = bottom_p - bottom_n;
+        top = top_difference(slope_p, slope_n, difference, last_difference);
+        last_difference = difference;
         held_now = held[0] + difference * (held[1] + difference * (held[2] + difference * held[3])) - top;
         previous_p = source_p - source_ohm * current_p;
         previous_n = source_n - source_ohm * current_n;
