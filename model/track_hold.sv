@@ -38,7 +38,7 @@ module track_hold (
   real buffer_start = Unset, buffer_step = Unset, buffer_tau = Unset;
   real buffer_p[TableSize], buffer_n[TableSize];
   int buffer_points = 0;
-  real step = 0.05;                  // integration step in ns, +step= to change
+  real step = 0.1;                   // integration step in ns, +step= to change
   real drop_limit = Unset;
 
   // STATE

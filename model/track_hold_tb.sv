@@ -30,7 +30,7 @@ module track_hold_tb;
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "track_hold_tb: no +cycles=");
     if (!$value$plusargs("out=%s", path)) $fatal(1, "track_hold_tb: no +out=");
     if (!$value$plusargs("decimation=%d", decimation)) decimation = 1;
-    step = 0.025;
+    step = 0.1;
     void'($value$plusargs("step=%f", step));
     frequency = SampleRate * cycles / (points * decimation);
     fd = $fopen(path, "w");

@@ -150,19 +150,25 @@ def test_main_switch_sign_swapped_fails():
 
 
 # EARLY SWITCH AND TIES
-def test_early_switch_known_answer():
+def early_sweep(linear=0.02, cubic=0.22, sensitivity=-5.0):
     difference = np.arange(-0.08, 0.0801, 0.002)
-    current = 0.02 * difference + 0.22 * difference ** 3
-    result = extract.early_switch({"difference": difference, "i(vsensep)": current})
+    vectors = {"difference": difference}
+    for number, step in enumerate(blocks.EARLY_COMMON_STEPS):
+        vectors[f"i(vsense{number})"] = linear * (1 + sensitivity * step) * difference + cubic * difference ** 3
+    return vectors
+
+
+def test_early_switch_known_answer():
+    result = extract.early_switch(early_sweep())
     assert result["early1"] == pytest.approx(0.02, rel=1e-6)
     assert result["early3"] == pytest.approx(0.22, rel=1e-4)
     assert abs(result["early2"]) < 1e-9
+    assert result["early_common"] == pytest.approx(-5.0, rel=1e-6)
 
 
 def test_early_switch_sign_swapped_fails():
-    difference = np.arange(-0.08, 0.0801, 0.002)
     with pytest.raises(extract.ExtractError, match="early switch"):
-        extract.early_switch({"difference": difference, "i(vsensep)": -0.02 * difference})
+        extract.early_switch(early_sweep(linear=-0.02, cubic=0.0))
 
 
 def test_ties_known_answer():
@@ -188,10 +194,31 @@ def matrix_columns(hold=1.57e-12, load=0.65e-12, sign=-1):
 
 def test_track_network_known_answer():
     result = extract.track_network(extract.capacitance(matrix_columns()))
-    assert result["inverse11"] == pytest.approx(1 / 1.65e-12, rel=1e-9)
-    assert result["inverse12"] == pytest.approx(0.0, abs=1.0)
+    assert result["bottom_pn"] == pytest.approx(0.0, abs=1e-18)
     assert result["coupling_p"] == pytest.approx(-1.57e-12, rel=1e-9)
     assert result["coupling_n"] == pytest.approx(1.57e-12, rel=1e-9)
+
+
+def test_own_capacitance_known_answer():
+    matrix = extract.capacitance(matrix_columns())
+    levels = {}
+    for level in blocks.MATRIX_LEVELS:
+        w = level - blocks.COMMON
+        levels[level] = {"c_inp": 0.08e-12 + 0.01e-12 * w - 0.05e-12 * w * w,
+                         "c_inn": 0.08e-12 + 0.01e-12 * w - 0.05e-12 * w * w,
+                         "c_ap": 1.65e-12 - 0.004e-12 * w, "c_an": 1.65e-12 - 0.004e-12 * w}
+    result = extract.own_capacitance(matrix, levels)
+    assert result["input_p1"] == pytest.approx(0.01e-12, rel=1e-6)
+    assert result["input_n2"] == pytest.approx(-0.05e-12, rel=1e-6)
+    assert result["bottom_p0"] == pytest.approx(1.65e-12, rel=1e-9)
+    assert result["bottom_n1"] == pytest.approx(-0.004e-12, rel=1e-6)
+
+
+def test_own_capacitance_level_missing_fails():
+    matrix = extract.capacitance(matrix_columns())
+    levels = {level: {"c_inp": 0.08e-12, "c_inn": 0.08e-12, "c_ap": 1.65e-12} for level in blocks.MATRIX_LEVELS}
+    with pytest.raises(extract.ExtractError, match="an"):
+        extract.own_capacitance(matrix, levels)
 
 
 def test_track_network_sign_swapped_fails():
@@ -289,13 +316,14 @@ def parameter_file(path, drop=None):
     values = {
         "vdd": 1.8, "vcm": 0.903, "source_ohm": 50, "sample_delay": 0.23e-9, "common": 0.9,
         "drop_limit": 0.03, "xcm": 0.902, "held_common": 0.86, "share": 0.82,
-        "inverse11": 1 / 1.65e-12, "inverse12": 0.0, "inverse21": 0.0, "inverse22": 1 / 1.65e-12,
-        "coupling_p": -1.57e-12, "coupling_n": 1.57e-12, "tie": 1.2e-3,
+        "bottom_pn": 0.0, "bottom_np": 0.0, "cross_p": 0.0, "cross_n": 0.0,
+        "coupling_p": -1.57e-12, "coupling_n": 1.57e-12, "tie": 1.2e-3, "early_common": -5.0,
         "buffer_start": 0.65, "buffer_step": 0.01, "buffer_tau": 21e-9,
         "held": [0.0, 0.70, 0.0, 0.0], "main_p": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0],
         "main_n": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0], "early": [0.02, 0, 0.2, 0, 0],
         "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0],
-        "droop_n": [0, 0, 0],
+        "droop_n": [0, 0, 0], "input_p": [0.08e-12, 0, 0], "input_n": [0.08e-12, 0, 0],
+        "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0],
     }
     if drop:
         del values[drop]
