@@ -54,7 +54,7 @@ def run_blocks(folder, header, netlist):
     shared = {"replica.spice": replica, "operating.spice": blocks.operating_text(operating)}
 
     switches, switches_control = blocks.switches_text()
-    early, early_control = blocks.early_text()
+    early, early_control = blocks.early_text(operating)
     track = blocks.start(template("track_block.sp"), os.path.join(blocks_folder, "track"), header, netlist,
                          dict(shared, **{"switches.spice": switches, "switches.control": switches_control,
                                          "early.spice": early, "early.control": early_control}))

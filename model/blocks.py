@@ -6,16 +6,17 @@ import re
 import subprocess
 
 # CORE STAIRCASE
-# Differential input levels in V. Each level has a clear cycle and a sample
-# cycle; its test plates are read in the track phase of the cycle after.
+# Differential input levels in V. Each level has a clear, a sample and a
+# readout cycle, and changes in the middle of the readout cycle's hold, so
+# that neither a track phase nor the shared hold sees a step.
 LEVELS = (0.0, 0.5, -0.5, 1 / 3, -1 / 3, 1 / 6, -1 / 6)
 START_CYCLES = 4
 PERIOD = 10e-9
 COMMON = 0.9
 HELD_READ = 9e-9          # after the start of a cycle, 1 ns before track
-PLATE_READ = 4.5e-9       # after the start of the readout cycle, still in track
+PLATE_READ = 9e-9         # after the start of the readout cycle
 SELECT_DELAY = 1e-9       # controller outputs change early in track
-LEVEL_CHANGE = -3e-9      # mid-hold of the cycle before
+LEVEL_CHANGE = -3e-9      # before the clear cycle, mid-hold
 EDGE = 100e-12
 
 # TRACK-STATE CORE
@@ -29,11 +30,13 @@ SWITCH_SWEEP = (0.55, 1.25, 0.01)      # input level, V
 DROP_SWEEP = (-0.03, 0.03, 0.0075)     # across the switch, V
 GATE_STEPS = (-0.01, 0.0, 0.01)        # gate against its boosted level, V
 EARLY_COMMON_STEPS = (-0.02, 0.0, 0.02)  # top plates' common mode against its measured level, V
+EARLY_GATE_LEVELS = 12                   # gate from vdd down to the common mode plus 0.2 V
+FALL_OFFSETS = tuple(1e-12 * offset for offset in range(-80, 81, 10))   # around the trk_e fall
 BUFFER_SAMPLES = 30
 
 
 def clear_cycle(index):
-    return START_CYCLES + 2 * index
+    return START_CYCLES + 3 * index
 
 
 def sample_cycle(index):
@@ -174,13 +177,27 @@ def switches_text():
     return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
 
 
-def early_text():
+def early_gates(operating):
+    top = operating["vdd"]
+    bottom = operating["xcm"] + 0.2
+    return [top - (top - bottom) * number / (EARLY_GATE_LEVELS - 1) for number in range(EARLY_GATE_LEVELS)]
+
+
+def early_text(operating):
+    """Early switch copies: at the measured common mode with steps either way, and with its gate
+    stepped down through its turn-off."""
     circuit, currents = [], []
-    for number, step in enumerate(EARLY_COMMON_STEPS):
+    copies = [(step, "vdd") for step in EARLY_COMMON_STEPS]
+    copies += [(0.0, f"{gate:.6f}") for gate in early_gates(operating)]
+    for number, (step, gate) in enumerate(copies):
         circuit.append(f"bxp{number} xp{number} 0 v = {{xcm}} + {step:g} + v(difference)/2")
         circuit.append(f"bxn{number} xn{number} 0 v = {{xcm}} + {step:g} - v(difference)/2")
         circuit.append(f"vsense{number} xp{number} xpe{number} 0")
-        circuit.append(f"xearly{number} xpe{number} xn{number} vdd 0 early")
+        if gate == "vdd":
+            circuit.append(f"xearly{number} xpe{number} xn{number} vdd 0 early")
+        else:
+            circuit.append(f"vgate{number} gate{number} 0 {gate}")
+            circuit.append(f"xearly{number} xpe{number} xn{number} gate{number} 0 early")
         currents.append(f"i(vsense{number})")
     return "\n".join(circuit) + "\n", "write early.raw v(difference) " + " ".join(currents) + "\n"
 

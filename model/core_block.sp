@@ -1,7 +1,5 @@
 model block: held transfer, boost level and test sampler transfer against a DC staircase
 
-.options reltol=1e-5
-
 * SAMPLING CORE AND TEST SAMPLER
 * As in track_hold, with the decimation controller's select lines driven by
 * the bench and the sampler in test mode from the start.

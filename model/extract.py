@@ -102,6 +102,19 @@ def core(vectors, vdd):
     held_common = 0.5 * (_at(vectors, "outp", clear + blocks.HELD_READ)
                          + _at(vectors, "outn", clear + blocks.HELD_READ))
 
+    # EARLY SWITCH TURN-OFF
+    # Its gate against time around the fall, less the top plates' drop from
+    # their common mode before it, which the switch's own charge causes
+    offsets = np.array(blocks.FALL_OFFSETS)
+    fall_gate = np.zeros_like(offsets)
+    for instant, before in zip(instants, common):
+        when = instant + offsets
+        drop = 0.5 * (_at(vectors, "outp", when) + _at(vectors, "outn", when)) - before
+        fall_gate += _at(vectors, "trk_e", when) - drop
+    fall_gate /= instants.size
+    if not (fall_gate[0] > 0.8 * vdd and fall_gate[-1] < 0.5 * vdd):
+        raise ExtractError("trk_e does not fall through the turn-off window")
+
     # BOOSTED GATES
     # Gate-source voltage of both main switches late in each track phase,
     # against the input and against the input of the cycle before, since the
@@ -133,7 +146,12 @@ def core(vectors, vdd):
     # mode moves with the level, so it is fitted apart from their difference.
     plate_p = _at(vectors, "testp", readout + blocks.PLATE_READ)
     plate_n = _at(vectors, "testn", readout + blocks.PLATE_READ)
-    plate_fit, plate_residual = _fit(normal, plate_p - plate_n, 3)
+    # The clear leaves a little of the last sample on the plates, so the fit
+    # has a term in the previous level's held difference.
+    previous = np.concatenate([normal[:1], normal[:-1]])
+    basis = np.column_stack([normal ** order for order in range(4)] + [previous])
+    plate_fit, *_ = np.linalg.lstsq(basis, plate_p - plate_n, rcond=None)
+    plate_residual = float(np.max(np.abs(plate_p - plate_n - basis @ plate_fit)))
     if not PLATE_GAIN_RANGE[0] <= plate_fit[1] <= PLATE_GAIN_RANGE[1]:
         raise ExtractError(f"test plate gain {plate_fit[1]:.4f} out of range")
     plate_common, _ = _fit(normal, 0.5 * (plate_p + plate_n), 2)
@@ -144,14 +162,17 @@ def core(vectors, vdd):
         "sample_delay": float(np.mean(instants - starts) - period / 2),
         "xcm": float(np.mean(common)),
         "top_common0": common_fit[0], "top_common1": common_fit[1], "top_common2": common_fit[2],
+        "fall_start": float(offsets[0]), "fall_step": float(offsets[1] - offsets[0]),
+        "fall_gate": list(fall_gate),
         "held_common": float(np.mean(held_common)),
         "share": share,
         "held_residual": held_residual,
     })
     for order, value in enumerate(held_fit):
         parameters[f"held{order}"] = value
-    for order, value in enumerate(plate_fit):
+    for order, value in enumerate(plate_fit[:4]):
         parameters[f"plate{order}"] = value
+    parameters["plate_memory"] = plate_fit[4]
     for order, value in enumerate(plate_common):
         parameters[f"plate_common{order}"] = value
     parameters["plate_residual"] = plate_residual
@@ -196,29 +217,42 @@ def main_switch(vectors, memory):
     return parameters
 
 
-def early_switch(vectors):
+def early_switch(vectors, gates):
     """Early switch current from xp to xn against v = xp - xn: coefficients of v to v^5 at the
-    measured common mode, and the relative change of the linear term per volt of common mode."""
+    measured common mode, the relative change of the linear term per volt of common mode, and
+    the odd coefficients at each gate level of its turn-off."""
     difference = _vector(vectors, "difference")
     if difference.size < 20:
         raise ExtractError("early switch: sweep cut short")
     basis = np.column_stack([difference ** order for order in range(1, 6)])
-    fits = []
-    for number, _ in enumerate(blocks.EARLY_COMMON_STEPS):
+
+    def fit(number, strict):
         current = _vector(vectors, f"i(vsense{number})")
         coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
         residual = float(np.max(np.abs(current - basis @ coefficients)))
-        if not 1e-4 < coefficients[0] < 1.0:
+        if strict and not 1e-4 < coefficients[0] < 1.0:
             raise ExtractError(f"early switch: {1 / coefficients[0]:.1f} ohm at zero")
-        if residual > 0.01 * float(np.max(np.abs(current))):
+        if strict and residual > 0.01 * float(np.max(np.abs(current))):
             raise ExtractError(f"early switch: fit misses by {residual:.3g} A")
-        fits.append(coefficients)
-    middle = blocks.EARLY_COMMON_STEPS.index(0.0)
-    steps = np.array(blocks.EARLY_COMMON_STEPS)
-    linear = np.array([fit[0] for fit in fits])
-    slope = np.polynomial.polynomial.polyfit(steps, linear, 1)[1] / linear[middle]
+        return coefficients
+
+    steps = blocks.EARLY_COMMON_STEPS
+    fits = [fit(number, True) for number in range(len(steps))]
+    middle = steps.index(0.0)
+    linear = np.array([coefficients[0] for coefficients in fits])
+    slope = np.polynomial.polynomial.polyfit(np.array(steps), linear, 1)[1] / linear[middle]
     result = {f"early{order + 1}": value for order, value in enumerate(fits[middle])}
     result["early_common"] = slope
+
+    # TURN-OFF
+    # Below threshold the current is tiny and its fit loose; it only has to
+    # fall away, so the checks hold at the full gate alone.
+    turn_off = [fit(len(steps) + number, number == 0) for number in range(len(gates))]
+    if any(coefficients[0] < -1e-9 for coefficients in turn_off):
+        raise ExtractError("early switch: negative conductance in its turn-off")
+    result["early_gates"] = list(gates)
+    for order in (1, 3, 5):
+        result[f"early_off{order}"] = [coefficients[order - 1] for coefficients in turn_off]
     return result
 
 
@@ -278,7 +312,8 @@ def track_network(matrix):
     hold = -matrix[xp, ap]
     if not 0.5e-12 < hold < 5e-12 or coupling[0] >= 0 or coupling[1] <= 0:
         raise ExtractError("capacitance matrix does not show the hold capacitors")
-    return {"bottom_pn": matrix[ap, an], "bottom_np": matrix[an, ap],
+    top = 0.5 * (matrix[xp, xp] - matrix[xp, xn] - matrix[xn, xp] + matrix[xn, xn])
+    return {"top_capacitance": top, "bottom_pn": matrix[ap, an], "bottom_np": matrix[an, ap],
             "cross_p": matrix[ap, inp], "cross_n": matrix[an, inn],
             "coupling_p": coupling[0], "coupling_n": coupling[1]}
 
@@ -400,7 +435,8 @@ def parameters(folder):
     result["common"] = blocks.COMMON
     result["drop_limit"] = max(abs(limit) for limit in blocks.DROP_SWEEP[:2])
     result.update(main_switch(read_raw(path("track", "main.raw")), result["boost_memory"]))
-    result.update(early_switch(read_raw(path("track", "early.raw"))))
+    result.update(early_switch(read_raw(path("track", "early.raw")),
+                               blocks.early_gates({"vdd": result["vdd"], "xcm": result["xcm"]})))
     result.update(ties(read_raw(path("track", "ties.raw")), result["xcm"]))
     columns = {name: read_columns(path("capacitance", f"column_{name}.txt")) for name in blocks.MATRIX_NODES}
     matrix = capacitance(columns)
@@ -422,9 +458,11 @@ def parameters(folder):
 
 
 # Scalars and lists that the model reads, in the file's order
-MODEL_SCALARS = ("vdd", "vcm", "source_ohm", "sample_delay", "common", "drop_limit", "xcm", "held_common", "share",
-                 "bottom_pn", "bottom_np", "cross_p", "cross_n", "coupling_p", "coupling_n", "tie",
-                 "early_common", "buffer_start", "buffer_step", "buffer_tau")
+MODEL_SCALARS = ("vcm", "source_ohm", "sample_delay", "common", "drop_limit", "xcm", "held_common", "share",
+                 "bottom_pn", "bottom_np", "cross_p", "cross_n", "coupling_p", "coupling_n", "top_capacitance",
+                 "tie", "early_common", "fall_start", "fall_step", "plate_memory", "buffer_start", "buffer_step",
+                 "buffer_tau")
+MODEL_TABLES = ("early_gates", "early_off1", "early_off3", "early_off5", "fall_gate", "buffer_p", "buffer_n")
 MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),
                ("plate_common", 3), ("droop_p", 3), ("droop_n", 3), ("input_p", 3), ("input_n", 3),
                ("bottom_p", 3), ("bottom_n", 3), ("top_common", 3))
@@ -438,12 +476,12 @@ def write(result, path):
         first = MODEL_LIST_START.get(name, 0)
         values = [result[f"{name}{order}"] for order in range(first, first + count)]
         lines.append(name + " " + " ".join(f"{value:.12g}" for value in values))
-    for side in ("p", "n"):
-        table = result[f"buffer_{side}"]
-        lines.append(f"buffer_{side} {len(table)} " + " ".join(f"{value:.9g}" for value in table))
+    for name in MODEL_TABLES:
+        table = result[name]
+        lines.append(f"{name} {len(table)} " + " ".join(f"{value:.12g}" for value in table))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    used = set(MODEL_SCALARS) | {f"buffer_{side}" for side in ("p", "n")}
+    used = set(MODEL_SCALARS) | set(MODEL_TABLES)
     for name, count in MODEL_LISTS:
         first = MODEL_LIST_START.get(name, 0)
         used |= {f"{name}{order}" for order in range(first, first + count)}

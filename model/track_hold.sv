@@ -20,7 +20,7 @@ module track_hold (
   // PARAMETERS
   // Read from the file named by +params= at time zero. Every one must be
   // present, so each starts unset and is checked after the file is read.
-  real vdd = Unset, vcm = Unset, source_ohm = Unset, sample_delay = Unset;
+  real vcm = Unset, source_ohm = Unset, sample_delay = Unset;
   real common = Unset, xcm = Unset, held_common = Unset, share = Unset;
   real held[4];                      // held difference against bottom-plate difference
   real main_p[9], main_n[9];         // switch current against level, drop and boost memory
@@ -33,7 +33,14 @@ module track_hold (
   real early_common = Unset;         // early switch conductance change per volt of common mode
   real early[5];                     // early switch current against xp - xn
   real tie = Unset;
+  real top_capacitance = Unset;      // between the top plates, differential
+  real fall_start = Unset, fall_step = Unset;  // s, offsets of the fall table from the trk_e fall
+  real fall_gate[TableSize];         // early switch gate through its turn-off, less the plates' drop
+  real early_gates[TableSize];       // gate levels of the turn-off tables
+  real early_off1[TableSize], early_off3[TableSize], early_off5[TableSize];
+  int fall_points = 0, gate_points = 0;
   real plate[4], plate_common[3];    // test plates against the held difference
+  real plate_memory = Unset;         // share of the last sample that the clear leaves
   real droop_p[3], droop_n[3];       // plate drift in V/s against plate level
   real buffer_start = Unset, buffer_step = Unset, buffer_tau = Unset;
   real buffer_p[TableSize], buffer_n[TableSize];
@@ -45,7 +52,6 @@ module track_hold (
   logic trk_e = 1'b0;
   logic ready = 1'b0;
   logic plates_held = 1'b0;
-  logic hold;
   logic tclr, tsel, test_on;
   real bottom_p, bottom_n;           // bottom plates a
   real current_p, current_n;         // main switch currents, kept as Newton's start
@@ -55,6 +61,7 @@ module track_hold (
   real track_length = 0.0;          // of the previous track phase, ns
   real window;                      // integrated end of each track phase, ns
   real held_now = 0.0;
+  real last_selected = 0.0;          // held difference of the last decimated sample
   real last_difference = 0.0;        // bottom-plate difference at the last sampling instant
   real plate_target_p, plate_target_n, plate_time;
   logic plate_pending = 1'b0;
@@ -115,22 +122,40 @@ module track_hold (
         `READ_LIST(bottom_cap_n, 3)
       end else if (name == "top_common") begin
         `READ_LIST(top_common, 3)
-      end else if (name == "buffer_p" || name == "buffer_n") begin
+      end else if (name == "buffer_p" || name == "buffer_n" || name == "fall_gate" || name == "early_gates"
+                   || name == "early_off1" || name == "early_off3" || name == "early_off5") begin
         code = $fscanf(fd, "%d", count);
         if (code != 1 || count < 2 || count > TableSize)
           $fatal(1, "track_hold: table %s has a bad length", name);
-        if (buffer_points != 0 && count != buffer_points)
-          $fatal(1, "track_hold: buffer tables differ in length");
-        buffer_points = count;
+        if (name == "buffer_p" || name == "buffer_n") begin
+          if (buffer_points != 0 && count != buffer_points)
+            $fatal(1, "track_hold: buffer tables differ in length");
+          buffer_points = count;
+        end else if (name == "fall_gate") begin
+          fall_points = count;
+        end else begin
+          if (gate_points != 0 && count != gate_points)
+            $fatal(1, "track_hold: turn-off tables differ in length");
+          gate_points = count;
+        end
         if (name == "buffer_p") begin
           `READ_LIST(buffer_p, count)
-        end else begin
+        end else if (name == "buffer_n") begin
           `READ_LIST(buffer_n, count)
+        end else if (name == "fall_gate") begin
+          `READ_LIST(fall_gate, count)
+        end else if (name == "early_gates") begin
+          `READ_LIST(early_gates, count)
+        end else if (name == "early_off1") begin
+          `READ_LIST(early_off1, count)
+        end else if (name == "early_off3") begin
+          `READ_LIST(early_off3, count)
+        end else begin
+          `READ_LIST(early_off5, count)
         end
       end else begin
         code = $fscanf(fd, "%f", value);
-        if (name == "vdd") vdd = value;
-        else if (name == "vcm") vcm = value;
+        if (name == "vcm") vcm = value;
         else if (name == "source_ohm") source_ohm = value;
         else if (name == "sample_delay") sample_delay = value;
         else if (name == "common") common = value;
@@ -143,6 +168,10 @@ module track_hold (
         else if (name == "cross_p") cross_p = value;
         else if (name == "cross_n") cross_n = value;
         else if (name == "early_common") early_common = value;
+        else if (name == "top_capacitance") top_capacitance = value;
+        else if (name == "fall_start") fall_start = value;
+        else if (name == "fall_step") fall_step = value;
+        else if (name == "plate_memory") plate_memory = value;
         else if (name == "coupling_p") coupling_p = value;
         else if (name == "coupling_n") coupling_n = value;
         else if (name == "tie") tie = value;
@@ -155,7 +184,9 @@ module track_hold (
     end
     $fclose(fd);
 
-    check(vdd, "vdd"); check(vcm, "vcm"); check(source_ohm, "source_ohm");
+    check(vcm, "vcm"); check(source_ohm, "source_ohm");
+    check(top_capacitance, "top_capacitance"); check(fall_start, "fall_start");
+    check(fall_step, "fall_step"); check(plate_memory, "plate_memory");
     check(sample_delay, "sample_delay"); check(common, "common"); check(xcm, "xcm");
     check(drop_limit, "drop_limit");
     check(held_common, "held_common"); check(share, "share");
@@ -173,6 +204,7 @@ module track_hold (
     for (int i = 0; i < 9; i++) begin check(main_p[i], "main_p"); check(main_n[i], "main_n"); end
     for (int i = 0; i < 5; i++) check(early[i], "early");
     if (buffer_points == 0) $fatal(1, "track_hold: buffer tables missing");
+    if (fall_points == 0 || gate_points == 0) $fatal(1, "track_hold: turn-off tables missing");
     if (step <= 0.0) $fatal(1, "track_hold: step must be positive");
   endtask
 
@@ -195,20 +227,19 @@ module track_hold (
   end
 
   // CLOCK PHASES
-  // trk_e follows the clock by the generator's delay; its fall is the
-  // sampling instant. hold covers the rest of the cycle.
+  // trk_e follows the clock by the generator's delay. Its fall ends the track
+  // phase, and hold covers the rest of the cycle.
   always @(clk) begin
     wait (ready);
     trk_e <= #(1.0e9 * sample_delay) clk;
   end
-  assign hold = !trk_e;
 
   // MAIN SWITCH
   // Current i from the source through 50 ohm and the switch into the bottom
   // plate, i = f(in, in - a) with in = source - R (i + Cin dsource/dt),
-  // solved by Newton's method
-  // from the last step's current. The drop terms are held at the edge of the
-  // fitted range, which only the first nanosecond of a track phase leaves.
+  // solved by Newton's method from the last step's current. The drop terms
+  // are held at the edge of their fitted range, which only the start of a
+  // track phase leaves.
   function automatic real switch_current(input real source, input real source_slope, input real bottom,
                                          input real previous, input real start, input bit side_n);
     real c0, c1, c2, c3, c4, c5, c6, c7, c8;
@@ -248,8 +279,8 @@ module track_hold (
   endfunction
 
   // TRACK NETWORK
-  // Bottom plates through the inverse of their capacitance block; the top
-  // plates sit at their common mode, joined by the early switch.
+  // Bottom plates driven by the switch currents through their capacitance
+  // block, while the early switch holds the top plates together.
   task automatic slopes(input real bottom_p_now, input real bottom_n_now, input real source_p,
                         input real source_n, input real slope_source_p, input real slope_source_n,
                         output real slope_p, output real slope_n);
@@ -284,40 +315,146 @@ module track_hold (
     last_n = source_n;
   endtask
 
-  // EARLY SWITCH AT THE SAMPLING INSTANT
-  // 2 Ie(v) + Gtie v equals the difference of the currents through the hold
-  // capacitors into the two top plates.
-  // The top plates' common mode at the instant follows the square of this
-  // sample and of the last, and sets the early switch's conductance.
-  function automatic real top_difference(input real slope_p, input real slope_n, input real level,
-                                         input real last_level);
-    real target, v, value, slope, scale, top;
-    top = top_common[0] + top_common[1] * level * level + top_common[2] * last_level * last_level;
-    scale = 1.0 + early_common * (top - xcm);
-    target = -1.0e9 * (coupling_p * slope_p + coupling_n * slope_n);
-    v = target / (2.0 * scale * early[0] + tie);
-    repeat (4) begin
-      value = 2.0 * scale * (v * (early[0] + v * (early[1] + v * (early[2] + v * (early[3] + v * early[4])))))
-              + tie * v - target;
-      slope = 2.0 * scale * (early[0] + v * (2.0 * early[1] + v * (3.0 * early[2] + v * (4.0 * early[3]
-              + 5.0 * v * early[4])))) + tie;
-      v = v - value / slope;
-    end
-    return v;
+  // EARLY SWITCH
+  // Current from xp to xn against v = xp - xn, with the gate at a level of
+  // its turn-off. The top plates' common mode scales it.
+  task automatic early_current(input real v, input real gate, input real scale, output real current,
+                               output real slope, output real tie_now);
+    real position, fraction, e1, e3, e5;
+    int index;
+    position = (early_gates[0] - gate) / (early_gates[0] - early_gates[1]);
+    if (position < 0.0) position = 0.0;
+    if (position > gate_points - 1) position = gate_points - 1;
+    index = int'($floor(position));
+    if (index > gate_points - 2) index = gate_points - 2;
+    fraction = position - index;
+    e1 = early_off1[index] + fraction * (early_off1[index + 1] - early_off1[index]);
+    e3 = early_off3[index] + fraction * (early_off3[index + 1] - early_off3[index]);
+    e5 = early_off5[index] + fraction * (early_off5[index + 1] - early_off5[index]);
+    tie_now = tie * e1 / early_off1[0];
+    slope = scale * (e1 + v * v * (3.0 * e3 + 5.0 * v * v * e5));
+    current = scale * v * (e1 + v * v * (e3 + v * v * e5));
+  endtask
+
+  function automatic real fall_level(input real offset);
+    real position, fraction;
+    int index;
+    position = (offset - fall_start) / fall_step;
+    if (position < 0.0) position = 0.0;
+    if (position > fall_points - 1) position = fall_points - 1;
+    index = int'($floor(position));
+    if (index > fall_points - 2) index = fall_points - 2;
+    fraction = position - index;
+    return fall_gate[index] + fraction * (fall_gate[index + 1] - fall_gate[index]);
   endfunction
+
+  // SOURCE HISTORY
+  // The turn-off is integrated once trk_e has fallen, from the source as it
+  // was read on the step grid, taken linearly between reads.
+  localparam int HistorySize = 8;
+  real history_time[HistorySize], history_p[HistorySize], history_n[HistorySize];
+  int history_count = 0;
+
+  task automatic remember(input real now, input real source_p, input real source_n);
+    for (int k = HistorySize - 1; k > 0; k--) begin
+      history_time[k] = history_time[k - 1];
+      history_p[k] = history_p[k - 1];
+      history_n[k] = history_n[k - 1];
+    end
+    history_time[0] = now;
+    history_p[0] = source_p;
+    history_n[0] = source_n;
+    if (history_count < HistorySize) history_count++;
+  endtask
+
+  task automatic source_at(input real when, output real source_p, output real source_n);
+    int k;
+    real fraction;
+    k = 0;
+    while (k < history_count - 2 && history_time[k + 1] > when) k++;
+    fraction = (when - history_time[k + 1]) / (history_time[k] - history_time[k + 1]);
+    source_p = history_p[k + 1] + fraction * (history_p[k] - history_p[k + 1]);
+    source_n = history_n[k + 1] + fraction * (history_n[k] - history_n[k + 1]);
+  endtask
+
+  task automatic advance_to(input real when);
+    real source_p, source_n;
+    source_at(when, source_p, source_n);
+    advance(when, source_p, source_n);
+  endtask
+
+  // SAMPLING
+  // The top plates' differential charge q = Ctop v + cp ap + cn an changes
+  // only through the early switch and the ties, so it is integrated through
+  // their turn-off and is frozen after it. The held difference is that charge
+  // on the hold capacitance, with the static part of the held transfer.
+  task automatic sample;
+    real level, top, scale, source_p, source_n, slope_p, slope_n, target, v, value, slope, tie_now;
+    real charge, when, last, fine, gate, difference, hold_capacitance, current, rate_p, rate_n;
+    last = fall_time + 1.0e9 * (fall_start + (fall_points - 1) * fall_step);
+    when = fall_time + 1.0e9 * fall_start;
+    if (last_time < when) advance_to(when);
+    level = bottom_p - bottom_n;
+    top = top_common[0] + top_common[1] * level * level + top_common[2] * last_difference * last_difference;
+    scale = 1.0 + early_common * (top - xcm);
+
+    // Quasi-static start: 2 Ie(v) + Gtie v equals the difference of the
+    // currents through the hold capacitors into the two top plates.
+    source_at(last_time - 0.5 * step, rate_p, rate_n);
+    source_at(last_time, source_p, source_n);
+    rate_p = (source_p - rate_p) / (0.5 * step);
+    rate_n = (source_n - rate_n) / (0.5 * step);
+    slopes(bottom_p, bottom_n, source_p, source_n, rate_p, rate_n, slope_p, slope_n);
+    target = -1.0e9 * (coupling_p * slope_p + coupling_n * slope_n);
+    gate = fall_level(1.0e-9 * (last_time - fall_time));
+    v = target / (2.0 * scale * early_off1[0] + tie);
+    repeat (4) begin
+      early_current(v, gate, scale, current, slope, tie_now);
+      value = 2.0 * current + tie_now * v - target;
+      v = v - value / (2.0 * slope + tie_now);
+    end
+    charge = top_capacitance * v + coupling_p * bottom_p + coupling_n * bottom_n;
+
+    // Turn-off, implicit in the charge. Over its 160 ps the bottom plates
+    // keep the slopes they had at its start.
+    fine = 2.0e-3;
+    when = last_time;
+    while (when < last - 1.0e-9) begin
+      when = when + fine;
+      bottom_p = bottom_p + fine * slope_p;
+      bottom_n = bottom_n + fine * slope_n;
+      gate = fall_level(1.0e-9 * (when - fall_time));
+      target = charge - coupling_p * bottom_p - coupling_n * bottom_n;
+      repeat (2) begin
+        early_current(v, gate, scale, current, slope, tie_now);
+        value = top_capacitance * v + 2.0e-12 * (2.0 * current + tie_now * v) - target;
+        v = v - value / (top_capacitance + 2.0e-12 * (2.0 * slope + tie_now));
+      end
+      charge = top_capacitance * v + coupling_p * bottom_p + coupling_n * bottom_n;
+    end
+
+    difference = bottom_p - bottom_n;
+    hold_capacitance = -coupling_p / held[1];
+    held_now = -charge / hold_capacitance + held[0] + difference * difference * (held[2] + difference * held[3]);
+    last_difference = difference;
+    previous_p = source_p - source_ohm * current_p;
+    previous_n = source_n - source_ohm * current_n;
+  endtask
 
   // TRACK PHASE
   // The sample forgets the start of the track phase within a few time
   // constants, so only its last twelve are integrated, from the bottom plates
-  // at the source. The previous phase's length places them.
+  // at the source. The previous phase's length places them, and the grid
+  // stops short of the turn-off, which is integrated once trk_e has fallen.
   always @(posedge trk_e) begin : track_phase
-    real fraction, source_p, source_n, slope_p, slope_n, difference, top, wait_for, rate_p, rate_n;
+    real wait_for, turn_off, done;
     rise_time = $realtime;
     outp = xcm;
     outn = xcm;
     wait_for = track_length - window;
     if (wait_for > 0.0) #(wait_for);
     if (!trk_e) $fatal(1, "track_hold: track phase shorter than the one before");
+    turn_off = track_length > 0.0 ? rise_time + track_length + 1.0e9 * fall_start : 1.0e30;
     last_time = $realtime;
     last_p = inp;
     last_n = inn;
@@ -325,28 +462,21 @@ module track_hold (
     bottom_n = inn;
     current_p = 0.0;
     current_n = 0.0;
+    history_count = 0;
+    remember($realtime, inp, inn);
     forever begin
       #(step);
+      remember($realtime, inp, inn);
       if (trk_e) begin
-        advance($realtime, inp, inn);
+        if ($realtime <= turn_off) advance($realtime, inp, inn);
       end else begin
-        // Last part step to the fall of trk_e, the source taken linearly
-        fraction = (fall_time - last_time) / ($realtime - last_time);
-        source_p = last_p + fraction * (inp - last_p);
-        source_n = last_n + fraction * (inn - last_n);
-        rate_p = (inp - last_p) / ($realtime - last_time);
-        rate_n = (inn - last_n) / ($realtime - last_time);
-        advance(fall_time, source_p, source_n);
-        slopes(bottom_p, bottom_n, source_p, source_n, rate_p, rate_n, slope_p, slope_n);
-        difference = bottom_p - bottom_n;
-        top = top_difference(slope_p, slope_n, difference, last_difference);
-        last_difference = difference;
-        held_now = held[0] + difference * (held[1] + difference * (held[2] + difference * held[3])) - top;
-        previous_p = source_p - source_ohm * current_p;
-        previous_n = source_n - source_ohm * current_n;
-        track_length = fall_time - rise_time;
-        sample_taken();
-        disable track_phase;
+        done = fall_time + 1.0e9 * (fall_start + (fall_points - 1) * fall_step);
+        if ($realtime >= done) begin
+          sample();
+          track_length = fall_time - rise_time;
+          sample_taken();
+          disable track_phase;
+        end
       end
     end
   end
@@ -355,7 +485,7 @@ module track_hold (
 
   // HOLD OUTPUTS AND TEST SAMPLE
   task automatic sample_taken;
-    real shared, level;
+    real shared, level, difference;
     shared = (test_on && tsel) ? share * held_now : held_now;
     outp = held_common + 0.5 * shared;
     outn = held_common - 0.5 * shared;
@@ -367,10 +497,11 @@ module track_hold (
     end
     if (test_on && tsel) begin
       level = held_now;
-      plate_target_p = plate_common[0] + level * (plate_common[1] + level * plate_common[2])
-                       + 0.5 * (plate[0] + level * (plate[1] + level * (plate[2] + level * plate[3])));
-      plate_target_n = plate_common[0] + level * (plate_common[1] + level * plate_common[2])
-                       - 0.5 * (plate[0] + level * (plate[1] + level * (plate[2] + level * plate[3])));
+      difference = plate[0] + level * (plate[1] + level * (plate[2] + level * plate[3]))
+                   + plate_memory * last_selected;
+      plate_target_p = plate_common[0] + level * (plate_common[1] + level * plate_common[2]) + 0.5 * difference;
+      plate_target_n = plate_common[0] + level * (plate_common[1] + level * plate_common[2]) - 0.5 * difference;
+      last_selected = level;
       plate_pending = 1'b1;
     end
   endtask

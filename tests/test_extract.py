@@ -24,6 +24,7 @@ BOOST = (1.50, -0.086, -0.012)
 MEMORY = -0.006
 PLATE_GAIN = 0.705
 PLATE_CUBIC = 0.007
+PLATE_MEMORY = 0.006
 
 
 def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1]):
@@ -61,7 +62,8 @@ def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1]):
     plate = np.full_like(time, 0.0)
     for index in range(count):
         h = held[blocks.sample_cycle(index)]
-        plate[time >= blocks.readout_cycle(index) * period] = plate_gain * h + PLATE_CUBIC * h ** 3
+        last = held[blocks.sample_cycle(max(index - 1, 0))]
+        plate[time >= blocks.readout_cycle(index) * period] = plate_gain * h + PLATE_CUBIC * h ** 3 + PLATE_MEMORY * last
     trk_e = np.where(track, 1.8, 0.0)
     return {"time": time, "outp": outp, "outn": outn, "inp": inputs["p"], "inn": inputs["n"],
             "xcore.xswitchp_gate": gates["p"], "xcore.xswitchn_gate": gates["n"],
@@ -82,6 +84,7 @@ def test_core_known_answer():
     assert result["boost_memory"] == pytest.approx(MEMORY, abs=1e-6)
     assert result["plate1"] == pytest.approx(PLATE_GAIN, abs=1e-6)
     assert result["plate3"] == pytest.approx(PLATE_CUBIC, abs=1e-5)
+    assert result["plate_memory"] == pytest.approx(PLATE_MEMORY, abs=1e-6)
     assert result["plate_common0"] == pytest.approx(0.903, abs=1e-9)
 
 
@@ -150,25 +153,36 @@ def test_main_switch_sign_swapped_fails():
 
 
 # EARLY SWITCH AND TIES
+GATES = blocks.early_gates({"vdd": 1.8, "xcm": 0.9})
+
+
 def early_sweep(linear=0.02, cubic=0.22, sensitivity=-5.0):
     difference = np.arange(-0.08, 0.0801, 0.002)
     vectors = {"difference": difference}
     for number, step in enumerate(blocks.EARLY_COMMON_STEPS):
         vectors[f"i(vsense{number})"] = linear * (1 + sensitivity * step) * difference + cubic * difference ** 3
+    for number, gate in enumerate(GATES):
+        share = max(gate - 1.3, 0.0) / 0.5
+        vectors[f"i(vsense{len(blocks.EARLY_COMMON_STEPS) + number})"] = share * (
+            linear * difference + cubic * difference ** 3)
     return vectors
 
 
 def test_early_switch_known_answer():
-    result = extract.early_switch(early_sweep())
+    result = extract.early_switch(early_sweep(), GATES)
     assert result["early1"] == pytest.approx(0.02, rel=1e-6)
     assert result["early3"] == pytest.approx(0.22, rel=1e-4)
     assert abs(result["early2"]) < 1e-9
     assert result["early_common"] == pytest.approx(-5.0, rel=1e-6)
+    assert result["early_gates"] == GATES
+    assert result["early_off1"][0] == pytest.approx(0.02, rel=1e-6)
+    assert result["early_off1"][-1] == pytest.approx(0.0, abs=1e-12)
+    assert result["early_off3"][2] == pytest.approx(0.22 * (GATES[2] - 1.3) / 0.5, rel=1e-4)
 
 
 def test_early_switch_sign_swapped_fails():
     with pytest.raises(extract.ExtractError, match="early switch"):
-        extract.early_switch(early_sweep(linear=-0.02, cubic=0.0))
+        extract.early_switch(early_sweep(linear=-0.02, cubic=0.0), GATES)
 
 
 def test_ties_known_answer():
@@ -314,10 +328,11 @@ def test_garbled_raw_fails(tmp_path):
 # MODEL IN ICARUS
 def parameter_file(path, drop=None):
     values = {
-        "vdd": 1.8, "vcm": 0.903, "source_ohm": 50, "sample_delay": 0.23e-9, "common": 0.9,
+        "vcm": 0.903, "source_ohm": 50, "sample_delay": 0.23e-9, "common": 0.9,
         "drop_limit": 0.03, "xcm": 0.902, "held_common": 0.86, "share": 0.82,
         "bottom_pn": 0.0, "bottom_np": 0.0, "cross_p": 0.0, "cross_n": 0.0,
-        "coupling_p": -1.57e-12, "coupling_n": 1.57e-12, "tie": 1.2e-3, "early_common": -5.0,
+        "coupling_p": -1.57e-12, "coupling_n": 1.57e-12, "top_capacitance": 2.24e-12, "tie": 1.2e-3,
+        "early_common": -5.0, "fall_start": -80e-12, "fall_step": 10e-12, "plate_memory": 0.0,
         "buffer_start": 0.65, "buffer_step": 0.01, "buffer_tau": 21e-9,
         "held": [0.0, 0.70, 0.0, 0.0], "main_p": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0],
         "main_n": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0], "early": [0.02, 0, 0.2, 0, 0],
@@ -329,7 +344,9 @@ def parameter_file(path, drop=None):
         del values[drop]
     lines = [name + " " + (" ".join(str(v) for v in value) if isinstance(value, list) else str(value))
              for name, value in values.items()]
-    lines += ["buffer_p 51 " + " ".join(["0.001"] * 51), "buffer_n 51 " + " ".join(["-0.001"] * 51)]
+    lines += ["buffer_p 51 " + " ".join(["0.001"] * 51), "buffer_n 51 " + " ".join(["-0.001"] * 51),
+              "early_gates 3 1.8 1.4 1.0", "early_off1 3 0.02 0.001 0.0", "early_off3 3 0.2 0.01 0.0",
+              "early_off5 3 0 0 0", "fall_gate 17 " + " ".join(["1.8"] * 6 + ["1.4", "1.0"] + ["0.2"] * 9)]
     path.write_text("\n".join(lines) + "\n")
 
 
