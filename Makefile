@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all test crossings clean
+.PHONY: all test crossings model clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -38,6 +38,15 @@ build/layout/th_core.gds: layout/th_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/th_core.tcl </dev/null >build/layout/th_core.log 2>&1 || (tail -20 build/layout/th_core.log; exit 1)
 	test -s $@
+
+# MODEL
+# The model bench compiles its own copy into its run folder; this one is for
+# working on the model alone.
+model: build/model/track_hold.vvp
+
+build/model/track_hold.vvp: model/track_hold.sv model/track_hold_tb.sv rtl/decimator.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 doc/th_core_layout.png: build/layout/th_core.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@

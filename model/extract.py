@@ -17,6 +17,7 @@ from model import blocks
 GAIN_RANGE = (0.5, 1.0)
 PLATE_GAIN_RANGE = (0.5, 1.0)       # plate difference against the held difference
 SAMPLING_WINDOW = (4e-9, 7e-9)      # trk_e fall after the start of a cycle
+BOOST_RESIDUAL_LIMIT = 3e-3
 TRACK_WINDOW = (3.5e-9, 4.9e-9)     # boosted gate read here in each track phase
 BEFORE_SAMPLING = 100e-12     # clear of the kick that the falling trk_e gives the top plates
 
@@ -119,10 +120,12 @@ def core(vectors, vdd):
     # Gate-source voltage of both main switches late in each track phase,
     # against the input and against the input of the cycle before, since the
     # boost keeps a little of the previous sample. Both sides share one fit.
+    # The first level's cycles are left out, because at the slow corners the
+    # boost capacitor is still charging up then.
     rows, values = [], []
     for side in ("p", "n"):
         levels_in = []
-        for start in np.arange(blocks.START_CYCLES - 1, blocks.readout_cycle(count - 1)) * period:
+        for start in np.arange(blocks.readout_cycle(0), blocks.readout_cycle(count - 1) + 1) * period:
             window = (time > start + TRACK_WINDOW[0]) & (time < start + TRACK_WINDOW[1])
             if np.count_nonzero(window) < 3:
                 raise ExtractError("track phase too sparsely sampled")
@@ -137,6 +140,8 @@ def core(vectors, vdd):
     boost_residual = float(np.max(np.abs(np.array(values) - np.array(rows) @ boost)))
     if not 0.5 < boost[0] < 2.5 or not -0.5 < boost[1] < 0.0:
         raise ExtractError(f"boosted gate does not follow its input: {boost}")
+    if boost_residual > BOOST_RESIDUAL_LIMIT:
+        raise ExtractError(f"boosted gate misses its fit by {boost_residual * 1e3:.1f} mV")
     parameters = {"boost0": boost[0], "boost1": boost[1], "boost2": boost[2],
                   "boost_memory": boost[3], "boost_residual": boost_residual}
 

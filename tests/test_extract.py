@@ -27,7 +27,7 @@ PLATE_CUBIC = 0.007
 PLATE_MEMORY = 0.006
 
 
-def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1]):
+def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scatter=0.0):
     period = blocks.PERIOD
     count = len(blocks.LEVELS)
     cycles = blocks.readout_cycle(count - 1) + 1
@@ -55,7 +55,8 @@ def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1]):
         now = blocks.COMMON + sign * level / 2
         before = blocks.COMMON + sign * np.concatenate([[sampled[0]], sampled[:-1]])[cycle] / 2
         w = now - blocks.COMMON
-        gates[side] = now + BOOST[0] + boost_slope * w + BOOST[2] * w ** 2 + MEMORY * (before - now)
+        scatter = boost_scatter * np.sin(1.7 * cycle)
+        gates[side] = now + BOOST[0] + boost_slope * w + BOOST[2] * w ** 2 + MEMORY * (before - now) + scatter
         inputs[side] = now
 
     # Test plates change at each readout to the plate transfer of the sampled level
@@ -101,6 +102,11 @@ def test_core_plate_sign_swapped_fails():
 def test_core_boost_sign_swapped_fails():
     with pytest.raises(extract.ExtractError, match="boosted gate"):
         extract.core(staircase(boost_slope=-BOOST[1]), 1.8)
+
+
+def test_core_unsettled_boost_fails():
+    with pytest.raises(extract.ExtractError, match="misses its fit"):
+        extract.core(staircase(boost_scatter=0.01), 1.8)
 
 
 def test_core_missing_vector_fails():
