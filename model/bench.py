@@ -14,11 +14,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model")
 
 # RECORDS
-# name: (figure, points, cycles, decimation, mode)
+# name: (points, cycles, decimation, what the bench records)
 RECORDS = {
-    "held": ("model_sfdr_dbc", sfdr_post.POINTS, sfdr_post.CYCLES, 1, "held"),
-    "stretch": ("stretch_sfdr_dbc", 4096, 997, 1, "held"),
-    "test": ("test_sfdr_dbc", 128, 3903, 64, "pads"),
+    "held": (sfdr_post.POINTS, sfdr_post.CYCLES, 1, "held"),
+    "stretch": (4096, 997, 1, "held"),
+    "test": (128, 3903, 64, "pads"),
 }
 STRETCH_CORNERS = ("tt",)
 MODEL_SOURCES = ("model/track_hold.sv", "model/track_hold_tb.sv", "rtl/decimator.sv")
@@ -41,7 +41,7 @@ def template(name):
 
 
 def run_blocks(folder, header, netlist):
-    """Every block at the corner, two ngspice runs at a time with the transistor record."""
+    """Every block at the corner, one at a time beside the transistor record."""
     blocks_folder = os.path.join(folder, "blocks")
     replica = blocks.replica_text(netlist)
 
@@ -112,7 +112,7 @@ def compile_model(folder):
 
 
 def run_record(binary, parameter_file, folder, name):
-    _, points, cycles, decimation, mode = RECORDS[name]
+    points, cycles, decimation, mode = RECORDS[name]
     output = os.path.join(folder, f"model_{name}.txt")
     command = ["vvp", "-n", binary, f"+params={parameter_file}", f"+record={mode}", f"+points={points}",
                f"+cycles={cycles}", f"+decimation={decimation}", f"+out={output}"]

@@ -2,7 +2,9 @@
 
     python3 -m model.extract BLOCK_FOLDER PARAMETER_FILE
 
-The parameter file holds one name a line, followed by its value or its table.
+The parameter file holds one name a line, followed by its value, its list of
+coefficients, or the length and values of its table. The fit's own figures go
+to a file beside it, named with _fit.
 """
 
 import math
@@ -17,9 +19,9 @@ from model import blocks
 GAIN_RANGE = (0.5, 1.0)
 PLATE_GAIN_RANGE = (0.5, 1.0)       # plate difference against the held difference
 SAMPLING_WINDOW = (4e-9, 7e-9)      # trk_e fall after the start of a cycle
-BOOST_RESIDUAL_LIMIT = 3e-3
 TRACK_WINDOW = (3.5e-9, 4.9e-9)     # boosted gate read here in each track phase
-BEFORE_SAMPLING = 100e-12     # clear of the kick that the falling trk_e gives the top plates
+BOOST_RESIDUAL_LIMIT = 3e-3         # V
+BEFORE_SAMPLING = 100e-12           # clear of the kick that the falling trk_e gives the top plates
 
 
 class ExtractError(ValueError):

@@ -416,10 +416,12 @@ module track_hold (
     charge = top_capacitance * v + coupling_p * bottom_p + coupling_n * bottom_n;
 
     // Turn-off, implicit in the charge. Over its 160 ps the bottom plates
-    // keep the slopes they had at its start.
+    // keep the slopes they had at its start. Once the switch and ties are
+    // off, the charge no longer moves.
     fine = 2.0e-3;
     when = last_time;
-    while (when < last - 1.0e-9) begin
+    tie_now = tie;
+    while (when < last - 1.0e-9 && tie_now > 1.0e-6 * tie) begin
       when = when + fine;
       bottom_p = bottom_p + fine * slope_p;
       bottom_n = bottom_n + fine * slope_n;
