@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all test crossings logic flow datasheet-plots clean $(SIGNOFF_RUNS)
+.PHONY: all test crossings logic flow model datasheet-plots clean $(SIGNOFF_RUNS)
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim also exits non-zero when a row misses. The summary sets the exit
@@ -65,6 +65,15 @@ build/layout/th_core.gds: layout/th_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/th_core.tcl </dev/null >build/layout/th_core.log 2>&1 || (tail -20 build/layout/th_core.log; exit 1)
 	test -s $@
+
+# MODEL
+# The model bench compiles its own copy into its run folder; this one is for
+# working on the model alone.
+model: build/model/track_hold.vvp
+
+build/model/track_hold.vvp: model/track_hold.sv model/track_hold_tb.sv rtl/decimator.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 doc/th_core_layout.png: build/layout/th_core.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
