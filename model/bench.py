@@ -137,7 +137,8 @@ def main():
         try:
             blocks_folder = run_blocks(folder, header, netlist)
             parameter_file = os.path.join(folder, "model_parameters.txt")
-            extract.write(extract.parameters(blocks_folder), parameter_file)
+            fitted = extract.parameters(blocks_folder)
+            extract.write(fitted, parameter_file)
 
             binary = compile_model(folder)
             model = {"held": run_record(binary, parameter_file, folder, "held"),
@@ -160,6 +161,11 @@ def main():
     print(f"test_sfdr_dbc = {model['test']:.2f}")
     if "stretch" in model:
         print(f"stretch_sfdr_dbc = {model['stretch']:.2f}")
+
+    # FITTED BLOCK FIGURES
+    print(f"held_gain = {fitted['held1']:.5f}")
+    print(f"test_share = {fitted['share']:.5f}")
+    print(f"buffer_tau_ns = {1e9 * fitted['buffer_tau']:.2f}")
     return 0
 
 

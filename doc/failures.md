@@ -73,3 +73,15 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 - **Reference pin at 36 V during the supply ramp.** An ideal 10 uA source drove `iref` while every device on the pin was still off. Fix: the benches feed `iref` from a pfet mirror on the supply, as a tester's source with its compliance would.
 - **Pad final value read at the next clear.** The pads bench read the final value 630 ns after the sample, when the next clear had already begun. Fix: it is read 1 ns before `tclear` rises.
 - **Stress scan inside the kit's resistor models.** The device scan walked into the kit's resistor subcircuit and stopped on its body. Fix: every kit primitive other than a MOS is left unexpanded, with a test case.
+
+## Model
+
+- **First model missed agreement at ss_cold.** A DC staircase with the input step inside the shared hold, one sampling instant and linear capacitances read 73.58 dBc against the transistors' 71.13 at ss_cold (2.45 dB), and 51.2 dBc of test-mode SFDR, because the plate fit was confounded by the memory of the previous sample. It met at tt (0.70 dB). Fix: the early switch's turn-off is integrated through the `trk_e` fall, every staircase level gets a readout cycle, and the plate fit gets a memory term.
+- **Turn-off with the whole bottom-plate integration.** Integrating the bottom plates through the turn-off window read 0.44 dB at ss_cold but 84.8 against 89.0 dBc at tt, and the Icarus runs became 15 times slower. Fix: the turn-off integrates the top-plate charge alone, with the bottom plates from the track integration.
+- **Agreement still missed at four corners (open).** With the charge formulation ss_cold agrees within 0.28 dB, but tt, ss_hot, ff_hot and ss_hot_rc_low read 2.2 to 4.4 dB above the transistors. A 420 ns sfdr run at tt with node saves splits the transistors' held third harmonic (11.8 uV) into 16.9 uV from the bottom plates, where the 50 ohm drop itself carries 3.6 uV a side, less 8.2 uV from the top plates, where the early switch is modulated by the top plates' common mode following a 0.37 mV ripple at twice the signal frequency on `vcm`. The model gets 7.2 and 4.5 uV, because its common-mode term comes from the staircase (0.26 mV where the record shows 0.43 mV) and its capacitances are small-signal values. A ripple term on `vcm` and large-signal capacitances are the next mechanisms to add.
+- **Thirty buffer pairs in one deck.** The pairs went into gmin stepping at every sweep point and took over 3 minutes. Fix: one deck for each seed, 0.9 s each.
+- **Six core copies in one capacitance deck.** The operating point took 24 s. Fix: one copy and six ac runs with `alter`, 1.4 s.
+- **Main switch fit outside its range.** The polynomial went negative at the start of track, where the drop is 0.3 V. Fix: the drop terms are clamped at the fit's edge.
+- **Boost fit with unsettled cycles.** At ss_hot_rc_low the boost fit took in the first level's cycles (148 mV of residual), and the model read 62.17 dBc. Fix: the first level is left out, and the fit fails above 3 mV of residual.
+- **Icarus limits.** `case` on a string compared wrongly, and functions cannot have output arguments. Fix: if-else chains and tasks.
+
