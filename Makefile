@@ -31,7 +31,7 @@ test: build/decimator.spice build/layout/th_core.gds
 	@echo "make: signoff run on $(CONFIGS) at once, about 30 minutes on 8 cores"
 	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
-signoff-%: build/decimator.spice build/layout/th_core.gds
+$(SIGNOFF_RUNS): signoff-%: build/decimator.spice build/layout/th_core.gds
 	@echo "make: signoff run signoff/$*.toml"
 	signoff run signoff/$*.toml
 

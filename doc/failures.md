@@ -68,6 +68,7 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 
 - **Icarus reads one bit of an array word as unknown.** In the reset test, `$isunknown` on one bit of an array word with variable indices returned true for a known 0 (Icarus 13), which gave 3 false unknown outputs. Fix: the word is copied to a local variable and each bit compared with `!==`.
 - **Half-updated outputs at reset.** The RTL and the gate netlist take their reset values at different points of the same time step, so a check on every change saw a mix of old and new outputs. Fix: the outputs are read 1 ps after each change.
+- **`make test` ran no sign-off and passed.** The first parallel form used a pattern rule for the phony `signoff-th_core` and `signoff-track_hold` targets, and make skips the implicit rule search for phony targets, so it said "Nothing to be done" and exited 0. Fix: a static pattern rule.
 - **`make` ended with an error.** On a clean clone `make` did not build the core's GDS, so the function bench stopped at once, and `signoff sim` also exits 1 whenever a row misses. Fix: `all` depends on the GDS, and `scripts/run_summary.py` prints the figures and rows as a table and sets the exit code (0 when every row was measured).
 
 - **Reference pin at 36 V during the supply ramp.** An ideal 10 uA source drove `iref` while every device on the pin was still off. Fix: the benches feed `iref` from a pfet mirror on the supply, as a tester's source with its compliance would.
