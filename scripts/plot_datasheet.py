@@ -140,7 +140,7 @@ def pads_input(spec):
 
 
 def test_input(spec):
-    records = {folder.name: read_record(folder / "model_test_samples.txt", TEST_POINTS)
+    records = {folder.name: read_record(folder / "model_test.txt", TEST_POINTS)
                for folder in corner_folders(spec, "model")}
     corner, _ = worst_corner(records, TEST_CYCLES)
     return {"corner": corner, "samples": records[corner]}

@@ -42,7 +42,7 @@ def make_run(root, sfdr=(("tt", 90.0), ("ss_cold", 71.0)), model=(("tt", 80.0), 
         samples = tone(3903, 128, spur, stride=64, total=8192)
         folder = spec / "model" / corner
         folder.mkdir(parents=True)
-        (folder / "model_test_samples.txt").write_text(
+        (folder / "model_test.txt").write_text(
             "".join(f"{k} {value:.12e}\n" for k, value in enumerate(samples)))
     return spec
 
@@ -114,10 +114,10 @@ def test_all_plots_from_a_run(tmp_path, capsys):
 
 def test_missing_model_file_fails_and_draws_nothing(tmp_path, capsys):
     spec = make_run(tmp_path)
-    (spec / "model" / "ss_hot" / "model_test_samples.txt").unlink()
+    (spec / "model" / "ss_hot" / "model_test.txt").unlink()
     out = tmp_path / "doc"
     assert plot.main(["--run", str(spec), "--out", str(out)]) == 1
-    assert "model/ss_hot/model_test_samples.txt" in capsys.readouterr().err
+    assert "model/ss_hot/model_test.txt" in capsys.readouterr().err
     assert not out.exists() or not any(out.iterdir())
 
 
