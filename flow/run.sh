@@ -8,6 +8,9 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 export PROJECT_ROOT=$PWD
 
 flow_home=${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}
+# A parent make's job server and flags would reach the flow's own make, which
+# then ran its steps out of order under make test.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -f "$flow_home/Makefile" -C "$flow_home" DESIGN_CONFIG="$PROJECT_ROOT/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
     tail -30 "$work/flow.log"

@@ -68,6 +68,7 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 
 - **Icarus reads one bit of an array word as unknown.** In the reset test, `$isunknown` on one bit of an array word with variable indices returned true for a known 0 (Icarus 13), which gave 3 false unknown outputs. Fix: the word is copied to a local variable and each bit compared with `!==`.
 - **Half-updated outputs at reset.** The RTL and the gate netlist take their reset values at different points of the same time step, so a check on every change saw a mix of old and new outputs. Fix: the outputs are read 1 ps after each change.
+- **The flow failed under `make test`.** With the configurations run by a parent `make -j 2`, its job server and flags reached the stock flow's own make through `MAKEFLAGS`, and the flow stopped on a missing floorplan file (no rule to make `2_1_floorplan.sdc`), so the three flow rows gave no value in the clean-clone CI run. Run by `signoff sim` alone it had passed. Fix: `flow/run.sh` unsets `MAKEFLAGS`, `MFLAGS` and `MAKELEVEL` before it calls the flow; under a `make -j 2` parent it then printed 2.814 ns, 0.184 ns and 0 violations.
 - **`make test` ran no sign-off and passed.** The first parallel form used a pattern rule for the phony `signoff-th_core` and `signoff-track_hold` targets, and make skips the implicit rule search for phony targets, so it said "Nothing to be done" and exited 0. Fix: a static pattern rule.
 - **`make` ended with an error.** On a clean clone `make` did not build the core's GDS, so the function bench stopped at once, and `signoff sim` also exits 1 whenever a row misses. Fix: `all` depends on the GDS, and `scripts/run_summary.py` prints the figures and rows as a table and sets the exit code (0 when every row was measured).
 
