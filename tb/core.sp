@@ -48,7 +48,7 @@ clinearn linn 0 1.5p
 .control
 set num_threads=1
 save v(outp) v(outn) v(linp) v(linn) v(xcore.xswitchp_gate)
-tran 5p 1450n 0 10p
+tran 10p 1450n 0 20p
 
 * EXTRACTED CORE
 let boost_gate = -1

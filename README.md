@@ -82,7 +82,7 @@ Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, 
 | `function` | tt | 9 min 35 s (100 ps maximum step; 11 min 18 s with 50 ps, which read 0.956 against 0.957 mV, 2026-12-25) |
 | `pads` | tt | 6 min 21 s |
 | `power` | tt | 2 min 55 s |
-| `sfdr` | ss_cold | 2 min 1 s |
+| `sfdr` | ss_cold | 3 min 42 s (20 ps maximum step; 5 min 8 s with 10 ps, which read 71.13 against 71.12 dBc at ss_cold and 88.99 against 89.26 dBc at tt, 2026-12-25) |
 | `offset` | tt, 30 samples in all | 1 min 48 s |
 | `stress` | ff_hot | 1 min 41 s |
 | `startup` | tt | 56 s |
