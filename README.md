@@ -23,18 +23,18 @@ The sampling core `th_core` (both bootstrap switches, the hold capacitors, the e
 
 ## Results
 
-Figures from the sign-off run `make test` (`signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`) of 2026-12-25 on a clean clone, unless a row names another run. "Extracted" means the core comes from its layout; the other blocks are schematics. Note that signoff's own table of a models run says "on the schematic" for every row, although the core in those runs is the extraction (the run folders' `cells.spice` holds it as extracted by Magic). Where a figure was taken at several corners, the worst is given with its corner.
+Figures from the last sign-off run `make test` (`signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`) of 2026-12-25 on a clean clone, unless a row names another run. "Extracted" means the core comes from its layout; the other blocks are schematics. Note that signoff's own table of a models run says "on the schematic" for every row, although the core in those runs is the extraction (the run folders' `cells.spice` holds it as extracted by Magic). Where a figure was taken at several corners, the worst is given with its corner.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), as locked, and ss_hot_rc_low (slow transistors with low resistors and capacitors, 1.71 V, 100 C).
 
 | Row | Limit | Worst (corner) | Typical | Source | Status |
 |---|---|---|---|---|---|
-| SFDR near Nyquist, whole circuit | at least 64 dBc | 71.13 dBc (ss_cold) | 88.99 dBc | extracted core | met |
-| SFDR near Nyquist, core alone (`core_sfdr`) | at least 64 dBc | 71.13 dBc (ss_cold) | 88.99 dBc | extracted core | met |
+| SFDR near Nyquist, whole circuit | at least 64 dBc | 71.12 dBc (ss_cold) | 89.26 dBc | extracted core | met |
+| SFDR near Nyquist, core alone (`core_sfdr`) | at least 64 dBc | 71.12 dBc (ss_cold) | 89.26 dBc | extracted core | met |
 | Track settling of a 1 V step | at most 1 mV | 0.064 mV (ss_hot) | 0.047 mV | extracted core | met |
 | Offset, 3 sigma of 30 mismatch samples | within 4 mV | 1.0 mV (tt) | 1.0 mV | extracted core | met |
-| Function, normal and test mode, typical | at most 5 mV | 0.956 mV (tt) | 0.956 mV | extracted core | met |
-| Function, every corner | at most 5 mV | 1.167 mV (ss_cold) | 0.956 mV | extracted core | met |
+| Function, normal and test mode, typical | at most 5 mV | 0.957 mV (tt) | 0.957 mV | extracted core | met |
+| Function, every corner | at most 5 mV | 1.161 mV (ss_cold) | 0.957 mV | extracted core | met |
 | Power in normal mode | at most 1.2 mW | 0.630 mW (tt) | 0.630 mW | extracted core | met |
 | Largest gate-source voltage, all devices | at most 1.95 V | 2.080 V (ff_hot) | 1.966 V | kit cells | pending: kit cells' stack nodes |
 | Largest gate-drain voltage, all devices | at most 1.95 V | 2.081 V (ff_hot) | 1.966 V | kit cells | pending |
@@ -50,13 +50,28 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 | Pad buffer phase and gain margin | 60 deg, 10 dB | 69.9 deg (ff_hot), 43.7 dB (ss_cold) | 75.0 deg, 44.5 dB | schematic | met |
 | Buffer offset step across the pad band, 30 samples | at most 0.26 mV | 0.246 mV (tt, sample 2) | 0.246 mV | schematic | met |
 | Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 159.6 uV (ss_hot) | 135.2 uV | extracted core | stretch, met |
-| Model: test-path SFDR, agreement, stretch SFDR | 60 dBc, 2 dB, 70 dBc | - | - | - | not run yet: model not built |
-| Controller: logic bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | RTL and gate netlist in Icarus | met (`signoff sim` logic run) |
-| Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met (`signoff sim` flow run) |
+| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 | at least 60 dBc | 59.89 dBc (ss_cold) | 71.20 dBc | model | pending: the test sampler's transfer at ss_cold |
+| Model: agreement with the transistors' 128-point record | at most 2 dB | 4.80 dB (tt); 0.02 dB at ss_cold, 2.06 to 4.17 dB elsewhere | 4.80 dB | model against extracted core | pending: three attempts recorded |
+| Model: SFDR of a 4096-point record (stretch) | at least 70 dBc | | 90.52 dBc | model | stretch, met |
+| Controller: logic bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | RTL and gate netlist in Icarus | met |
+| Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met |
 
 The boost figures come from `signoff sim signoff/track_hold.toml boost` at the five corners on 2026-12-25; the boost bench holds no row and is left out of CI. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
 
 The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. In the run of 2026-12-25 every block worked at every crossing: sfdr read 86.1 to 92.7 dBc on the extracted core, settling, start-up, loop margins, buffer offset step and gate-to-`a` (1.876 V at ss_cold_high_vdd) were met, and the stress rows missed as at the CI corners (kit cells up to 2.35 V, our own devices up to 2.005 V and 116 mV), which their pending rows give.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that the sign-off run applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| Fault | Slip | Caught by | Figure in the faulted copy |
+|---|---|---|---|
+| `miller_cap_tenth` | the pad buffer's Miller capacitor drawn 3.6 um wide instead of 36 um | `buffer_phase_margin` | 14.9 deg at ff_hot |
+| `vcm_divider_short` | the common-mode divider's resistors drawn 1.06 um long instead of 10.6 um | `power` | 1.917 mW at tt |
+| `vcm_label_on_trk_e` | the core's `vcm` label placed on the `trk_e` line | LVS of `th_core` | `trk_e` and `vcm` shorted |
+| `logic_tvalid_early` | `tvalid` raised 51 cycles after the selected cycle instead of 52 | `logic_bench` | 68 failures |
+
+The Miller capacitor fault also moves the model. In `signoff sim signoff/track_hold.toml model --corner tt` on a clean copy and on a patched copy (2026-12-25), the model's fitted buffer time constant went from 20.0 to 78.2 ns and its test-mode SFDR from 71.20 to 71.28 dBc. The model command now prints that time constant as `model.buffer_tau_ns`.
 
 ## Use
 
@@ -89,10 +104,11 @@ Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, 
 | `loop` | tt | 18 s |
 | `settle` | tt | 3 s |
 | `noise` | tt | 2 s |
+| `model` | tt | 9 min 21 s, with its own transistor record still at the 10 ps step (2026-12-25) |
 | `logic` | none | 2 s |
 | `flow` | none | 1 min 22 s |
 
-The last sign-off run on a clean clone (`CI=true bash .ci/run`, 2026-12-25, the core extracted, green with SIGNOFF PASS on th_core and SIGNOFF OPEN on track_hold) took 41.2 minutes of wall time and 218 CPU minutes on 8 cores. Other simulations shared the machine during that run (a load of 10 to 16), so the figures are high, but they are over the 30 minute and 160 CPU minute budgets as measured, and a run on a quiet machine has not been made. The function bench alone takes about 10 minutes a corner, which the plan allows.
+The last sign-off run on a clean clone (`CI=true bash .ci/run` on a quiet machine, 2026-12-25, both configurations at once, with the model, the logic bench, the flow and the four faults) took 32.6 minutes of wall time and 221 CPU minutes on 8 cores. That is over the 30 minute and 160 CPU minute budgets, and it is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), about 4 minutes each on the extracted core, and the function and pads benches take about 10 and 7 minutes a corner.
 
 ## Contents
 

@@ -1,4 +1,4 @@
-# Track-and-hold datasheet (draft)
+# Track-and-hold datasheet
 
 The IP is the differential track-and-hold at the input of a 100 MS/s ADC on SKY130. Each side samples the input onto a 1.5 pF cap_mim_m3_1 hold capacitor through an nfet_01v8 switch with a classic bootstrap circuit. Sampling is bottom-plate. An early nfet_01v8_lvt switch between the two top plates opens first and sets the sampling instant, and in hold a switch between the two bottom plates presents the held difference at the outputs with a gain g of about 0.70 (0.703 at tt in the function bench). A non-overlapping clock generator derives the track, early-hold and boost phases from the sample clock.
 
@@ -36,7 +36,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high passives), ss_hot (
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-25 (`make test`, which runs `signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`). That run ended in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the whole circuit, with every failing item on the pending list. The source column says which netlist set the figure:
+The figures below come from the last clean-clone CI run of 2026-12-25 (`make test`, which runs `signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`). That run ended in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the whole circuit, with every failing item on the pending list. The source column says which netlist set the figure:
 
 - extracted core: `th_core` from its layout, the other blocks as schematics,
 - schematic: the pad buffer and its bias alone, from their schematics,
@@ -46,12 +46,12 @@ Note that the sign-off tool labels every figure of the whole-circuit configurati
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 88.99 | 71.13 | 78.89 | 90.86 | 81.04 | extracted core | met |
-| SFDR near Nyquist, core alone (dBc) | at least 64 | 88.99 | 71.13 | 78.89 | 90.86 | - | extracted core | met |
+| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.26 | 71.12 | 78.90 | 90.88 | 81.01 | extracted core | met |
+| SFDR near Nyquist, core alone (dBc) | at least 64 | 89.26 | 71.12 | 78.90 | 90.88 | - | extracted core | met |
 | Track settling of a 1 V step (mV) | at most 1 | 0.0468 | 0.0056 | 0.0637 | 0.0454 | 0.0634 | extracted core | met |
 | Held offset, 3 sigma of 30 samples (mV) | within 4 | 0.997 | | | | | extracted core | met |
-| Function, typical (mV) | at most 5 | 0.956 | | | | | extracted core | met |
-| Function, every corner (mV) | at most 5 | 0.956 | 1.167 | 0.905 | 1.047 | 1.010 | extracted core | met |
+| Function, typical (mV) | at most 5 | 0.957 | | | | | extracted core | met |
+| Function, every corner (mV) | at most 5 | 0.957 | 1.161 | 0.905 | 1.047 | 1.010 | extracted core | met |
 | Power in normal mode (mW) | at most 1.2 | 0.630 | | | | | extracted core | met |
 | Cycles to a settled held value after power-up | at most 4 | 2 | 3 | 2 | 1 | 3 | extracted core | met |
 | Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0364 | 0.0156 | 0.1669 | 0.0360 | 0.1529 | extracted core | met |
@@ -74,10 +74,11 @@ Note that the sign-off tool labels every figure of the whole-circuit configurati
 | Own devices, drain-source (V) | at most 1.95 | 1.914 | 1.839 | 1.806 | 1.991 | 1.807 | extracted core | unmet, 1.991 V |
 | Own devices, junction forward bias (mV) | at most 0 | 112 | 108 | 95 | 102 | 95 | extracted core | unmet, 112 mV |
 | Sampled noise, input-referred (uV rms), an estimate | at most 200 (stretch) | 135.2 | 130.7 | 159.6 | 155.2 | 156.9 | extracted core | stretch, met |
-| Model: test-mode SFDR at the pads (dBc) | at least 60 | | | | | | model | not yet run |
-| Model: agreement with the transistors (dB) | at most 2 | | | | | | model | not yet run |
-| Model: SFDR, 4096 points (dBc) | at least 70 (stretch) | | | | | | model | not yet run |
-| Controller: logic bench, reset test, flow slack and routing | as specified | | | | | | | not yet run |
+| Model: test-mode SFDR at the pads (dBc) | at least 60 | 71.20 | 59.89 | 67.35 | 88.67 | 85.41 | model | unmet, 59.89 dBc |
+| Model: agreement with the transistors (dB) | at most 2 | 4.80 | 0.02 | 4.17 | 2.06 | 3.78 | model against extracted core | unmet, 4.80 dB |
+| Model: SFDR, 4096 points (dBc) | at least 70 (stretch) | 90.52 | | | | | model | stretch, met |
+| Controller: bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | | | | RTL and gate netlist in Icarus | met |
+| Controller: setup slack, hold slack (ns), routing violations | at least 0, 0, 0 | 2.814 (slow), 0.184 (fast), 0 | | | | | stock OpenROAD flow | met |
 
 The offset, function-typical, power and buffer offset-step rows are taken at tt alone, as the specification bounds them. The core-alone row runs in the core's own configuration, which has the four locked corners.
 
@@ -86,6 +87,8 @@ The drawn core passes DRC with no violation and LVS with 52 devices and 10 ports
 ### Unmet rows
 
 The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions. The rows on our own devices miss at ff_hot by up to 42 mV, on the test sampler's reference-gate stack node, and every corner shows up to 112 mV of junction forward bias where fast switching nodes overshoot a rail at 50 ps edges. Each of these rows stands in `signoff/pending` with its reason, and the attempts made are recorded in `doc/failures.md`. The figures in the status column are the worst of the run.
+
+The model misses two rows. Its test-mode record at ss_cold reads 59.89 dBc, because the test sampler's transfer, which the model takes from a clear, share and open sweep of the transistor sampler on the extracted core, is compressive there; the other corners read 67.35 dBc or more. Its 128-point record agrees with the transistors within 0.02 dB at ss_cold, where the early switch dominates the distortion, but reads 2.06 to 4.80 dB high at the other corners, where the model under-reads the bottom plates' third harmonic and the top plates' common-mode ripple. Both rows stand in `signoff/pending`, and the attempts are recorded in `doc/failures.md`.
 
 ### Sampled noise
 
@@ -105,9 +108,11 @@ The pads at tt in test mode, from the test-mode entry through the first decimate
 
 ![Pad settling at tt](pad_settling.png)
 
-The test-mode spectrum at the pads will come from the model command's run folder, and is not drawn yet.
+The test-mode spectrum at the pads at the worst corner, from the model's record of 8192 samples holding 3903 cycles, decimated by 64, in the CI run above (ss_cold, 59.9 dBc). The largest spur is the third harmonic, aliased next to the fundamental.
 
-`make datasheet-plots` draws all four from the last sign-off run (`scripts/plot_datasheet.py`). It fails and names the file when an input is missing, so it fails until the model has run.
+![Test-mode spectrum at the pads](test_spectrum.png)
+
+`make datasheet-plots` draws all four from the last sign-off run (`scripts/plot_datasheet.py`). It fails and names the file when an input is missing.
 
 The drawn core:
 
