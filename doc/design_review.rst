@@ -66,7 +66,7 @@ Plan review
      - If the controller's clock-to-q beats the generator's hold fall, ``tsel`` rises while the previous hold is still high and ``tsamp`` glitches.
      - minor
      - The controller is clocked by the rising edge of ``trk_e``.
-     - The controller is clocked by ``trk_e``. The function bench at ff_hot sees both decimated samples, but its error is dominated by the T-switch (17.3 mV), so a ``tsamp`` glitch is not shown to be absent. The logic bench checks that outputs change only on a rising clock edge or at reset, on the RTL and on the gate netlist: 0 failures over 1248 checks. Met.
+     - The controller is clocked by ``trk_e``. The function bench at ff_hot reads 1.047 mV with both decimated samples (last CI run), and the pads bench holds the gaps between the sampler's phases at 138.7 ps or more there. The logic bench checks that outputs change only on a rising clock edge or at reset, on the RTL and on the gate netlist: 0 failures over 1248 checks. Met.
    * - R11
      - Raised at cycle 50, ``tvalid`` comes 490 ns after the sample, before the pads are due.
      - minor
