@@ -86,7 +86,7 @@ Two commands set up and check the project on a fresh machine with the tools belo
 
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt` (matplotlib, numpy and pytest, from PyPI) and calls `make test` with an empty home folder.
 
-The project needs these tools on the path: ngspice, Yosys with `read_slang`, Magic, Netgen, Python 3, and `signoff`, the project's sign-off command. The SKY130 kit must be installed under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs these tools on the path: ngspice, Yosys with `read_slang`, Magic, Netgen, Icarus Verilog, OpenROAD with the stock flow scripts under `FLOW_HOME`, Python 3, and `signoff`, the project's sign-off command. `.ci/run` installs Make, ngspice, Yosys, Magic, Netgen and Icarus Verilog from Debian's packages where they are missing. The SKY130 kit must be installed under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## CPU time
 
