@@ -8,7 +8,19 @@ import pytest
 
 from model import blocks, extract
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+GARBLED_RAW = """Title: model block: held transfer
+Date: none
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 400
+Variables:
+	0	time	time
+	1	v(outp)	voltage
+	2	v(outn)	voltage
+Binary:
+the record stops here
+"""
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -327,7 +339,8 @@ def test_missing_block_fails(tmp_path):
 
 def test_garbled_raw_fails(tmp_path):
     (tmp_path / "core").mkdir()
-    shutil.copy(os.path.join(CASES, "garbled.raw"), tmp_path / "core" / "core.raw")
+    # A raw file whose binary section stops after its header
+    (tmp_path / "core" / "core.raw").write_text(GARBLED_RAW)
     assert extract.main(["extract", str(tmp_path), str(tmp_path / "parameters.txt")]) == 1
 
 
