@@ -39,7 +39,7 @@ cpadn padn 0 20p
 set num_threads=1
 save v(padp) v(padn) v(xdut.tsamp) v(xdut.tclear) v(xdut.testp) v(xdut.testn) v(tvalid) v(vdd)
 save v(clk) v(xdut.xtest.ref) v(xdut.xtest.inner) v(xdut.xtest.inner_b) v(xdut.xtest.outer) v(xdut.xtest.outer_b) v(xdut.xtest.read) v(xdut.xtest.read_b)
-tran 20p 1400n 0 100p
+tran 20p 1350n 0 100p
 
 * Each pad 500 ns after each of the first two decimated samples, against its
 * final value 1 ns before the next clear starts

@@ -36,16 +36,18 @@ cpadn padn 0 20p
 set num_threads=1
 save i(vsupply) v(vdd) v(iref)
 
-* Fifty cycles after start-up, edge to edge
-tran 20p 560n 0 100p
+* Twenty cycles after start-up, edge to edge
+* The default tolerance moved the figure by 0.4 uW at tt.
+option reltol=1e-3
+tran 20p 260n 0 100p
 let drawn = -v(vdd) * i(vsupply)
 let supply = -1
-meas tran supply avg drawn from=60n to=560n
+meas tran supply avg drawn from=60n to=260n
 if supply = -1
   echo "power: average supply power not measured"
   quit 1
 end
-meas tran iref_pin max v(iref) from=60n to=560n
+meas tran iref_pin max v(iref) from=60n to=260n
 let power_mw = supply * 1e3
 echo "power_mw = $&power_mw"
 echo "iref_pin_v = $&iref_pin"

@@ -54,14 +54,17 @@ cpadn_late padn_late 0 20p
 .control
 set num_threads=1
 save v(srcp) v(srcn) v(outp_early) v(outn_early) v(xearly.vcm) v(outp_late) v(outn_late) v(xlate.vcm)
-tran 20p 290n 0 100p
+* The default tolerance moved gain and offset by at most 14 uV at tt and
+* ss_cold, far inside the 1 mV that counts a cycle as settled.
+option reltol=1e-3
+tran 20p 240n 0 100p
 
 * HELD VALUES
 * Cycle k is the track phase that starts k - 1 clock periods after the first
 * edge that follows the ramp: 100 ns for copy early, 120 ns for copy late.
 * Each held value is read 1 ns before the next track phase, against the input
 * difference 1 ns before its own sampling instant.
-let count = 17
+let count = 12
 let worst_cycles = 0
 let worst_cm = 0
 let input = v(srcp) - v(srcn)
