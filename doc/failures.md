@@ -94,5 +94,6 @@ The clean-clone run of 2026-12-25 took 32.6 minutes and 221 CPU minutes on 8 cor
 
 - **Looser tolerance on the 128-point record (not kept).** At reltol 1e-4 instead of 1e-5 the sfdr record at ss_cold ran 33 % faster, but read 70.80 against 71.12 dBc while its linear reference stayed at 130 dBc. The switch's charge is not converged at 1e-4, so the records keep 1e-5.
 - **Longer maximum step on the record (not kept).** At 40 ps instead of 20 ps the same record ran 14 % faster, read 71.17 dBc and its floor rose from 128 to 114 dBc.
+- **Gear integration on the record (not kept).** With method=gear the sfdr record at ss_cold read 71.14 dBc but took 319 s against 278 s with the trapezoidal rule, run side by side.
 - **Pads bench at the default tolerance (not kept).** At reltol 1e-3 the pads bench at ss_hot ran in about half the time with the same settling (0.167 mV), but the droop read 0.759 against 0.150 mV over 640 ns. The droop is tens of microvolts in a window, so the bench keeps 1e-4.
 - **Kept.** The function, startup and power benches run at the default tolerance, which moved their figures by at most 14 uV (function 1.175 against 1.161 mV at ss_cold, startup cycles unchanged at tt and ss_cold, power 0.6309 against 0.6303 mW). The function bench took 57 % of its time at tt. The startup bench stops after 12 cycles of the late copy, enough to fit its settled gain over the last 6, and took 47 % of its time at tt. The power average spans 20 cycles instead of 50, which moved it by 0.3 uW, and that run took 49 s at the default tolerance against 80 s at 1e-4. The pads bench stops at 1350 ns, 4 ns after the last clear it reads.
