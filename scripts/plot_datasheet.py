@@ -156,27 +156,31 @@ INPUTS = {
 
 # DRAWING
 
-def spectrum_axes(axes, frequency, levels, label, color, marker):
-    axes.vlines(frequency, FLOOR_DB, levels, color=color, linewidth=1.2)
-    axes.plot(frequency, levels, marker, color=color, markersize=3, label=label)
+def spectrum_figure(frequency, top, xlabel, title, series, path, run):
+    """Stems of each (levels, label, color, marker) over frequency, from the floor up."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    for levels, label, color, marker in series:
+        axes.vlines(frequency, FLOOR_DB, levels, color=color, linewidth=1.2)
+        axes.plot(frequency, levels, marker, color=color, markersize=3, label=label)
+    axes.set_ylim(FLOOR_DB - 5, 10)
+    axes.set_xlim(0, top)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("Power (dBc)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(alpha=0.3)
+    save(figure, path, run)
 
 
 def draw_held_spectrum(data, path, run):
     held, sfdr = spectrum_dbc(data["held"], HELD_CYCLES)
     reference, _ = spectrum_dbc(data["reference"], HELD_CYCLES)
     frequency = np.arange(1, held.size + 1) * SAMPLE_RATE / HELD_POINTS / 1e6
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    spectrum_axes(axes, frequency, reference, "linear reference (numerical floor)", "0.7", "s")
-    spectrum_axes(axes, frequency, held, "held samples", "C0", "o")
-    axes.set_ylim(FLOOR_DB - 5, 10)
-    axes.set_xlim(0, SAMPLE_RATE / 2e6)
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Power (dBc)")
-    axes.set_title(f"Held spectrum at {data['corner']}, {HELD_CYCLES} cycles in {HELD_POINTS} samples, "
-                   f"SFDR {sfdr:.1f} dBc", fontsize=9)
-    axes.legend(fontsize=8, loc="upper left")
-    axes.grid(alpha=0.3)
-    save(figure, path, run)
+    title = (f"Held spectrum at {data['corner']}, {HELD_CYCLES} cycles in {HELD_POINTS} samples, "
+             f"SFDR {sfdr:.1f} dBc")
+    spectrum_figure(frequency, SAMPLE_RATE / 2e6, "Frequency (MHz)", title,
+                    [(reference, "linear reference (numerical floor)", "0.7", "s"),
+                     (held, "held samples", "C0", "o")], path, run)
 
 
 def draw_track_settling(data, path, run):
@@ -221,17 +225,10 @@ def draw_test_spectrum(data, path, run):
     levels, sfdr = spectrum_dbc(data["samples"], TEST_CYCLES)
     rate = SAMPLE_RATE / DECIMATION
     frequency = np.arange(1, levels.size + 1) * rate / TEST_POINTS / 1e3
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    spectrum_axes(axes, frequency, levels, "pad difference (model)", "C1", "o")
-    axes.set_ylim(FLOOR_DB - 5, 10)
-    axes.set_xlim(0, rate / 2e3)
-    axes.set_xlabel("Frequency at the pads (kHz)")
-    axes.set_ylabel("Power (dBc)")
-    axes.set_title(f"Test-mode spectrum at {data['corner']}, {TEST_POINTS} samples decimated by "
-                   f"{DECIMATION}, SFDR {sfdr:.1f} dBc", fontsize=9)
-    axes.legend(fontsize=8, loc="upper left")
-    axes.grid(alpha=0.3)
-    save(figure, path, run)
+    title = (f"Test-mode spectrum at {data['corner']}, {TEST_POINTS} samples decimated by "
+             f"{DECIMATION}, SFDR {sfdr:.1f} dBc")
+    spectrum_figure(frequency, rate / 2e3, "Frequency at the pads (kHz)", title,
+                    [(levels, "pad difference (model)", "C1", "o")], path, run)
 
 
 DRAW = {
