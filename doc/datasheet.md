@@ -104,7 +104,7 @@ The track settling of a 1 V differential step at the five corners, from a `signo
 
 ![Track settling](track_settling.png)
 
-The pads at tt in test mode, from the test-mode entry through the first decimated sample and a full-scale step to the second, from a `signoff sim signoff/track_hold.toml pads --corner tt` run on 2026-12-25, whose figures equal those of the CI run. Note that both pads dip to about 0.30 V at 122 ns, after test-mode entry at 17 ns, and are back above 0.70 V by 230 ns. This is long before `tvalid` is asserted (592 ns), so the pad band rows do not see it, and its cause has not been looked at yet.
+The pads at tt in test mode, from the test-mode entry through the first decimated sample and a full-scale step to the second, from a `signoff sim signoff/track_hold.toml pads --corner tt` run on 2026-12-25, whose figures equal those of the CI run. Note that both pads dip to about 0.30 V at 122 ns, after test-mode entry at 17 ns, and are back above 0.70 V by 230 ns. This is long before `tvalid` is asserted (592 ns), so the pad band rows do not see it. A copy of that run to 250 ns, with the bias nodes saved, shows the cause. After entry `vbn` reaches 0.7 V by 70 ns and turns on each output sink (300 uA), while the drive gate `d2` still sits at vdd, where the disable device held it. The first stage moves `d2` down only as fast as it can charge the Miller capacitor, so the drive stays off until about 120 ns and the sink pulls each 20 pF pad down at about 15 mV/ns. The loop then slews the pad back. A tester sees nothing of this, because the first pad value it may read comes 500 ns later.
 
 ![Pad settling at tt](pad_settling.png)
 
