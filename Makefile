@@ -18,7 +18,7 @@ FUNCTION_RUN := build/function-tt
 all: build/decimator.spice build/layout/th_core.gds
 	@echo "make: running the function bench on the whole circuit at tt:"
 	@echo "make:   signoff sim signoff/track_hold.toml function --corner tt"
-	@echo "make: it takes about 10 minutes on one core and prints nothing until it ends"
+	@echo "make: it takes about 5 minutes on one core and prints nothing until it ends"
 	@signoff sim signoff/track_hold.toml function --corner tt --out $(FUNCTION_RUN) >$(FUNCTION_RUN).log 2>&1; \
 		$(PYTHON) scripts/run_summary.py $(FUNCTION_RUN).log
 

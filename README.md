@@ -79,7 +79,7 @@ Two commands set up and check the project on a fresh machine with the tools belo
 
 | Command | Does |
 |---|---|
-| `make` | synthesises the controller, draws the core and runs the function bench on the whole circuit at tt (about 10 minutes on one core), then prints its figures and rows as a table; it exits 0 when every row was measured |
+| `make` | synthesises the controller, draws the core and runs the function bench on the whole circuit at tt (about 5 minutes on one core), then prints its figures and rows as a table; it exits 0 when every row was measured |
 | `make test` | draws the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`, all at once, printing each report when its run ends |
 | `make datasheet-plots` | draws the datasheet's plots in `doc/` from the last sign-off run |
 | `make logic`, `make flow` | the controller's Icarus benches, and the stock OpenROAD flow on it |
