@@ -19,8 +19,8 @@ xref_pb ref clk ref_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16
 xref_cn vss ref_stack vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stack node load
 xrefb_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefb_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xreflb_n ref_late_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xreflb_p ref_late_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xreflb_n ref_late_b ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ also drives the vcm dummies
+xreflb_p ref_late_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefl_n ref_late ref_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrefl_p ref_late ref_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
@@ -111,15 +111,20 @@ cbottomn sn vss 7f
 * its channel charge does not depend on the signal. A half-size dummy on t
 * takes that charge back. While the switch is off its middle node follows the
 * pad, so the device on t sees only the buffer's offset. The held plates sit
-* on the shared middle diffusions to halve their junction leakage.
+* on the shared middle diffusions to halve their junction leakage. The outer
+* devices close a few nanoseconds before the sampling instant, and the charge
+* that they draw from vcm would lift the pads' common mode, so half-size
+* dummies on vcm return it.
 xrp1 tp ref midrp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 pd=0.58 as=3.48 ps=13.16
 xrpd tp ref_b tp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
-xrp2 midrp ref_late vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xrp2 midrp ref_late vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ settles t by the sampling instant at ss_cold
+xrp2d vcm ref_late_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ half of xrp2
 xrp3_n guardp ref_late_b midrp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrp3_p guardp ref_late midrp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrn1 tn ref midrn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 pd=0.58 as=3.48 ps=13.16
 xrnd tn ref_b tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
-xrn2 midrn ref_late vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xrn2 midrn ref_late vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xrn2d vcm ref_late_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xrn3_n guardn ref_late_b midrn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrn3_p guardn ref_late midrn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -146,10 +151,10 @@ xsn3_n vcm outer_b midsn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0
 xsn3_p vcm outer midsn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * CLEAR SWITCHES
-xclrp_n sp clear vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xclrp_p sp clear_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xclrn_n sn clear vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xclrn_p sn clear_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclrp_n sp clear vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16 $ 2 um left 0.6 % of the last sample at ss_cold
+xclrp_p sp clear_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
+xclrn_n sn clear vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
+xclrn_p sn clear_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
 
 * READOUT SWITCH
 xread_switch_n sp read sn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

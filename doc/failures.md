@@ -61,6 +61,12 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 - **Slow inner p-gate edge.** It overlapped the readout and moved `s` by 116 mV. Fix: normal drive.
 - **Junction leakage on the held plates at ff_hot.** About 42 pA on each `t` and 84 pA on each `s`, 0.38 mV over 640 ns. Fix: the switches on `t` and `s` use two fingers with those nodes on the shared middle diffusion.
 - **Droop read on a clock glitch.** Each rising clock edge puts a 1 mV, 0.3 ns glitch on `t`, and the droop window started on one (0.48 mV at tt). Fix: the window starts 2.5 ns later.
+- **Test-mode SFDR 59.89 dBc at ss_cold.** The model's test record missed 60 dBc at ss_cold on the third harmonic. Its plate fit had a cubic term of -0.0186 per V squared against a gain of 0.706, and a memory of 0.61 % of the previous sample where tt has under 0.01 %. We changed one device at a time in copies of the model's core block at ss_cold and read the cubic term (-0.0176 on the unchanged copy). A 6 um readout switch and sample gates with four times the pull-up gave -0.0176 and -0.0174. Linear 20 fF loads in place of the pad buffers gave -0.0140. Clear switches of 6 um gave -0.0132 and cut the memory to 0.05 %. A reference T-switch of 24 um gave -0.0133 on `t` alone, -0.0156 on the `vcm` side alone and -0.0113 on both. Two causes follow. The 2 um clear switches, with little overdrive at `vcm`, did not finish clearing `s`, and since the staircase alternates in sign the fit folds that memory into the cubic term. The reference T-switch had not returned `t` to `vcm` when it opened (2.8 mV left at 0.3 V of difference on `s`, decaying with about 0.9 ns), and that residue grows faster than the level. We widened the outer reference devices rather than those on `t`, because the latter set the sampling edge and add junction leakage to the held plate. Three attempts, each a model bench run at ss_cold with the stress bench at ff_hot:
+  1. Clear switches of 6 um in two fingers with `s` on the middle diffusion, outer reference devices of 24 um and their inverter doubled: 66.06 dBc, model agreement 1.60 dB (0.02 dB before), 1.9938 V drain-source on `xref_pb` (1.9906 V before). As the wider outer devices closed, `vcm` stepped up by 19 to 25 mV in the core block (14 to 15 mV before), which lifted the pads' common mode (highest pad 0.998 V at ss_cold, 0.990 V before). It also moved the core block's fit of the top plates' common mode against the squared level, because the staircase levels shrink with time while `vcm` carries these steps. That fit alone took the model's held record from 71.10 to 69.57 dBc, with the transistors unchanged at 71.17 dBc. Not kept.
+  2. The same with the original inverter: 64.96 dBc, agreement 1.51 dB, 1.9932 V on `xref_pb`, highest pad 1.0886 V at ff_hot (1.0797 V before). Not kept.
+  3. The same with half-size dummies on `vcm`, driven from `ref_late_b`, whose inverter grew to 1/2 um: 66.28 dBc, agreement 0.15 dB, steps on `vcm` of 11 to 16 mV. The pads bench read a highest pad of 1.0817 V at ff_hot and a lowest of 0.7262 V at ss_cold (0.7264 V before), a reference-to-sample gap 2 ps shorter (193.4 ps at ff_hot), and pad settling and droop no higher than before. Kept.
+
+  The own drain-source figure at ff_hot is 1.9989 V on `xref_pb` (1.9906 V before). The reference gate's stack node peaks at 1.9917 V as before, but `ref_late`, now loaded with twice the gate, falls about 90 ps later and pulls `ref` 7 mV below vss through the overlap of `xrp1` at that peak. Before, the same dip (11 mV) came 95 ps earlier. This is open. At tt the model bench reads 70.83 dBc on the test record (71.20 dBc before), 4.44 dB of agreement (4.80 dB before) and 86.32 dBc on the stretch record (90.52 dBc before), with the transistors' record at 89.18 dBc.
 - **Pad buffer memory of the previous sample.** At the sampling instant the buffer is unbalanced (input at `vcm`, output at the old pad), so its input pair's gate charge depends on the old pad and redistributes onto `t` as the loop settles. Each pad sample read -7.3 % of the previous pad difference, 4.0 mV of function error at tt. Fix: a smaller nfet pair (0.9/0.6 um, four a side) and a 3 fF MIM from the input to the mirror node, whose swing takes back the rest. The memory is -0.24 % and the function error 0.24 mV at tt. On the way, 1/0.25 um pairs failed the buffer's offset-step row (2 of 30 samples over 0.26 mV), and 1/0.5 um pairs gave loop results that differed between two identical buffers at ff_hot, which sits on a model bin edge.
 - **Loop bench break numerically unsound.** In the sign-off run the n-side loop at 1.15 V at ss_hot read 1.08 MHz with no -180 deg crossing, while its identical p-side twin read 80 deg and 37 dB, so the margin rows printed -1000. Cause, found on a copy of the run folder: the bench broke each loop with a 1 GH inductor and fed it through a 1 F capacitor, and under the sign-off's ngspice start-up file (`ngbehavior=hsa`) the ac solution of that network was numerical noise above about 1 kHz; the two identical loops differed by up to 81 dB. Run by hand without that file, the same deck gave equal loops and 78.6 deg. A 1 mF capacitor still left 41 dB between them. Fix: a replica buffer in unity gain with its own bias block sets the operating point, a controlled source copies its output to the broken input, and a series source injects the signal; the two loops then agree to 1e-9 dB, and ss_hot reads 78.2 deg and 44.9 dB, ss_hot_rc_low 71.9 deg and 45.4 dB (`signoff sim signoff/track_hold.toml loop`, one corner each). The earlier splits between identical buffers at ss_hot_rc_low and ff_hot were the same artefact.
 
