@@ -50,9 +50,26 @@ def run_blocks(folder, header, netlist):
                         {"schedule.spice": schedule, "stop.spice": stop})
     blocks.finish(core, ["core.raw"])
     core_result = extract.core_block(os.path.join(blocks_folder, "core", "core.raw"))
-    operating = {name: core_result[name] for name in ("vdd", "vcm", "xcm", "boost0", "boost1", "boost2")}
+    operating = {name: core_result[name]
+                 for name in ("vdd", "vcm", "xcm", "held_common", "boost0", "boost1", "boost2")}
     shared = {"replica.spice": replica, "operating.spice": blocks.operating_text(operating)}
 
+    # The droop block is the longest, so it runs beside the others
+    circuit, control = blocks.droop_text()
+    droop = blocks.start(template("droop_block.sp"), os.path.join(blocks_folder, "droop"), header, netlist,
+                         {"operating.spice": shared["operating.spice"], "droop.spice": circuit,
+                          "droop.control": control})
+    try:
+        run_static_blocks(blocks_folder, header, netlist, operating, shared)
+        blocks.finish(droop, ["droop.raw"])
+    finally:
+        if droop.poll() is None:
+            droop.kill()
+            droop.wait()
+    return blocks_folder
+
+
+def run_static_blocks(blocks_folder, header, netlist, operating, shared):
     switches, switches_control = blocks.switches_text()
     early, early_control = blocks.early_text(operating)
     track = blocks.start(template("track_block.sp"), os.path.join(blocks_folder, "track"), header, netlist,
@@ -80,11 +97,6 @@ def run_blocks(folder, header, netlist):
 
     settle = blocks.start(template("settle_block.sp"), os.path.join(blocks_folder, "settle"), header, netlist, {})
     blocks.finish(settle, ["settle.raw"])
-
-    droop = blocks.start(template("droop_block.sp"), os.path.join(blocks_folder, "droop"), header, netlist,
-                         {"operating.spice": blocks.operating_text(operating)})
-    blocks.finish(droop, ["droop.raw", "plate.txt"])
-    return blocks_folder
 
 
 def start_record(folder, header, netlist):
@@ -166,6 +178,8 @@ def main():
     print(f"held_gain = {fitted['held1']:.5f}")
     print(f"test_share = {fitted['share']:.5f}")
     print(f"buffer_tau_ns = {1e9 * fitted['buffer_tau']:.2f}")
+    print(f"droop_640ns_mv = {1e3 * fitted['droop_640ns']:.4f}")
+    print(f"droop_difference_640ns_mv = {1e3 * fitted['droop_difference_640ns']:.4f}")
     return 0
 
 

@@ -76,6 +76,19 @@ def schedule_text():
     return "\n".join(sources) + "\n", stop + "\n"
 
 
+# DROOP BLOCK
+# Held differences of the test path copies (outp - outn, V), and the cycles of
+# test entry, of the first decimated sample and of the clear that follows it,
+# as the controller places them after a test_en rise at 17 ns.
+DROOP_LEVELS = (-0.36, -0.18, 0.0, 0.18, 0.36)
+DROOP_ENTRY = 3
+DROOP_SAMPLE = 7
+DROOP_NEXT_CLEAR = DROOP_SAMPLE + 63
+DROOP_FROM = 502.5e-9     # after the sample, clear of the pad settling and a clock glitch
+DROOP_TO = 1e-9           # before the next clear
+DROOP_SPAN = 640e-9       # hold between decimated samples
+
+
 # EXTRACTED CORE
 
 def subckt(path, name):
@@ -246,6 +259,41 @@ def capacitance_text(operating):
             control.append(f"let c_{driven} = -imag(i(vf_{driven}))/{omega:.12g}")
             control.append(f"wrdata level_{number}_{driven}.txt c_{driven}")
             control.append(f"alter @vf_{driven}[acmag] = 0")
+    return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
+
+
+def droop_text():
+    """Test path copies of the droop block, their select lines and the transient."""
+    def select(cycles):
+        points = [(0.0, 0)]
+        for cycle in cycles:
+            rise = cycle * PERIOD + SELECT_DELAY
+            points += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + PERIOD, "{vdd}"), (rise + PERIOD + EDGE, 0)]
+        return _pwl(points)
+
+    entry = DROOP_ENTRY * PERIOD + SELECT_DELAY
+    circuit = [f"vtclr tclr 0 pwl({select([DROOP_SAMPLE - 1, DROOP_NEXT_CLEAR])})",
+               f"vtsel tsel 0 pwl({select([DROOP_SAMPLE])})",
+               f"venable enable 0 pwl({_pwl([(0.0, 0), (entry, 0), (entry + EDGE, '{vdd}')])})"]
+    saves = ["v(tsamp)", "v(tclear)"]
+    for number, level in enumerate(DROOP_LEVELS):
+        # The top plates sit at xcm in track and at their held levels in hold
+        for side, sign in (("p", 1), ("n", -1)):
+            circuit.append(f"bout{side}{number} out{side}{number} 0 v = {{xcm}} + "
+                           f"({{held_common}} {sign * level / 2:+.6g} - {{xcm}}) * (1 - v(trk_e)/{{vdd}})")
+        circuit += [
+            f"iref{number} 0 iref{number} 10u",
+            f"xtest{number} outn{number} outp{number} testp{number} testn{number} clk tsamp tclear "
+            f"off{number} vcm padp{number} padn{number} vdd 0 test_sampler",
+            f"xbias{number} iref{number} enable on{number} off{number} vbn{number} vbp{number} vsteer{number} "
+            "vdd 0 buffer_bias"]
+        for side in ("p", "n"):
+            circuit += [f"xbuffer{side}{number} test{side}{number} pad{side}{number} pad{side}{number} on{number} "
+                        f"off{number} vbn{number} vbp{number} vsteer{number} vcm vdd 0 pad_buffer",
+                        f"cpad{side}{number} pad{side}{number} 0 20p"]
+            saves.append(f"v(test{side}{number})")
+    stop = (DROOP_NEXT_CLEAR * PERIOD + PERIOD / 2 + 1.5e-9) * 1e9
+    control = ["save " + " ".join(saves), f"tran 20p {stop:.1f}n 0 100p", "write droop.raw"]
     return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
 
 

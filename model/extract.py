@@ -22,6 +22,7 @@ SAMPLING_WINDOW = (4e-9, 7e-9)      # trk_e fall after the start of a cycle
 TRACK_WINDOW = (3.5e-9, 4.9e-9)     # boosted gate read here in each track phase
 BOOST_RESIDUAL_LIMIT = 3e-3         # V
 BEFORE_SAMPLING = 100e-12           # clear of the kick that the falling trk_e gives the top plates
+DROOP_LIMIT = 5e-3                  # V over the decimated hold
 
 
 class ExtractError(ValueError):
@@ -51,6 +52,15 @@ def _falling(time, signal, level, start, stop):
             fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
             return time[index] + fraction * (time[index + 1] - time[index])
     raise ExtractError(f"no falling edge between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+
+
+def _rising(time, signal, level, start, stop):
+    window = np.nonzero((time >= start) & (time <= stop))[0]
+    for index in window[:-1]:
+        if signal[index] < level <= signal[index + 1]:
+            fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+            return time[index] + fraction * (time[index + 1] - time[index])
+    raise ExtractError(f"no rising edge between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
 
 
 def _fit(x, y, degree):
@@ -404,19 +414,39 @@ def settling(vectors):
     return {"buffer_tau": tau}
 
 
-def droop(vectors, plate_capacitance, vcm):
-    """Drift of each held test plate in V/s against its level, quadratic fit."""
-    level = _vector(vectors, "testp")
-    if level.size < 5:
-        raise ExtractError("droop block: sweep cut short")
-    if not 0.05e-12 < plate_capacitance < 2e-12:
-        raise ExtractError(f"droop block: plate capacitance {plate_capacitance:.3g} F out of range")
-    result = {"plate_capacitance": plate_capacitance}
-    for side, name, plate in (("p", "i(vplatep)", level), ("n", "i(bplaten)", 2 * vcm - level)):
-        rate = _vector(vectors, name) / plate_capacitance
-        fit, _ = _fit(plate, rate, 2)
+def droop(vectors, vdd):
+    """Drift of each held test plate in V/s against its level, cubic fit.
+
+    Read as the pads bench reads it, from DROOP_FROM after the sample until
+    DROOP_TO before the next clear, on every copy of the droop block."""
+    time = _vector(vectors, "time")
+    sampled = _falling(time, _vector(vectors, "tsamp"), vdd / 2, 0.0, time[-1])
+    cleared = _rising(time, _vector(vectors, "tclear"), vdd / 2, sampled, time[-1])
+    start, stop = sampled + blocks.DROOP_FROM, cleared - blocks.DROOP_TO
+    if stop - start < 50e-9:
+        raise ExtractError("droop block: the next clear comes too soon after the sample")
+    result = {}
+    drift = {}
+    for side in ("p", "n"):
+        levels, rates = [], []
+        for number in range(len(blocks.DROOP_LEVELS)):
+            begin, end = _at(vectors, f"test{side}{number}", np.array([start, stop]))
+            levels.append(begin)
+            rates.append((end - begin) / (stop - start))
+        levels, rates = np.array(levels), np.array(rates)
+        if np.ptp(levels) < 0.1:
+            raise ExtractError(f"droop block: plates {side} did not take their levels")
+        if np.max(np.abs(rates)) * blocks.DROOP_SPAN > DROOP_LIMIT:
+            raise ExtractError(f"droop block: plate {side} drifts {np.max(np.abs(rates)):.0f} V/s")
+        fit, residual = _fit(levels, rates, 3)
         for order, value in enumerate(fit):
             result[f"droop_{side}{order}"] = value
+        result[f"droop_{side}_residual"] = residual
+        drift[side] = rates
+
+    # Over the decimated hold, as the pads bench scales its figures
+    result["droop_640ns"] = float(max(np.max(np.abs(rates)) for rates in drift.values())) * blocks.DROOP_SPAN
+    result["droop_difference_640ns"] = float(np.max(np.abs(drift["p"] - drift["n"]))) * blocks.DROOP_SPAN
     return result
 
 
@@ -457,10 +487,7 @@ def parameters(folder):
     result.update(buffers([read_raw(path("buffer", f"sample{sample}", "buffers.raw"))
                            for sample in range(blocks.BUFFER_SAMPLES)]))
     result.update(settling(read_raw(path("settle", "settle.raw"))))
-    plate_capacitance = read_columns(path("droop", "plate.txt")).get("plate_capacitance")
-    if plate_capacitance is None:
-        raise ExtractError("droop block: no plate capacitance")
-    result.update(droop(read_raw(path("droop", "droop.raw")), plate_capacitance, result["vcm"]))
+    result.update(droop(read_raw(path("droop", "droop.raw")), result["vdd"]))
     return result
 
 
@@ -471,7 +498,7 @@ MODEL_SCALARS = ("vcm", "source_ohm", "sample_delay", "common", "drop_limit", "x
                  "buffer_tau")
 MODEL_TABLES = ("early_gates", "early_off1", "early_off3", "early_off5", "fall_gate", "buffer_p", "buffer_n")
 MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),
-               ("plate_common", 3), ("droop_p", 3), ("droop_n", 3), ("input_p", 3), ("input_n", 3),
+               ("plate_common", 3), ("droop_p", 4), ("droop_n", 4), ("input_p", 3), ("input_n", 3),
                ("bottom_p", 3), ("bottom_n", 3), ("top_common", 3))
 MODEL_LIST_START = {"early": 1}
 

@@ -41,7 +41,7 @@ module track_hold (
   int fall_points = 0, gate_points = 0;
   real plate[4], plate_common[3];    // test plates against the held difference
   real plate_memory = Unset;         // share of the last sample that the clear leaves
-  real droop_p[3], droop_n[3];       // plate drift in V/s against plate level
+  real droop_p[4], droop_n[4];       // plate drift in V/s against plate level
   real buffer_start = Unset, buffer_step = Unset, buffer_tau = Unset;
   real buffer_p[TableSize], buffer_n[TableSize];
   int buffer_points = 0;
@@ -87,9 +87,11 @@ module track_hold (
     void'($value$plusargs("step=%f", step));
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "track_hold: cannot open %s", path);
-    for (int i = 0; i < 4; i++) begin held[i] = Unset; plate[i] = Unset; end
+    for (int i = 0; i < 4; i++) begin
+      held[i] = Unset; plate[i] = Unset; droop_p[i] = Unset; droop_n[i] = Unset;
+    end
     for (int i = 0; i < 3; i++) begin
-      plate_common[i] = Unset; droop_p[i] = Unset; droop_n[i] = Unset; input_p[i] = Unset;
+      plate_common[i] = Unset; input_p[i] = Unset;
       input_n[i] = Unset; bottom_cap_p[i] = Unset; bottom_cap_n[i] = Unset; top_common[i] = Unset;
     end
     for (int i = 0; i < 9; i++) begin main_p[i] = Unset; main_n[i] = Unset; end
@@ -109,9 +111,9 @@ module track_hold (
       end else if (name == "plate_common") begin
         `READ_LIST(plate_common, 3)
       end else if (name == "droop_p") begin
-        `READ_LIST(droop_p, 3)
+        `READ_LIST(droop_p, 4)
       end else if (name == "droop_n") begin
-        `READ_LIST(droop_n, 3)
+        `READ_LIST(droop_n, 4)
       end else if (name == "input_p") begin
         `READ_LIST(input_p, 3)
       end else if (name == "input_n") begin
@@ -195,10 +197,11 @@ module track_hold (
     check(coupling_p, "coupling_p"); check(coupling_n, "coupling_n"); check(tie, "tie");
     check(buffer_start, "buffer_start"); check(buffer_step, "buffer_step");
     check(buffer_tau, "buffer_tau");
-    for (int i = 0; i < 4; i++) begin check(held[i], "held"); check(plate[i], "plate"); end
+    for (int i = 0; i < 4; i++) begin
+      check(held[i], "held"); check(plate[i], "plate"); check(droop_p[i], "droop_p"); check(droop_n[i], "droop_n");
+    end
     for (int i = 0; i < 3; i++) begin
-      check(plate_common[i], "plate_common"); check(droop_p[i], "droop_p"); check(droop_n[i], "droop_n");
-      check(input_p[i], "input_p"); check(input_n[i], "input_n"); check(bottom_cap_p[i], "bottom_p");
+      check(plate_common[i], "plate_common"); check(input_p[i], "input_p"); check(input_n[i], "input_n"); check(bottom_cap_p[i], "bottom_p");
       check(bottom_cap_n[i], "bottom_n"); check(top_common[i], "top_common");
     end
     for (int i = 0; i < 9; i++) begin check(main_p[i], "main_p"); check(main_n[i], "main_n"); end
@@ -520,9 +523,10 @@ module track_hold (
   );
 
   // TEST PLATES AND PADS
-  // The readout joins the plates as the selected hold ends. From then the
-  // plates drift by their leakage, and each pad follows its buffer's transfer
-  // of its plate with the buffer's settling time constant.
+  // The readout joins the plates as the selected hold ends. From then each
+  // plate drifts at the rate that the droop block read for its level late in
+  // the hold, and each pad follows its buffer's transfer of its plate with the
+  // buffer's settling time constant.
   function automatic real offset(input real level, input bit side_n);
     real position, fraction, low, high;
     int index;
@@ -538,8 +542,8 @@ module track_hold (
   endfunction
 
   function automatic real drift(input real level, input bit side_n);
-    if (side_n) return droop_n[0] + level * (droop_n[1] + level * droop_n[2]);
-    return droop_p[0] + level * (droop_p[1] + level * droop_p[2]);
+    if (side_n) return droop_n[0] + level * (droop_n[1] + level * (droop_n[2] + level * droop_n[3]));
+    return droop_p[0] + level * (droop_p[1] + level * (droop_p[2] + level * droop_p[3]));
   endfunction
 
   always @(trk_e) begin : pads

@@ -320,15 +320,76 @@ def test_settling_no_step_fails():
         extract.settling({"time": time, "pad": np.full_like(time, 0.9)})
 
 
+# Plates of the droop block's copies, each drifting at a known rate against
+# its level from the sample on
+def droop_p(level):
+    return -12.0 - 5.0 * (level - 0.9) + 300.0 * (level - 0.9) ** 2 + 4000.0 * (level - 0.9) ** 3
+
+
+def droop_n(level):
+    return 20.0 - 80.0 * (level - 0.9)
+
+
+def droop_record():
+    time = np.arange(0.0, 720e-9, 0.1e-9)
+    sampled, cleared = 80.2e-9, 705.0e-9
+    vectors = {"time": time, "tsamp": np.where((time > 75e-9) & (time < sampled), 1.8, 0.0),
+               "tclear": np.where(time > cleared, 1.8, 0.0)}
+    held = np.clip(time - sampled, 0.0, None)
+    for number, level in enumerate(blocks.DROOP_LEVELS):
+        for side, sign, rate in (("p", -1, droop_p), ("n", 1, droop_n)):
+            plate = 0.9 + sign * 0.35 * level
+            vectors[f"test{side}{number}"] = plate + rate(plate) * held
+    return vectors
+
+
 def test_droop_known_answer():
-    level = np.arange(0.70, 1.101, 0.02)
-    capacitance = 0.29e-12
-    vectors = {"testp": level, "i(vplatep)": capacitance * (-12.0 - 5.0 * (level - 0.9)),
-               "i(bplaten)": capacitance * (-12.0 - 5.0 * (0.9 - level))}
-    result = extract.droop(vectors, capacitance, 0.9)
-    at = 1.0
-    assert result["droop_p0"] + at * result["droop_p1"] + at * at * result["droop_p2"] == pytest.approx(-12.5)
-    assert result["droop_n0"] + at * result["droop_n1"] + at * at * result["droop_n2"] == pytest.approx(-12.5)
+    result = extract.droop(droop_record(), 1.8)
+    for side, rate in (("p", droop_p), ("n", droop_n)):
+        for level in (0.8, 0.9, 1.0):
+            fitted = sum(result[f"droop_{side}{order}"] * level ** order for order in range(4))
+            assert fitted == pytest.approx(rate(level), abs=0.01)
+    plates = [(0.9 - 0.35 * level, 0.9 + 0.35 * level) for level in blocks.DROOP_LEVELS]
+    worst = max(max(abs(droop_p(p)), abs(droop_n(n))) for p, n in plates)
+    difference = max(abs(droop_p(p) - droop_n(n)) for p, n in plates)
+    assert result["droop_640ns"] == pytest.approx(worst * 640e-9, rel=1e-6)
+    assert result["droop_difference_640ns"] == pytest.approx(difference * 640e-9, rel=1e-6)
+
+
+def test_droop_missing_copy_fails():
+    vectors = droop_record()
+    del vectors["testn3"]
+    with pytest.raises(extract.ExtractError, match="no vector testn3"):
+        extract.droop(vectors, 1.8)
+
+
+def test_droop_garbled_plate_fails():
+    vectors = droop_record()
+    vectors["testp1"][4000] = np.nan
+    with pytest.raises(extract.ExtractError, match="not finite"):
+        extract.droop(vectors, 1.8)
+
+
+def test_droop_without_next_clear_fails():
+    vectors = droop_record()
+    vectors["tclear"] = np.zeros_like(vectors["time"])
+    with pytest.raises(extract.ExtractError, match="no rising edge"):
+        extract.droop(vectors, 1.8)
+
+
+def test_droop_plates_not_sampled_fails():
+    vectors = droop_record()
+    for number in range(len(blocks.DROOP_LEVELS)):
+        vectors[f"testp{number}"] = np.full_like(vectors["time"], 0.9)
+    with pytest.raises(extract.ExtractError, match="did not take their levels"):
+        extract.droop(vectors, 1.8)
+
+
+def test_droop_runaway_plate_fails():
+    vectors = droop_record()
+    vectors["testn0"] = vectors["testn0"] + 1e5 * np.clip(vectors["time"] - 80.2e-9, 0.0, None)
+    with pytest.raises(extract.ExtractError, match="drifts"):
+        extract.droop(vectors, 1.8)
 
 
 # WHOLE FOLDER
@@ -355,8 +416,8 @@ def parameter_file(path, drop=None):
         "buffer_start": 0.65, "buffer_step": 0.01, "buffer_tau": 21e-9,
         "held": [0.0, 0.70, 0.0, 0.0], "main_p": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0],
         "main_n": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0], "early": [0.02, 0, 0.2, 0, 0],
-        "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0],
-        "droop_n": [0, 0, 0], "input_p": [0.08e-12, 0, 0], "input_n": [0.08e-12, 0, 0],
+        "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0, 0],
+        "droop_n": [0, 0, 0, 0], "input_p": [0.08e-12, 0, 0], "input_n": [0.08e-12, 0, 0],
         "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0],
     }
     if drop:
