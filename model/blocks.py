@@ -79,8 +79,10 @@ def schedule_text():
 # DROOP BLOCK
 # Held differences of the test path copies (outp - outn, V), and the cycles of
 # test entry, of the first decimated sample and of the clear that follows it,
-# as the controller places them after a test_en rise at 17 ns.
-DROOP_LEVELS = (-0.36, -0.18, 0.0, 0.18, 0.36)
+# as the controller places them after a test_en rise at 17 ns. The held levels
+# come from ideal sources that lose nothing to the test capacitors, so 0.3 V
+# already takes the plates to full scale.
+DROOP_LEVELS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 DROOP_ENTRY = 3
 DROOP_SAMPLE = 7
 DROOP_NEXT_CLEAR = DROOP_SAMPLE + 63
@@ -292,8 +294,10 @@ def droop_text():
                         f"off{number} vbn{number} vbp{number} vsteer{number} vcm vdd 0 pad_buffer",
                         f"cpad{side}{number} pad{side}{number} 0 20p"]
             saves.append(f"v(test{side}{number})")
+    # A 1 ns maximum step reads the same drift as 100 ps at tt, in three
+    # quarters of the time, because the time step still follows the edges.
     stop = (DROOP_NEXT_CLEAR * PERIOD + PERIOD / 2 + 1.5e-9) * 1e9
-    control = ["save " + " ".join(saves), f"tran 20p {stop:.1f}n 0 100p", "write droop.raw"]
+    control = ["save " + " ".join(saves), f"tran 20p {stop:.1f}n 0 1n", "write droop.raw"]
     return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
 
 

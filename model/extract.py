@@ -418,11 +418,15 @@ def droop(vectors, vdd):
     """Drift of each held test plate in V/s against its level, cubic fit.
 
     Read as the pads bench reads it, from DROOP_FROM after the sample until
-    DROOP_TO before the next clear, on every copy of the droop block."""
+    DROOP_TO before the next clear, on every copy of the droop block. The
+    window is cut to whole clock cycles, so that both reads fall at the same
+    phase of the glitches that the clock edges put on the plates; at ss_cold
+    the clear comes late enough for the bench's end to land on one."""
     time = _vector(vectors, "time")
     sampled = _falling(time, _vector(vectors, "tsamp"), vdd / 2, 0.0, time[-1])
     cleared = _rising(time, _vector(vectors, "tclear"), vdd / 2, sampled, time[-1])
-    start, stop = sampled + blocks.DROOP_FROM, cleared - blocks.DROOP_TO
+    start = sampled + blocks.DROOP_FROM
+    stop = start + blocks.PERIOD * math.floor((cleared - blocks.DROOP_TO - start) / blocks.PERIOD)
     if stop - start < 50e-9:
         raise ExtractError("droop block: the next clear comes too soon after the sample")
     result = {}

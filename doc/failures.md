@@ -86,4 +86,30 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 - **Main switch fit outside its range.** The polynomial went negative at the start of track, where the drop is 0.3 V. Fix: the drop terms are clamped at the fit's edge.
 - **Boost fit with unsettled cycles.** At ss_hot_rc_low the boost fit took in the first level's cycles (148 mV of residual), and the model read 62.17 dBc. Fix: the first level is left out, and the fit fails above 3 mV of residual.
 - **Icarus limits.** `case` on a string compared wrongly, and functions cannot have output arguments. Fix: if-else chains and tasks.
+- **Droop term from a DC leakage block.** The model's droop came from a DC sweep of the held plate with the buffers settled, about 8 uV over 640 ns at tt, where the pads bench reads 0.187 mV (0.021 mV differential over its window). We changed one device or source at a time in a copy of the pads run folder and read the plates over the bench's window after the first decimated sample:
+
+  | Copy of the pads run | droop over 640 ns (mV) | `testp` (uV) | `testn` (uV) | difference (uV) |
+  |---|---|---|---|---|
+  | as signed off, tt | 0.187 | +14.2 | +35.6 | -21.4 |
+  | clock stopped after the sample | 0.186 | +14.1 | +35.5 | -21.4 |
+  | guards held at the pads' final values by ideal sources | 0.187 | +14.2 | +35.6 | -21.4 |
+  | both buffers fed from a copy of their plate | 0.026 | -5.0 | -4.5 | -0.5 |
+  | pfet input pairs alone fed from a copy | 0.029 | -5.4 | -5.4 | -0.1 |
+  | nfet input pairs alone fed from a copy | 0.194 | +15.4 | +37.0 | -21.6 |
+  | cancel capacitors alone fed from a copy | 0.174 | +13.2 | +33.3 | -20.1 |
+  | buffers biased from the start, no bias-off state at entry | 0.066 | -12.7 | -7.7 | -5.0 |
+  | as signed off, ff_hot | 0.100 | -19.1 | -12.8 | -6.3 |
+  | ff_hot, pfet input pairs alone fed from a copy | 0.143 | -27.3 | -26.6 | -0.6 |
+
+  The clock edges put about 2 mV on each plate within a cycle, but the drift read at any fixed phase of the cycle is the same, and stopping the clock changes nothing. Cause: over the pad band the pfet input pairs are steered off or barely conduct, so their fold node `pb` carries only subthreshold current. After test entry it starts from its bias-off level of about 0.15 V and charges slowly while its plate sits low, where the pfets still conduct weakly (to 0.37 V at 700 ns for a plate at 0.78 V, 0.44 V when settled), and it pulls the plate through the input pfets' gate capacitance. The DC block held the plates with every buffer node settled, and it could not see the leakage of the floating `sp`-`sn` pair either, which reaches both plates through the test capacitors (the common-mode fall at ff_hot). The differential part reaches the pads, and it has a term in the cube of the held difference. Fix: the droop block is now a transient of five copies of the test path (sampler, bias, both buffers and 20 pF pads) behind one clock generator. It enters test mode from the bias-off state and takes the first decimated sample at held differences from -0.3 to 0.3 V, which take the plates to full scale. Each plate is read from 502.5 ns after the sample over the whole clock cycles before the next clear, because at ss_cold the clear comes late enough for a read 1 ns before it to land on the glitch of the hold edge (2.8 mV over 640 ns on the block). The drift is fitted a side as a cubic in the plate level, since a quadratic a side keeps only the linear part of the difference. The block reads, over 640 ns:
+
+  | Corner | droop (mV) | difference (mV) | cubic residual (V/s) |
+  |---|---|---|---|
+  | tt | 0.153 | 0.095 | 11 |
+  | ss_cold | 0.179 | 0.091 | 107 |
+  | ss_hot | 0.067 | 0.077 | 65 |
+  | ff_hot | 0.119 | 0.030 | 3 |
+  | ss_hot_rc_low | 0.055 | 0.088 | 51 |
+
+  The block's outer plates sit at 0.79 and 1.05 V at tt, where the bench's sit at 0.78 and 1.03 V, and the drift falls steeply with the level there, so the block reads less than the bench's 0.187 mV. At the slow corners it peaks near 0.80 V, between the levels that the bench's two samples visit, and the cubic follows that peak only to the residual above (0.07 mV over 640 ns at ss_cold). With the block the model's test record at tt reads 72.05 dBc (71.20 with the DC block), and the held records do not change. The block runs for about 3 minutes beside the other blocks. It carries the drift of the first hold after entry, which is larger than in later holds (the bench's second window reads 0.146 mV at tt).
 
