@@ -18,6 +18,7 @@ PLATE_READ = 9e-9         # after the start of the readout cycle
 SELECT_DELAY = 1e-9       # controller outputs change early in track
 LEVEL_CHANGE = -3e-9      # before the clear cycle, mid-hold
 EDGE = 100e-12
+CLOCK_EDGE = 50e-12
 
 # TRACK-STATE CORE
 # Nodes whose capacitance matrix the model needs, in its own order.
@@ -89,6 +90,12 @@ DROOP_NEXT_CLEAR = DROOP_SAMPLE + 63
 DROOP_FROM = 502.5e-9     # after the sample, clear of the pad settling and a clock glitch
 DROOP_TO = 1e-9           # before the next clear
 DROOP_SPAN = 640e-9       # hold between decimated samples
+# The clock stops high from two cycles after the sample until two cycles
+# before the next clear. Its edges only glitch the plates within each cycle,
+# so the fit reads the same without them (coefficients within 0.02 % at tt),
+# and the block runs over three times faster.
+DROOP_CLOCK_STOP = DROOP_SAMPLE + 2
+DROOP_CLOCK_RESUME = DROOP_NEXT_CLEAR - 2
 
 
 # EXTRACTED CORE
@@ -273,8 +280,19 @@ def droop_text():
             points += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + PERIOD, "{vdd}"), (rise + PERIOD + EDGE, 0)]
         return _pwl(points)
 
+    def clock(cycles):
+        points = [(0.0, "{vdd}")]
+        for cycle in range(cycles):
+            if DROOP_CLOCK_STOP <= cycle < DROOP_CLOCK_RESUME:
+                continue
+            fall = cycle * PERIOD + PERIOD / 2
+            points += [(fall, "{vdd}"), (fall + CLOCK_EDGE, 0),
+                       (fall + PERIOD / 2, 0), (fall + PERIOD / 2 + CLOCK_EDGE, "{vdd}")]
+        return _pwl(points)
+
     entry = DROOP_ENTRY * PERIOD + SELECT_DELAY
-    circuit = [f"vtclr tclr 0 pwl({select([DROOP_SAMPLE - 1, DROOP_NEXT_CLEAR])})",
+    circuit = [f"vclock clksrc 0 pwl({clock(DROOP_NEXT_CLEAR + 1)})",
+               f"vtclr tclr 0 pwl({select([DROOP_SAMPLE - 1, DROOP_NEXT_CLEAR])})",
                f"vtsel tsel 0 pwl({select([DROOP_SAMPLE])})",
                f"venable enable 0 pwl({_pwl([(0.0, 0), (entry, 0), (entry + EDGE, '{vdd}')])})"]
     saves = ["v(tsamp)", "v(tclear)"]

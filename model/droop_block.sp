@@ -9,7 +9,6 @@ vsupply vdd 0 {vdd}
 vcommon vcm 0 {vcm}
 
 * CLOCK AND SELECTS
-vclock clksrc 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 rclock clksrc clk 50
 xclock clk tclr tsel trk_e trk hold tclear tsamp vdd 0 clock_gen
 .include droop.spice

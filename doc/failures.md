@@ -129,3 +129,4 @@ The clean-clone run of 2026-12-25 took 32.6 minutes and 221 CPU minutes on 8 cor
 - **Gear integration on the record (not kept).** With method=gear the sfdr record at ss_cold read 71.14 dBc but took 319 s against 278 s with the trapezoidal rule, run side by side.
 - **Pads bench at the default tolerance (not kept).** At reltol 1e-3 the pads bench at ss_hot ran in about half the time with the same settling (0.167 mV), but the droop read 0.759 against 0.150 mV over 640 ns. The droop is tens of microvolts in a window, so the bench keeps 1e-4.
 - **Kept.** The function, startup and power benches run at the default tolerance, which moved their figures by at most 14 uV (function 1.175 against 1.161 mV at ss_cold, startup cycles unchanged at tt and ss_cold, power 0.6309 against 0.6303 mW). The function bench took 57 % of its time at tt. The startup bench stops after 12 cycles of the late copy, enough to fit its settled gain over the last 6, and took 47 % of its time at tt. The power average spans 20 cycles instead of 50, which moved it by 0.3 uW, and that run took 49 s at the default tolerance against 80 s at 1e-4. The pads bench stops at 1350 ns, 4 ns after the last clear it reads.
+- **Droop block as long as the transistor record.** With the clock running through the whole hold, the model's droop block took 7.5 minutes at tt in the clean-clone run of 2026-12-25, longer than the record beside it, and the model command took 10 minutes at three corners. Fix: the clock stops high from two cycles after the sample until two cycles before the next clear. On a copy of that run's block the fit's coefficients moved by at most 0.02 %, the droop over 640 ns read 0.151 against 0.149 mV, and the block ran in 39 s alone.
