@@ -29,36 +29,36 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 
 | Row | Limit | Worst (corner) | Typical | Source | Status |
 |---|---|---|---|---|---|
-| SFDR near Nyquist, whole circuit | at least 64 dBc | 71.12 dBc (ss_cold) | 89.26 dBc | extracted core | met |
-| SFDR near Nyquist, core alone (`core_sfdr`) | at least 64 dBc | 71.12 dBc (ss_cold) | 89.26 dBc | extracted core | met |
+| SFDR near Nyquist, whole circuit | at least 64 dBc | 71.16 dBc (ss_cold) | 89.18 dBc | extracted core | met |
+| SFDR near Nyquist, core alone (`core_sfdr`) | at least 64 dBc | 71.16 dBc (ss_cold) | 89.18 dBc | extracted core | met |
 | Track settling of a 1 V step | at most 1 mV | 0.064 mV (ss_hot) | 0.047 mV | extracted core | met |
 | Offset, 3 sigma of 30 mismatch samples | within 4 mV | 1.0 mV (tt) | 1.0 mV | extracted core | met |
-| Function, normal and test mode, typical | at most 5 mV | 0.957 mV (tt) | 0.957 mV | extracted core | met |
-| Function, every corner | at most 5 mV | 1.161 mV (ss_cold) | 0.957 mV | extracted core | met |
-| Power in normal mode | at most 1.2 mW | 0.630 mW (tt) | 0.630 mW | extracted core | met |
+| Function, normal and test mode, typical | at most 5 mV | 0.956 mV (tt) | 0.956 mV | extracted core | met |
+| Function, every corner | at most 5 mV | 1.032 mV (ff_hot) | 0.956 mV | extracted core | met |
+| Power in normal mode | at most 1.2 mW | 0.631 mW (tt) | 0.631 mW | extracted core | met |
 | Largest gate-source voltage, all devices | at most 1.95 V | 2.080 V (ff_hot) | 1.966 V | kit cells | pending: kit cells' stack nodes |
 | Largest gate-drain voltage, all devices | at most 1.95 V | 2.081 V (ff_hot) | 1.966 V | kit cells | pending |
 | Largest drain-source voltage, all devices | at most 1.95 V | 2.247 V (ff_hot) | 2.231 V | kit cells | pending |
 | Largest junction forward bias, all devices | at most 0 mV | 462 mV (ss_cold) | 442 mV | kit cells | pending |
-| Own devices: gate-source, gate-drain, drain-source | at most 1.95 V | 1.992, 1.992, 1.991 V (ff_hot) | 1.912, 1.912, 1.914 V | test sampler | pending: rail overshoot at ff_hot |
+| Own devices: gate-source, gate-drain, drain-source | at most 1.95 V | 1.992, 1.992, 1.999 V (ff_hot) | 1.912, 1.912, 1.914 V | test sampler | pending: rail overshoot at ff_hot |
 | Own devices: junction forward bias | at most 0 mV | 112 mV (tt) | 112 mV | test sampler | pending |
 | Gate-to-`a` voltage at track start | at most 1.9 V | 1.742 V (tt) | 1.742 V | extracted core | met |
 | Cycles to a settled held value after power-up | at most 4 | 3 (ss_cold) | 2 | extracted core | met |
 | Boost top plate under vdd at the end of hold | 50 mV at ss_cold (plan) | 4.6 mV (ss_cold), 48.6 mV (ss_hot_rc_low) | 0 mV | extracted core | met (`signoff sim` run, see below) |
-| Pad settling 500 ns after the test sample | at most 1 mV | 0.167 mV (ss_hot) | 0.036 mV | extracted core | met |
-| Pad band, test capacitor droop, phase gaps | 0.70 to 1.10 V, 0.3 mV, 100 ps | 0.726 V (ss_cold) to 1.080 V (ff_hot), 0.187 mV (tt), 138.7 ps (ff_hot) | 0.78 to 1.04 V, 0.187 mV, 196 ps | extracted core | met |
+| Pad settling 500 ns after the test sample | at most 1 mV | 0.165 mV (ss_hot) | 0.036 mV | extracted core | met |
+| Pad band, test capacitor droop, phase gaps | 0.70 to 1.10 V, 0.3 mV, 100 ps | 0.726 V (ss_cold) to 1.082 V (ff_hot), 0.184 mV (tt), 138.8 ps (ff_hot) | 0.78 to 1.04 V, 0.184 mV, 196 ps | extracted core | met |
 | Pad buffer phase and gain margin | 60 deg, 10 dB | 69.9 deg (ff_hot), 43.7 dB (ss_cold) | 75.0 deg, 44.5 dB | schematic | met |
 | Buffer offset step across the pad band, 30 samples | at most 0.26 mV | 0.246 mV (tt, sample 2) | 0.246 mV | schematic | met |
 | Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 159.6 uV (ss_hot) | 135.2 uV | extracted core | stretch, met |
-| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 | at least 60 dBc | 59.89 dBc (ss_cold) | 71.20 dBc | model | pending: the test sampler's transfer at ss_cold |
-| Model: agreement with the transistors' 128-point record | at most 2 dB | 4.80 dB (tt); 0.02 dB at ss_cold, 2.06 to 4.17 dB elsewhere | 4.80 dB | model against extracted core | pending: three attempts recorded |
-| Model: SFDR of a 4096-point record (stretch) | at least 70 dBc | | 90.52 dBc | model | stretch, met |
+| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 | at least 60 dBc | 69.34 dBc (ss_cold) | 71.62 dBc | model | met |
+| Model: agreement with the transistors' 128-point record | at most 2 dB | 4.44 dB (tt), 2.25 dB (ff_hot); 0.15 to 1.14 dB at the slow corners | 4.44 dB | model against extracted core | pending: three attempts recorded |
+| Model: SFDR of a 4096-point record (stretch) | at least 70 dBc | | 86.32 dBc | model | stretch, met |
 | Controller: logic bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | RTL and gate netlist in Icarus | met |
 | Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met |
 
 The boost figures come from `signoff sim signoff/track_hold.toml boost` at the five corners on 2026-12-25; the boost bench holds no row and is left out of CI. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
 
-The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. In the run of 2026-12-25 every block worked at every crossing: sfdr read 86.1 to 92.7 dBc on the extracted core, settling, start-up, loop margins, buffer offset step and gate-to-`a` (1.876 V at ss_cold_high_vdd) were met, and the stress rows missed as at the CI corners (kit cells up to 2.35 V, our own devices up to 2.005 V and 116 mV), which their pending rows give.
+The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. In its last run of 2026-12-25, on the circuit of the CI run below, every block worked at every crossing: sfdr read 86.2 to 92.6 dBc on the extracted core, settling, start-up, loop margins, buffer offset step and gate-to-`a` (1.876 V at ss_cold_high_vdd) were met, and the stress rows missed as at the CI corners (kit cells up to 2.35 V, our own devices up to 2.005 V and 116 mV), which their pending rows give.
 
 ## Planted faults
 
@@ -67,7 +67,7 @@ Each fault is a patch under `tests/faults/` that the sign-off run applies to a c
 | Fault | Slip | Caught by | Figure in the faulted copy |
 |---|---|---|---|
 | `miller_cap_tenth` | the pad buffer's Miller capacitor drawn 3.6 um wide instead of 36 um | `buffer_phase_margin` | 14.9 deg at ff_hot |
-| `vcm_divider_short` | the common-mode divider's resistors drawn 1.06 um long instead of 10.6 um | `power` | 1.917 mW at tt |
+| `vcm_divider_short` | the common-mode divider's resistors drawn 1.06 um long instead of 10.6 um | `power` | 1.918 mW at tt |
 | `vcm_label_on_trk_e` | the core's `vcm` label placed on the `trk_e` line | LVS of `th_core` | `trk_e` and `vcm` shorted |
 | `logic_tvalid_early` | `tvalid` raised 51 cycles after the selected cycle instead of 52 | `logic_bench` | 68 failures |
 
@@ -88,27 +88,28 @@ CI runs `.ci/run`, which installs the Python packages of `requirements.txt` (mat
 
 The project needs these tools on the path: ngspice, Yosys with `read_slang`, Magic, Netgen, Icarus Verilog, OpenROAD with the stock flow scripts under `FLOW_HOME`, Python 3, and `signoff`, the project's sign-off command. `.ci/run` installs Make, ngspice, Yosys, Magic, Netgen and Icarus Verilog from Debian's packages where they are missing. The SKY130 kit must be installed under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-## CPU time
+## Run time
 
-Each bench was run alone with `signoff sim` at the corner given, on 2026-12-24, while the circuit was being finished, so a figure may be a few percent off for the final netlists. One ngspice run uses one thread.
+The table gives each bench's wall time in the last clean-clone CI run of 2026-12-25, from the start and end of each run folder. That run kept all 8 cores busy, with the core's own configuration beside it, so a run took about 1.5 times as long as it does alone. One ngspice run uses one thread, and the model command runs its transistor record beside its blocks.
 
-| Bench | Corner | CPU time |
-|---|---|---|
-| `function` | tt | 9 min 35 s (100 ps maximum step; 11 min 18 s with 50 ps, which read 0.956 against 0.957 mV, 2026-12-25) |
-| `pads` | tt | 6 min 21 s |
-| `power` | tt | 2 min 55 s |
-| `sfdr` | ss_cold | 3 min 42 s (20 ps maximum step; 5 min 8 s with 10 ps, which read 71.13 against 71.12 dBc at ss_cold and 88.99 against 89.26 dBc at tt, 2026-12-25) |
-| `offset` | tt, 30 samples in all | 1 min 48 s |
-| `stress` | ff_hot | 1 min 41 s |
-| `startup` | tt | 56 s |
-| `loop` | tt | 18 s |
-| `settle` | tt | 3 s |
-| `noise` | tt | 2 s |
-| `model` | tt | 9 min 21 s, with its own transistor record still at the 10 ps step (2026-12-25) |
-| `logic` | none | 2 s |
-| `flow` | none | 1 min 22 s |
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| `pads` | 5 corners | 13 min 3 s | 61 min 19 s |
+| `sfdr` | 5 corners | 7 min 44 s | 37 min 30 s |
+| `function` | 5 corners | 7 min 49 s | 34 min 6 s |
+| `model` | 5 corners | 6 min 48 s | 30 min 23 s of wall time |
+| `stress` | 5 corners | 3 min 46 s | 16 min 41 s |
+| `startup` | 5 corners | 2 min 37 s | 11 min 29 s |
+| `offset` | 30 samples at tt | 19 s | 7 min 37 s |
+| `buffer_offset` | 30 samples at tt | 11 s | 3 min 47 s |
+| `flow` | once | 1 min 43 s | 1 min 43 s |
+| `loop` | 5 corners | 19 s | 1 min 22 s |
+| `power` | tt | 1 min 22 s | 1 min 22 s |
+| `settle` | 5 corners | 16 s | 1 min 3 s |
+| `noise`, `logic` | 5 corners, once | 2 s | 8 s |
+| `core` (th_core) | 4 corners | 8 min 11 s | 30 min 18 s |
 
-The last sign-off run on a clean clone (`CI=true bash .ci/run` on a quiet machine, 2026-12-25, both configurations at once, with the model, the logic bench, the flow and the four faults) took 32.6 minutes of wall time and 221 CPU minutes on 8 cores. That is over the 30 minute and 160 CPU minute budgets, and it is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), about 4 minutes each on the extracted core, and the function and pads benches take about 10 and 7 minutes a corner.
+That run (`CI=true bash .ci/run` on a clean clone, both configurations at once, with the model, the logic bench, the flow and the four faults) took 27.6 minutes of wall time and 204 CPU minutes on 8 cores. That is within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), and the records, the pads bench and the function bench take about four fifths of the run time in the table. The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
 
 ## Contents
 
