@@ -46,37 +46,38 @@ Note that the sign-off tool labels every figure of the whole-circuit configurati
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.26 | 71.12 | 78.90 | 90.88 | 81.01 | extracted core | met |
-| SFDR near Nyquist, core alone (dBc) | at least 64 | 89.26 | 71.12 | 78.90 | 90.88 | - | extracted core | met |
-| Track settling of a 1 V step (mV) | at most 1 | 0.0468 | 0.0056 | 0.0637 | 0.0454 | 0.0634 | extracted core | met |
-| Held offset, 3 sigma of 30 samples (mV) | within 4 | 0.997 | | | | | extracted core | met |
-| Function, typical (mV) | at most 5 | 0.957 | | | | | extracted core | met |
-| Function, every corner (mV) | at most 5 | 0.957 | 1.161 | 0.905 | 1.047 | 1.010 | extracted core | met |
-| Power in normal mode (mW) | at most 1.2 | 0.630 | | | | | extracted core | met |
+| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.18 | 71.16 | 78.93 | 90.90 | 81.07 | extracted core | met |
+| SFDR near Nyquist, core alone (dBc) | at least 64 | 89.18 | 71.16 | 78.93 | 90.90 | - | extracted core | met |
+| Track settling of a 1 V step (mV) | at most 1 | 0.0468 | 0.0049 | 0.0639 | 0.0449 | 0.0631 | extracted core | met |
+| Held offset, 3 sigma of 30 samples (mV) | within 4 | 0.996 | | | | | extracted core | met |
+| Function, typical (mV) | at most 5 | 0.956 | | | | | extracted core | met |
+| Function, every corner (mV) | at most 5 | 0.956 | 0.871 | 0.860 | 1.032 | 1.022 | extracted core | met |
+| Power in normal mode (mW) | at most 1.2 | 0.631 | | | | | extracted core | met |
 | Cycles to a settled held value after power-up | at most 4 | 2 | 3 | 2 | 1 | 3 | extracted core | met |
-| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0364 | 0.0156 | 0.1669 | 0.0360 | 0.1529 | extracted core | met |
+| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0360 | 0.0155 | 0.1647 | 0.0340 | 0.1479 | extracted core | met |
 | Pad buffer phase margin (deg) | at least 60 | 75.0 | 79.6 | 78.2 | 69.9 | 71.9 | schematic | met |
 | Pad buffer gain margin (dB) | at least 10 | 44.5 | 43.7 | 44.9 | 44.4 | 45.4 | schematic | met |
 | Buffer offset step across the pad band, 30 samples (mV) | at most 0.26 | 0.246 | | | | | schematic | met |
 | Gate-to-`a` voltage at track start (V) | at most 1.9 | 1.742 | 1.702 | 1.650 | 1.730 | 1.649 | extracted core | met |
-| Lowest pad while `tvalid` is high (V) | at least 0.70 | 0.780 | 0.726 | 0.727 | 0.841 | 0.745 | extracted core | met |
-| Highest pad while `tvalid` is high (V) | at most 1.10 | 1.035 | 0.990 | 0.993 | 1.080 | 0.981 | extracted core | met |
-| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.187 | 0.060 | 0.150 | 0.105 | 0.131 | extracted core | met |
-| Reference opening to sample T-switch opening (ps) | at least 100 | 229.3 | 291.9 | 310.3 | 195.4 | 310.4 | extracted core | met |
-| Readout opening to sample T-switch closing (ps) | at least 100 | 301.7 | 413.3 | 372.4 | 229.0 | 372.3 | extracted core | met |
-| Sample T-switch opening to readout closing (ps) | at least 100 | 196.1 | 277.6 | 254.3 | 138.7 | 254.9 | extracted core | met |
-| Largest gate-source voltage, all devices (V) | at most 1.95 | 1.966 | 1.894 | 1.856 | 2.080 | 1.855 | extracted core | unmet, 2.080 V |
-| Largest gate-drain voltage, all devices (V) | at most 1.95 | 1.966 | 1.865 | 1.847 | 2.081 | 1.855 | extracted core | unmet, 2.081 V |
+| Lowest pad while `tvalid` is high (V) | at least 0.70 | 0.781 | 0.726 | 0.727 | 0.843 | 0.746 | extracted core | met |
+| Highest pad while `tvalid` is high (V) | at most 1.10 | 1.036 | 0.993 | 0.995 | 1.082 | 0.983 | extracted core | met |
+| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.184 | 0.060 | 0.136 | 0.089 | 0.114 | extracted core | met |
+| Reference opening to sample T-switch opening (ps) | at least 100 | 227.4 | 290.1 | 307.8 | 193.4 | 308.0 | extracted core | met |
+| Readout opening to sample T-switch closing (ps) | at least 100 | 303.0 | 413.7 | 373.0 | 230.0 | 373.0 | extracted core | met |
+| Sample T-switch opening to readout closing (ps) | at least 100 | 196.2 | 277.5 | 254.2 | 138.8 | 255.0 | extracted core | met |
+| Largest gate-source voltage, all devices (V) | at most 1.95 | 1.966 | 1.893 | 1.856 | 2.080 | 1.855 | extracted core | unmet, 2.080 V |
+| Largest gate-drain voltage, all devices (V) | at most 1.95 | 1.966 | 1.865 | 1.845 | 2.081 | 1.855 | extracted core | unmet, 2.081 V |
 | Largest drain-source voltage, all devices (V) | at most 1.95 | 2.231 | 2.166 | 2.102 | 2.247 | 2.095 | extracted core | unmet, 2.247 V |
 | Largest junction forward bias, all devices (mV) | at most 0 | 442 | 462 | 401 | 373 | 390 | extracted core | unmet, 462 mV |
-| Own devices, gate-source (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.806 | extracted core | unmet, 1.992 V |
-| Own devices, gate-drain (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.806 | extracted core | unmet, 1.992 V |
-| Own devices, drain-source (V) | at most 1.95 | 1.914 | 1.839 | 1.806 | 1.991 | 1.807 | extracted core | unmet, 1.991 V |
+| Own devices, gate-source (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.805 | extracted core | unmet, 1.992 V |
+| Own devices, gate-drain (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.805 | extracted core | unmet, 1.992 V |
+| Own devices, drain-source (V) | at most 1.95 | 1.914 | 1.839 | 1.808 | 1.999 | 1.809 | extracted core | unmet, 1.999 V |
 | Own devices, junction forward bias (mV) | at most 0 | 112 | 108 | 95 | 102 | 95 | extracted core | unmet, 112 mV |
 | Sampled noise, input-referred (uV rms), an estimate | at most 200 (stretch) | 135.2 | 130.7 | 159.6 | 155.2 | 156.9 | extracted core | stretch, met |
-| Model: test-mode SFDR at the pads (dBc) | at least 60 | 71.20 | 59.89 | 67.35 | 88.67 | 85.41 | model | unmet, 59.89 dBc |
-| Model: agreement with the transistors (dB) | at most 2 | 4.80 | 0.02 | 4.17 | 2.06 | 3.78 | model against extracted core | unmet, 4.80 dB |
-| Model: SFDR, 4096 points (dBc) | at least 70 (stretch) | 90.52 | | | | | model | stretch, met |
+| Model: test-mode SFDR at the pads (dBc) | at least 60 | 71.62 | 69.34 | 81.44 | 89.77 | 73.05 | model | met |
+| Model: agreement with the transistors (dB) | at most 2 | 4.44 | 0.15 | 1.14 | 2.25 | 0.23 | model against extracted core | unmet, 4.44 dB |
+| Model: SFDR, 4096 points (dBc) | at least 70 (stretch) | 86.32 | | | | | model | stretch, met |
+| Model: test capacitor droop over 640 ns, one plate and difference (mV) | none | 0.151, 0.093 | 0.173, 0.089 | 0.069, 0.075 | 0.100, 0.029 | 0.063, 0.087 | model's droop block | for comparison |
 | Controller: bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | | | | RTL and gate netlist in Icarus | met |
 | Controller: setup slack, hold slack (ns), routing violations | at least 0, 0, 0 | 2.814 (slow), 0.184 (fast), 0 | | | | | stock OpenROAD flow | met |
 
@@ -86,9 +87,9 @@ The drawn core passes DRC with no violation and LVS with 52 devices and 10 ports
 
 ### Unmet rows
 
-The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions. The rows on our own devices miss at ff_hot by up to 42 mV, on the test sampler's reference-gate stack node, and every corner shows up to 112 mV of junction forward bias where fast switching nodes overshoot a rail at 50 ps edges. Each of these rows stands in `signoff/pending` with its reason, and the attempts made are recorded in `doc/failures.md`. The figures in the status column are the worst of the run.
+The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions. The rows on our own devices miss at ff_hot by up to 49 mV, on the test sampler's reference-gate stack node and its reference pfet, and every corner shows up to 112 mV of junction forward bias where fast switching nodes overshoot a rail at 50 ps edges. Each of these rows stands in `signoff/pending` with its reason, and the attempts made are recorded in `doc/failures.md`. The figures in the status column are the worst of the run.
 
-The model misses two rows. Its test-mode record at ss_cold reads 59.89 dBc, because the test sampler's transfer, which the model takes from a clear, share and open sweep of the transistor sampler on the extracted core, is compressive there; the other corners read 67.35 dBc or more. Its 128-point record agrees with the transistors within 0.02 dB at ss_cold, where the early switch dominates the distortion, but reads 2.06 to 4.80 dB high at the other corners, where the model under-reads the bottom plates' third harmonic and the top plates' common-mode ripple. Both rows stand in `signoff/pending`, and the attempts are recorded in `doc/failures.md`.
+The model misses one row. Its 128-point record agrees with the transistors within 0.15 to 1.14 dB at the three slow corners, where the early switch dominates the distortion, but reads 4.44 dB high at tt and 2.25 dB low at ff_hot, where the model under-reads the bottom plates' third harmonic and the top plates' common-mode ripple. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The test-mode row is met at every corner (69.34 dBc at worst, ss_cold), since the test sampler's clear switches and outer reference devices were widened (`doc/failures.md`).
 
 ### Sampled noise
 
@@ -96,19 +97,19 @@ ngspice has no periodic noise analysis, and its devices are silent in transient.
 
 ## Plots
 
-The held spectrum at the worst sfdr corner, from the CI run above (ss_cold, 71.1 dBc). The grey markers are a linear network run through the same deck, which shows the numerical floor.
+The held spectrum at the worst sfdr corner, from the CI run above (ss_cold, 71.2 dBc). The grey markers are a linear network run through the same deck, which shows the numerical floor.
 
 ![Held spectrum at ss_cold](held_spectrum.png)
 
-The track settling of a 1 V differential step at the five corners, from a `signoff sim signoff/track_hold.toml settle` run at every corner on 2026-12-25, whose figures equal those of the CI run.
+The track settling of a 1 V differential step at the five corners, from the CI run above.
 
 ![Track settling](track_settling.png)
 
-The pads at tt in test mode, from the test-mode entry through the first decimated sample and a full-scale step to the second, from a `signoff sim signoff/track_hold.toml pads --corner tt` run on 2026-12-25, whose figures equal those of the CI run. Note that both pads dip to about 0.30 V at 122 ns, after test-mode entry at 17 ns, and are back above 0.70 V by 230 ns. This is long before `tvalid` is asserted (592 ns), so the pad band rows do not see it. A copy of that run to 250 ns, with the bias nodes saved, shows the cause. After entry `vbn` reaches 0.7 V by 70 ns and turns on each output sink (300 uA), while the drive gate `d2` still sits at vdd, where the disable device held it. The first stage moves `d2` down only as fast as it can charge the Miller capacitor, so the drive stays off until about 120 ns and the sink pulls each 20 pF pad down at about 15 mV/ns. The loop then slews the pad back. A tester sees nothing of this, because the first pad value it may read comes 500 ns later.
+The pads at tt in test mode, from the test-mode entry through the first decimated sample and a full-scale step to the second, from the CI run above. Note that both pads dip to about 0.30 V at 122 ns, after test-mode entry at 17 ns, and are back above 0.70 V by 230 ns. This is long before `tvalid` is asserted (592 ns), so the pad band rows do not see it. A copy of the previous CI run's pads deck at tt, run to 250 ns with the bias nodes saved, shows the cause. After entry `vbn` reaches 0.7 V by 70 ns and turns on each output sink (300 uA), while the drive gate `d2` still sits at vdd, where the disable device held it. The first stage moves `d2` down only as fast as it can charge the Miller capacitor, so the drive stays off until about 120 ns and the sink pulls each 20 pF pad down at about 15 mV/ns. The loop then slews the pad back. A tester sees nothing of this, because the first pad value it may read comes 500 ns later.
 
 ![Pad settling at tt](pad_settling.png)
 
-The test-mode spectrum at the pads at the worst corner, from the model's record of 8192 samples holding 3903 cycles, decimated by 64, in the CI run above (ss_cold, 59.9 dBc). The largest spur is the third harmonic, aliased next to the fundamental.
+The test-mode spectrum at the pads at the worst corner, from the model's record of 8192 samples holding 3903 cycles, decimated by 64, in the CI run above (ss_cold, 69.3 dBc).
 
 ![Test-mode spectrum at the pads](test_spectrum.png)
 
