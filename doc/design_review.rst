@@ -21,7 +21,7 @@ Plan review
      - The test capacitors are never cleared, so each pad sample keeps about a tenth of the previous one and misses its held value by about 40 mV at 1.27 MHz.
      - serious
      - The test capacitors are cleared to ``vcm`` in the hold of the cycle before the selected one (``tclr``, ``tclear``).
-     - Function bench, two decimated samples of opposite sign 640 ns apart, 0.957 mV at tt and at most 1.161 mV over the corners (last clean-clone CI run of 2026-12-25). On a synthetic record with the clear missing, the post script reads more than 5 mV (its unit test). Met. The model's test-mode record (8192 samples, 3903 cycles, decimated by 64, clear included) reads 59.89 (ss_cold) to 88.67 (ff_hot) dBc over the corners in the clean-clone CI run of 2026-12-25.
+     - Function bench, two decimated samples of opposite sign 640 ns apart, 0.956 mV at tt and at most 1.032 mV over the corners (last clean-clone CI run of 2026-12-25). On a synthetic record with the clear missing, the post script reads more than 5 mV (its unit test). Met. The model's test-mode record (8192 samples, 3903 cycles, decimated by 64, clear included) reads 69.34 (ss_cold) to 89.77 (ff_hot) dBc over the corners in the same run.
    * - R2
      - At track start ``a`` sits at the common mode while the gate is at the input plus k vdd, which reaches 1.95 V or more at ff_hot with the input at 1.15 V and k of 0.9 or more.
      - serious
@@ -41,7 +41,7 @@ Plan review
      - A plain transmission gate leaks up to 1 nA at ff_hot, and 1 mV of droop over 500 ns gives HD3 near -53 dBc at the tester.
      - serious
      - T-switch with its middle node driven from the pad, and a droop term in the model.
-     - The pads bench prints the droop scaled to 640 ns under a project row of 0.3 mV (0.105 to 0.162 mV in the sampler and buffer runs). The reference T-switch is built. The model carries a droop term from a DC leakage block of the test sampler at each corner, but it gives about 8 uV over 640 ns at tt where the pads bench reads 0.187 mV, so the HD3 part is run with too small a droop. Open and listed (test_droop_model).
+     - The pads bench prints the droop scaled to 640 ns under a project row of 0.3 mV: 0.060 to 0.184 mV over the corners (last CI run). The reference T-switch is built. The droop is not leakage. Copies of the pads run showed that it comes from the pad buffers' pfet input pairs, whose fold nodes are still charging after test entry and pull the plates through the pairs' gate capacitance (doc/failures.md). The model now takes its droop from a transient block of five test-path copies that enter test mode from bias-off and hold a decimated sample, fitted per side as a cubic in plate level: 0.151 mV over 640 ns at tt against 0.184 mV in the pads bench (same run). At ss_cold the cubic misses the drift by up to 104 V/s between the levels that the bench's samples visit (same run), about 0.07 mV over 640 ns. Met.
    * - R6
      - Where both input pairs conduct the buffer's gm doubles, so a buffer sized for the range edges runs twice as fast mid-range with less phase margin.
      - serious
@@ -51,22 +51,22 @@ Plan review
      - The n-to-p handover inside the pad band turns pair mismatch into an offset step, for a median test-path SFDR of 49 to 62 dBc.
      - serious
      - Handover below the pad band by tail steering, large-area pairs.
-     - Tail steering is built, and the pfet pair carries 0.06 to 0.17 uA across the pad band against a 10 uA tail (loop bench). The buffer offset bench holds the offset's largest deviation from a line across the pad band at 0.26 mV over 30 mismatch samples (0.246 mV). The model command runs the same offset-against-input sweep over 30 mismatch samples at each corner and takes the worst draw into its test-mode record: 59.89 (ss_cold) to 88.67 (ff_hot) dBc, under the 60 dBc row at ss_cold, where the test sampler's own transfer limits it (C2). Open and listed.
+     - Tail steering is built, and the pfet pair carries 0.06 to 0.17 uA across the pad band against a 10 uA tail (loop bench). The buffer offset bench holds the offset's largest deviation from a line across the pad band at 0.26 mV over 30 mismatch samples (0.246 mV). The model command runs the same offset-against-input sweep over 30 mismatch samples at each corner and takes the worst draw into its test-mode record: 69.34 (ss_cold) to 89.77 (ff_hot) dBc, over the 60 dBc row (last CI run). Met.
    * - R8
      - A model without the early switch misses the transistors by far more than 2 dB, and a loose reltol puts the numerical floor near the spurs.
      - serious
      - The model carries the early switch's current; transistor records at reltol 1e-5 with a maximum step.
-     - The sfdr deck runs a linear RC network through the same run: its floor was 137 to 142 dBc against circuit spurs at 59.7 to 91.1 dBc, so at least 45 dB under them, and the post script fails a floor less than 10 dB under. The model carries the early switch's current against ``xp - xn`` and integrates its turn-off. Agreement with the transistors' record at each corner (CI run of 2026-12-25): 0.02 dB at ss_cold, 2.06 dB at ff_hot, 3.78 dB at ss_hot_rc_low, 4.17 dB at ss_hot and 4.80 dB at tt. Within 2 dB only at ss_cold. Three attempts are recorded in doc/failures.md. Open and listed.
+     - The sfdr deck runs a linear RC network through the same run: its floor was 137 to 142 dBc against circuit spurs at 59.7 to 91.1 dBc, so at least 45 dB under them, and the post script fails a floor less than 10 dB under. The model carries the early switch's current against ``xp - xn`` and integrates its turn-off. Agreement with the transistors' record at each corner (last CI run of 2026-12-25): 0.15 dB at ss_cold, 0.23 dB at ss_hot_rc_low, 1.14 dB at ss_hot, 2.25 dB at ff_hot and 4.44 dB at tt. Within 2 dB at the three slow corners. Three attempts are recorded in doc/failures.md. Open and listed.
    * - R9
      - A function bench that waits a full decimation period before ``tvalid`` takes 6.5 min a corner, as do stress and pads.
      - serious
      - First decimated sample within four cycles of entry, per-bench budgets, faults on short benches.
-     - CPU time per bench is in the README. The last clean-clone CI run of 2026-12-25 on a quiet machine, with the drawn core, the model, the logic bench, the flow and the four faults, took 32.6 minutes on 8 cores and 221 CPU minutes, over the budgets. The function bench runs at a 100 ps maximum step and the 128-point records at 20 ps, which saved about 15 and 30 % of their time, and the faults are aimed at the loop, power, logic and LVS checks. Three transistor records a corner remain, because benches share no results. Open and listed (ci_budget).
+     - The time of each bench is in the README. The last clean-clone CI run of 2026-12-25, with the drawn core, the model, the logic bench, the flow and the four faults, took 27.6 minutes on 8 cores, within the 30 minutes, and 204 CPU minutes, over the 160 CPU minute budget. The function, startup and power benches run at the default tolerance, the startup and power runs are shorter, the model's droop block stops its clock through the hold, and the faults are aimed at the loop, power, logic and LVS checks. Three transistor records a corner remain, because benches share no results, and looser settings on them moved the sfdr figure (doc/failures.md). The CPU budget is open and listed (ci_budget).
    * - R10
      - If the controller's clock-to-q beats the generator's hold fall, ``tsel`` rises while the previous hold is still high and ``tsamp`` glitches.
      - minor
      - The controller is clocked by the rising edge of ``trk_e``.
-     - The controller is clocked by ``trk_e``. The function bench at ff_hot reads 1.047 mV with both decimated samples (last CI run), and the pads bench holds the gaps between the sampler's phases at 138.7 ps or more there. The logic bench checks that outputs change only on a rising clock edge or at reset, on the RTL and on the gate netlist: 0 failures over 1248 checks. Met.
+     - The controller is clocked by ``trk_e``. The function bench at ff_hot reads 1.032 mV with both decimated samples (last CI run), and the pads bench holds the gaps between the sampler's phases at 138.8 ps or more there. The logic bench checks that outputs change only on a rising clock edge or at reset, on the RTL and on the gate netlist: 0 failures over 1248 checks. Met.
    * - R11
      - Raised at cycle 50, ``tvalid`` comes 490 ns after the sample, before the pads are due.
      - minor
@@ -109,12 +109,12 @@ Second reading
      - The function bench compared each pad with its own test capacitor, so a missed clear, a late ``tsamp`` or a leaking T-switch would pass.
      - serious
      - Each pad sample is compared with alpha times the held value expected from the input, with alpha fitted within the range the capacitors allow (0.66 to 0.75 for the bottom-plate sampler), on two samples of opposite sign 640 ns apart. Fixed.
-     - Tests cover a missed clear, a pad gain of half and of 0.86 and a swapped sign. The row reads 0.957 mV at tt (last CI run). Fixed.
+     - Tests cover a missed clear, a pad gain of half and of 0.86 and a swapped sign. The row reads 0.956 mV at tt (last CI run). Fixed.
    * - C2
      - The model's test path has ideal switches, while the T-switches' injection is strongly nonlinear, so the 60 dBc row could pass with the pads short of it.
      - serious
      - The model's test path is to take the held voltage against input from a clear, share and open sweep of the transistor test sampler at each corner. Still open and listed.
-     - The model command runs a clear, share and open sweep of the transistor test sampler on the extracted core over the pad band at each corner, and the model's test path takes its held voltage against input from it. The model's test-mode SFDR reads 59.89 (ss_cold) to 88.67 (ff_hot) dBc (CI run of 2026-12-25), so the sweep shows a compressive transfer at ss_cold that the 60 dBc row does not allow. Open and listed (model_test_sfdr).
+     - The model command runs a clear, share and open sweep of the transistor test sampler on the extracted core over the pad band at each corner, and the model's test path takes its held voltage against input from it. In the CI run before the change the sweep showed a compressive transfer at ss_cold (59.89 dBc), from a clear that left 0.61 % of the previous sample and a reference switch that had not settled the plate. With wider clear switches and outer reference devices, and dummies on ``vcm``, the model's test-mode SFDR reads 69.34 (ss_cold) to 89.77 (ff_hot) dBc (last CI run of 2026-12-25). Met.
    * - C3
      - Nothing made the sfdr bench use the extracted core, so a schematic record could pass the main row.
      - serious
@@ -149,12 +149,12 @@ The first whole circuit was run in CI on a clean clone, and its netlists, benche
      - The T-switch opened onto the held test capacitor, so its level-dependent channel charge raised the pads 8 to 24 % above the shared value (function 13.8 mV at tt).
      - serious
      - One sampler for both sides samples the test capacitors bottom-plate. A reference switch holds ``t`` at ``vcm`` and opens first, one gate after the rising clock, then the sample T-switch opens, then a readout switch joins ``sp`` to ``sn``. Dummies on ``t`` and ``s`` take back the switches' charge.
-     - Function bench at every corner on the extracted core: 0.957 mV at tt, at most 1.161 mV (ss_cold), last CI run, pads compared with alpha times the expected held value, alpha fitted within 0.66 to 0.75 (0.70 at tt). The pad buffer's input pair was shrunk and given a 3 fF cancelling capacitor, because its gate charge carried 7.3 % of the previous pad sample (doc/failures.md). Met.
+     - Function bench at every corner on the extracted core: 0.956 mV at tt, at most 1.032 mV (ff_hot), last CI run, pads compared with alpha times the expected held value, alpha fitted within 0.66 to 0.75 (0.70 at tt). The pad buffer's input pair was shrunk and given a 3 fF cancelling capacitor, because its gate charge carried 7.3 % of the previous pad sample (doc/failures.md). Met.
    * - V2
      - The 26 um early switch has little overdrive at ss_cold, and its resistance, modulated by the sampling current, gave HD3 at -59.7 dBc on the schematic.
      - serious
      - The early switch is 64 um of nfet_01v8_lvt, 98 ohm at ss_cold with ``x`` at 0.86 V (26 um read 244 ohm).
-     - sfdr on the extracted core: 71.12 dBc at ss_cold, 78.9 to 90.9 dBc at the other CI corners; core_sfdr on the core alone 71.12 dBc at ss_cold (th_core run of the last clean-clone CI run of 2026-12-25, SIGNOFF PASS). The schematic read 78.8 dBc at ss_cold before drawing. Met.
+     - sfdr on the extracted core: 71.16 dBc at ss_cold, 78.9 to 90.9 dBc at the other CI corners; core_sfdr on the core alone 71.16 dBc at ss_cold (th_core run of the last clean-clone CI run of 2026-12-25, SIGNOFF PASS). The schematic read 78.8 dBc at ss_cold before drawing. Met.
    * - V3
      - From a hold-phase start at ss_cold the top plates' common mode took about 30 cycles to reach ``vcm`` and the held difference was halved meanwhile. The start-up bench missed it.
      - serious
@@ -255,7 +255,7 @@ The plan was changed to park the test capacitors at ``vcm`` in normal mode, to m
      - Five corners and the model's record leave little of the 30 minutes.
      - minor
      - Watched: the whole run is timed in CI.
-     - 221 CPU minutes and 32.6 minutes of wall time for the whole sign-off run of 2026-12-25 on a quiet machine, with the model, the logic bench, the flow and the four faults; over the budgets, listed as ci_budget.
+     - 204 CPU minutes and 27.6 minutes of wall time for the whole sign-off run of 2026-12-25, with the model, the logic bench, the flow and the four faults; within the 30 minutes, over the 160 CPU minute budget, listed as ci_budget.
 
 A second change parked the pads at ``vcm`` too, in place of the pull-down to vss. It was reviewed in the same way, with a small circuit of the divider, the parking devices and the pad loads simulated at four corners, and these cases were found. The parking devices read 31 to 60 kohm rather than the 100 kohm first written, and the comment in the pad buffer was corrected.
 

@@ -117,7 +117,7 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
   | ff_hot | 0.119 | 0.030 | 3 |
   | ss_hot_rc_low | 0.055 | 0.088 | 51 |
 
-  The block's outer plates sit at 0.79 and 1.05 V at tt, where the bench's sit at 0.78 and 1.03 V, and the drift falls steeply with the level there, so the block reads less than the bench's 0.187 mV. At the slow corners it peaks near 0.80 V, between the levels that the bench's two samples visit, and the cubic follows that peak only to the residual above (0.07 mV over 640 ns at ss_cold). With the block the model's test record at tt reads 72.05 dBc (71.20 with the DC block), and the held records do not change. The block runs for about 3 minutes beside the other blocks. It carries the drift of the first hold after entry, which is larger than in later holds (the bench's second window reads 0.146 mV at tt).
+  The block's outer plates sit at 0.79 and 1.05 V at tt, where the bench's sit at 0.78 and 1.03 V, and the drift falls steeply with the level there, so the block reads less than the bench's 0.187 mV. At the slow corners it peaks near 0.80 V, between the levels that the bench's two samples visit, and the cubic follows that peak only to the residual above (0.07 mV over 640 ns at ss_cold). With the block the model's test record at tt reads 72.05 dBc (71.20 with the DC block), and the held records do not change. The block ran for about 3 minutes alone, and its clock now stops through most of the hold (under Sign-off run time). It carries the drift of the first hold after entry, which is larger than in later holds (the bench's second window reads 0.146 mV at tt).
 
 
 ## Sign-off run time
