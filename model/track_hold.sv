@@ -318,6 +318,21 @@ module track_hold (
     last_n = source_n;
   endtask
 
+  // TABLE LOOKUP
+  // A position on a table's grid, held to its ends, and the cell it falls in.
+  function automatic real table_position(input real position, input int points);
+    if (position < 0.0) return 0.0;
+    if (position > points - 1) return points - 1;
+    return position;
+  endfunction
+
+  function automatic int table_index(input real position, input int points);
+    int index;
+    index = int'($floor(position));
+    if (index > points - 2) index = points - 2;
+    return index;
+  endfunction
+
   // EARLY SWITCH
   // Current from xp to xn against v = xp - xn, with the gate at a level of
   // its turn-off. The top plates' common mode scales it.
@@ -325,11 +340,8 @@ module track_hold (
                                output real slope, output real tie_now);
     real position, fraction, e1, e3, e5;
     int index;
-    position = (early_gates[0] - gate) / (early_gates[0] - early_gates[1]);
-    if (position < 0.0) position = 0.0;
-    if (position > gate_points - 1) position = gate_points - 1;
-    index = int'($floor(position));
-    if (index > gate_points - 2) index = gate_points - 2;
+    position = table_position((early_gates[0] - gate) / (early_gates[0] - early_gates[1]), gate_points);
+    index = table_index(position, gate_points);
     fraction = position - index;
     e1 = early_off1[index] + fraction * (early_off1[index + 1] - early_off1[index]);
     e3 = early_off3[index] + fraction * (early_off3[index + 1] - early_off3[index]);
@@ -342,11 +354,8 @@ module track_hold (
   function automatic real fall_level(input real offset);
     real position, fraction;
     int index;
-    position = (offset - fall_start) / fall_step;
-    if (position < 0.0) position = 0.0;
-    if (position > fall_points - 1) position = fall_points - 1;
-    index = int'($floor(position));
-    if (index > fall_points - 2) index = fall_points - 2;
+    position = table_position((offset - fall_start) / fall_step, fall_points);
+    index = table_index(position, fall_points);
     fraction = position - index;
     return fall_gate[index] + fraction * (fall_gate[index + 1] - fall_gate[index]);
   endfunction
@@ -530,11 +539,8 @@ module track_hold (
   function automatic real offset(input real level, input bit side_n);
     real position, fraction, low, high;
     int index;
-    position = (level - buffer_start) / buffer_step;
-    if (position < 0.0) position = 0.0;
-    if (position > buffer_points - 1) position = buffer_points - 1;
-    index = int'($floor(position));
-    if (index > buffer_points - 2) index = buffer_points - 2;
+    position = table_position((level - buffer_start) / buffer_step, buffer_points);
+    index = table_index(position, buffer_points);
     fraction = position - index;
     low = side_n ? buffer_n[index] : buffer_p[index];
     high = side_n ? buffer_n[index + 1] : buffer_p[index + 1];
