@@ -61,7 +61,7 @@ Plan review
      - A function bench that waits a full decimation period before ``tvalid`` takes 6.5 min a corner, as do stress and pads.
      - serious
      - First decimated sample within four cycles of entry, per-bench budgets, faults on short benches.
-     - The time of each bench is in the README. The last clean-clone CI run of 2026-12-25, with the drawn core, the model, the logic bench, the flow and the four faults, took 27.6 minutes on 8 cores, within the 30 minutes, and 204 CPU minutes, over the 160 CPU minute budget. The function, startup and power benches run at the default tolerance, the startup and power runs are shorter, the model's droop block stops its clock through the hold, and the faults are aimed at the loop, power, logic and LVS checks. Three transistor records a corner remain, because benches share no results, and looser settings on them moved the sfdr figure (doc/failures.md). The CPU budget is open and listed (ci_budget).
+     - The time of each bench is in the README. The last clean-clone CI run of 2026-12-25, with the drawn core, the model, the logic bench, the flow and the four faults, took 23.4 minutes on 8 cores, within the 30 minutes, and 171 CPU minutes, over the 160 CPU minute budget (27.6 minutes and 204 CPU minutes in the run before it, with the same figures). The function, startup and power benches run at the default tolerance, the startup and power runs are shorter, the model's droop block stops its clock through the hold, and the faults are aimed at the loop, power, logic and LVS checks. Three transistor records a corner remain, because benches share no results, and looser settings on them moved the sfdr figure (doc/failures.md). The CPU budget is open and listed (ci_budget).
    * - R10
      - If the controller's clock-to-q beats the generator's hold fall, ``tsel`` rises while the previous hold is still high and ``tsamp`` glitches.
      - minor
@@ -255,7 +255,7 @@ The plan was changed to park the test capacitors at ``vcm`` in normal mode, to m
      - Five corners and the model's record leave little of the 30 minutes.
      - minor
      - Watched: the whole run is timed in CI.
-     - 204 CPU minutes and 27.6 minutes of wall time for the whole sign-off run of 2026-12-25, with the model, the logic bench, the flow and the four faults; within the 30 minutes, over the 160 CPU minute budget, listed as ci_budget.
+     - 171 CPU minutes and 23.4 minutes of wall time for the whole sign-off run of 2026-12-25, with the model, the logic bench, the flow and the four faults (204 and 27.6 in the run before it); within the 30 minutes, over the 160 CPU minute budget, listed as ci_budget.
 
 A second change parked the pads at ``vcm`` too, in place of the pull-down to vss. It was reviewed in the same way, with a small circuit of the divider, the parking devices and the pad loads simulated at four corners, and these cases were found. The parking devices read 31 to 60 kohm rather than the 100 kohm first written, and the comment in the pad buffer was corrected.
 

@@ -94,22 +94,22 @@ The table gives each bench's wall time in the last clean-clone CI run of 2026-12
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| `pads` | 5 corners | 13 min 3 s | 61 min 19 s |
-| `sfdr` | 5 corners | 7 min 44 s | 37 min 30 s |
-| `function` | 5 corners | 7 min 49 s | 34 min 6 s |
-| `model` | 5 corners | 6 min 48 s | 30 min 23 s of wall time |
-| `stress` | 5 corners | 3 min 46 s | 16 min 41 s |
-| `startup` | 5 corners | 2 min 37 s | 11 min 29 s |
-| `offset` | 30 samples at tt | 19 s | 7 min 37 s |
-| `buffer_offset` | 30 samples at tt | 11 s | 3 min 47 s |
-| `flow` | once | 1 min 43 s | 1 min 43 s |
-| `loop` | 5 corners | 19 s | 1 min 22 s |
-| `power` | tt | 1 min 22 s | 1 min 22 s |
-| `settle` | 5 corners | 16 s | 1 min 3 s |
+| `pads` | 5 corners | 11 min 45 s | 54 min 26 s |
+| `sfdr` | 5 corners | 6 min 36 s | 30 min 52 s |
+| `model` | 5 corners | 5 min 54 s | 27 min 1 s of wall time |
+| `function` | 5 corners | 5 min 47 s | 24 min 45 s |
+| `stress` | 5 corners | 2 min 44 s | 12 min 36 s |
+| `startup` | 5 corners | 2 min 7 s | 9 min 40 s |
+| `offset` | 30 samples at tt | 16 s | 6 min 12 s |
+| `buffer_offset` | 30 samples at tt | 10 s | 3 min 44 s |
+| `flow` | once | 1 min 41 s | 1 min 41 s |
+| `loop` | 5 corners | 18 s | 1 min 18 s |
+| `power` | tt | 58 s | 58 s |
+| `settle` | 5 corners | 10 s | 45 s |
 | `noise`, `logic` | 5 corners, once | 2 s | 8 s |
-| `core` (th_core) | 4 corners | 8 min 11 s | 30 min 18 s |
+| `core` (th_core) | 4 corners | 6 min 35 s | 25 min 21 s |
 
-That run (`CI=true bash .ci/run` on a clean clone, both configurations at once, with the model, the logic bench, the flow and the four faults) took 27.6 minutes of wall time and 204 CPU minutes on 8 cores. That is within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), and the records, the pads bench and the function bench take about four fifths of the run time in the table. The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
+That run (`CI=true bash .ci/run` on a clean clone, both configurations at once, with the model, the logic bench, the flow and the four faults) took 23.4 minutes of wall time and 171 CPU minutes on 8 cores. The run before it, on the same netlists and benches, printed the same figures in 27.6 minutes and 204 CPU minutes, so the machine's speed varies by about 15 % from run to run. Both are within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), and the records, the pads bench and the function bench take about four fifths of the run time in the table. The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
 
 ## Contents
 
