@@ -54,7 +54,7 @@ def run_blocks(folder, header, netlist):
                  for name in ("vdd", "vcm", "xcm", "held_common", "boost0", "boost1", "boost2")}
     shared = {"replica.spice": replica, "operating.spice": blocks.operating_text(operating)}
 
-    # The droop block is the longest, so it runs beside the others
+    # The droop block is a transient of five test paths, so it runs beside the others
     circuit, control = blocks.droop_text()
     droop = blocks.start(template("droop_block.sp"), os.path.join(blocks_folder, "droop"), header, netlist,
                          {"operating.spice": shared["operating.spice"], "droop.spice": circuit,

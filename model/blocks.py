@@ -312,8 +312,8 @@ def droop_text():
                         f"off{number} vbn{number} vbp{number} vsteer{number} vcm vdd 0 pad_buffer",
                         f"cpad{side}{number} pad{side}{number} 0 20p"]
             saves.append(f"v(test{side}{number})")
-    # A 1 ns maximum step reads the same drift as 100 ps at tt, in three
-    # quarters of the time, because the time step still follows the edges.
+    # A 1 ns maximum step read the same drift as 100 ps at tt with the clock
+    # running through the hold.
     stop = (DROOP_NEXT_CLEAR * PERIOD + PERIOD / 2 + 1.5e-9) * 1e9
     control = ["save " + " ".join(saves), f"tran 20p {stop:.1f}n 0 1n", "write droop.raw"]
     return "\n".join(circuit) + "\n", "\n".join(control) + "\n"

@@ -419,9 +419,9 @@ def droop(vectors, vdd):
 
     Read as the pads bench reads it, from DROOP_FROM after the sample until
     DROOP_TO before the next clear, on every copy of the droop block. The
-    window is cut to whole clock cycles, so that both reads fall at the same
-    phase of the glitches that the clock edges put on the plates; at ss_cold
-    the clear comes late enough for the bench's end to land on one."""
+    window is cut to whole clock cycles from its start, because at ss_cold the
+    clear comes late enough for a read 1 ns before it to land on the glitch
+    that the hold edge puts on the plates."""
     time = _vector(vectors, "time")
     sampled = _falling(time, _vector(vectors, "tsamp"), vdd / 2, 0.0, time[-1])
     cleared = _rising(time, _vector(vectors, "tclear"), vdd / 2, sampled, time[-1])
