@@ -45,22 +45,23 @@ def _at(vectors, name, when):
     return np.interp(when, time, _vector(vectors, name))
 
 
-def _falling(time, signal, level, start, stop):
+def _crossing(time, signal, level, start, stop, rising):
     window = np.nonzero((time >= start) & (time <= stop))[0]
     for index in window[:-1]:
-        if signal[index] >= level > signal[index + 1]:
-            fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
+        low, high = (signal[index], signal[index + 1]) if rising else (signal[index + 1], signal[index])
+        if low < level <= high:
+            fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
             return time[index] + fraction * (time[index + 1] - time[index])
-    raise ExtractError(f"no falling edge between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    edge = "rising" if rising else "falling"
+    raise ExtractError(f"no {edge} edge between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+
+
+def _falling(time, signal, level, start, stop):
+    return _crossing(time, signal, level, start, stop, False)
 
 
 def _rising(time, signal, level, start, stop):
-    window = np.nonzero((time >= start) & (time <= stop))[0]
-    for index in window[:-1]:
-        if signal[index] < level <= signal[index + 1]:
-            fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-            return time[index] + fraction * (time[index + 1] - time[index])
-    raise ExtractError(f"no rising edge between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return _crossing(time, signal, level, start, stop, True)
 
 
 def _fit(x, y, degree):
