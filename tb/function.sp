@@ -38,7 +38,7 @@ cpadn padn 0 20p
 set num_threads=1
 save v(srcp) v(srcn) v(outp) v(outn) v(padp) v(padn) v(tvalid) v(xdut.trk_e) v(xdut.tsamp) v(xdut.tclear) v(vdd)
 * The 5 mV bound needs no more than the default tolerance, which moved the
-* figure by 1 uV at tt and 14 uV at ss_cold and halves the run.
+* figure by 1 uV at tt and 14 uV at ss_cold and took 57 % of the time at tt.
 option reltol=1e-3
 tran 100p 1300n 0 100p
 write function.raw
