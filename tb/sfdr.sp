@@ -11,6 +11,13 @@ xreference vcm vdd 0 vcm_ref
 xclock clk 0 0 trk_e trk hold tclear tsamp vdd 0 clock_gen
 vsupply vdd 0 {vdd}
 
+* CONTROLLER LOAD
+* The controller's thirteen flip-flop clock pins draw the charge of 24 to 26 fF
+* per trk_e edge (its gate netlist in place of this capacitor in the settle
+* bench at tt, ss_cold and ff_hot). The route is the 10 fF of track_hold.
+cpins_clock trk_e 0 26f
+cwire_clock trk_e 0 10f
+
 * PARKED TEST SAMPLER
 * Normal mode, as in track_hold: tclear and tsamp stay low, park is high, the
 * test capacitors sit at vcm, and the guards see the pads parked at vcm.
