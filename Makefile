@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all test crossings logic flow model datasheet-plots clean $(SIGNOFF_RUNS)
+.PHONY: all test crossings logic flow model datasheet-plots results clean $(SIGNOFF_RUNS)
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim also exits non-zero when a row misses. The summary sets the exit
@@ -34,6 +34,12 @@ test: build/decimator.spice build/layout/th_core.gds
 $(SIGNOFF_RUNS): signoff-%: build/decimator.spice build/layout/th_core.gds
 	@echo "make: signoff run signoff/$*.toml"
 	signoff run signoff/$*.toml
+
+# RESULTS TABLES
+# Rewrites the README's results table and the datasheet's from the reports in
+# build/signoff. RUN names the run, for example RUN="the clean-clone CI run of 2026-12-26".
+results:
+	$(PYTHON) scripts/results_table.py --run "$(RUN)"
 
 # CROSSINGS, OUTSIDE CI
 crossings: build/decimator.spice

@@ -267,6 +267,9 @@ def main(argv=None):
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
+    if not args.run.strip():
+        print("results_table: name the run with --run", file=sys.stderr)
+        return 1
     try:
         table = collect(CONFIGS, args.build, load_pending(args.pending))
         replace_between(args.readme, README_MARKS, readme_table(table), args.run)

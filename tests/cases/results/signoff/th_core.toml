@@ -1,0 +1,4 @@
+[[spec]]
+name = "core_sfdr"
+figure = "core.sfdr_dbc"
+min = 64
