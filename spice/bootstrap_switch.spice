@@ -1,7 +1,8 @@
 .subckt bootstrap_switch in a trk hold vdd vss
 
 * MAIN SWITCH
-* 83 to 88 ohm at ss_hot with its 1.52 V of drive; eight 2 um fingers
+* 83 to 88 ohm at ss_hot with its 1.52 V of drive. Drawn as eight 2 um
+* fingers, so the junctions are those of shared diffusions.
 Xmain a gate in vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=2.32 ad=2.32 ps=32.6 pd=32.6
 
 * BOOST CAPACITOR

@@ -32,7 +32,7 @@ xtiep outn trk_e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 
 xtien outp trk_e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * HOLD SWITCH
-* lvt, about 1.2 kohm at ss_cold with both bottom plates at 0.9 V, where a
-* regular nfet of the same width reads about 6.5 kohm
+* lvt for its overdrive at 0.9 V: about 1.2 kohm at ss_cold with both bottom
+* plates there
 xshort ap hold an vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 .ends th_core

@@ -49,15 +49,14 @@ meas tran vstep find held at=39n
 meas tran vzero find held at=69n
 if abs(vstep) > 10 or abs(vzero) > 10
   echo "offset_failed: held value not read"
-  quit
+  quit 1
 end
 
 * The offset is referred to the input by dividing by the gain g of this run.
 let gain = (vstep - vzero) / 0.2
 if gain < 0.5 or gain > 1.0
-  echo "offset_failed: gain out of range"
-  echo "offset_mv = 1000"
-  quit
+  echo "offset_failed: gain $&gain out of range"
+  quit 1
 end
 let offset = 1000 * vzero / gain
 echo "offset_mv = $&offset"

@@ -38,7 +38,7 @@ cloadn outn 0 0.5p
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(srcp) v(srcn) v(outp) v(outn) v(trk_e) v(xcore.ap) v(xcore.an)
+save v(srcp) v(srcn) v(outp) v(outn) v(trk_e) v(xcore.ap) v(xcore.an)
 tran 5p 47n 0 20p
 
 * The tracked value is the differential voltage across the hold capacitors.
@@ -49,11 +49,16 @@ let tend = -1
 meas tran tend when v(trk_e)=half fall=1 td=41n
 if tend < 41n
   echo "settle_failed: trk_e edge not found"
-  echo "error_mv = 1000"
-  quit
+  quit 1
 end
+let vtracked = 1e9
+let vfinal = 1e9
 meas tran vtracked find tracked at=tend
 meas tran vfinal find final at=tend
+if abs(vtracked) > 10 or abs(vfinal) > 10
+  echo "settle_failed: tracked or final value not read"
+  quit 1
+end
 let err = 1000 * abs(vtracked - vfinal)
 echo "error_mv = $&err"
 
