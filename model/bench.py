@@ -9,6 +9,7 @@ import numpy as np
 from analysis import sfdr_post
 from analysis.spectrum import metrics
 from model import blocks, extract
+from model.harmonics import ORDERS, harmonics, wrap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model")
@@ -81,9 +82,12 @@ def run_static_blocks(blocks_folder, header, netlist, operating, shared):
     matrix = blocks.start(template("capacitance_block.sp"), os.path.join(blocks_folder, "capacitance"),
                           header, netlist,
                           dict(shared, **{"capacitance.spice": circuit, "capacitance.control": control}))
-    blocks.finish(matrix, [f"column_{name}.txt" for name in blocks.MATRIX_NODES]
-                  + [f"level_{number}_{name}.txt" for number in range(len(blocks.MATRIX_LEVELS))
-                     for name in ("inp", "ap", "an", "inn")])
+    blocks.finish(matrix, [f"column_{name}.txt" for name in blocks.MATRIX_NODES])
+
+    circuit, control = blocks.charge_text()
+    charge = blocks.start(template("charge_block.sp"), os.path.join(blocks_folder, "charge"), header, netlist,
+                          dict(shared, **{"charge.spice": circuit, "charge.control": control}))
+    blocks.finish(charge, ["charge.raw"])
 
     # One run a mismatch sample, each with its own header and fixed seed
     for sample in range(blocks.BUFFER_SAMPLES):
@@ -104,14 +108,26 @@ def start_record(folder, header, netlist):
     return blocks.start(os.path.join(ROOT, "tb", "sfdr.sp"), os.path.join(folder, "record"), header, netlist, {})
 
 
-def transistor_sfdr(process):
+def transistor_record(process):
+    """SFDR, numerical floor and samples of the transistor record."""
     blocks.finish(process, ["sfdr_samples.txt"])
     held, reference = sfdr_post.read_samples(os.path.join(process.folder, "sfdr_samples.txt"))
     sfdr, floor = sfdr_post.figures(held, reference)
     if floor < sfdr + sfdr_post.FLOOR_MARGIN_DB:
         raise BenchError(f"transistor record: numerical floor {floor:.1f} dBc is not "
                          f"{sfdr_post.FLOOR_MARGIN_DB:.0f} dB under the spurs at {sfdr:.1f} dBc")
-    return sfdr, floor
+    return sfdr, floor, held
+
+
+def harmonic_figures(model, record):
+    """Each harmonic of the model's and the transistors' held records, and the phase between them."""
+    ours, theirs = harmonics(model, sfdr_post.CYCLES), harmonics(record, sfdr_post.CYCLES)
+    figures = {}
+    for order in ORDERS:
+        figures[f"hd{order}_model_dbc"] = ours[order][0]
+        figures[f"hd{order}_record_dbc"] = theirs[order][0]
+        figures[f"hd{order}_phase_error_rad"] = wrap(ours[order][1] - theirs[order][1])
+    return figures
 
 
 def compile_model(folder):
@@ -136,7 +152,7 @@ def run_record(binary, parameter_file, folder, name):
     values = np.loadtxt(output, ndmin=1)
     if values.size != points:
         raise BenchError(f"model record {name} holds {values.size} of {points} samples")
-    return metrics(values, cycles)["sfdr_dbc"]
+    return metrics(values, cycles)["sfdr_dbc"], values
 
 
 def main():
@@ -153,11 +169,14 @@ def main():
             extract.write(fitted, parameter_file)
 
             binary = compile_model(folder)
-            model = {"held": run_record(binary, parameter_file, folder, "held"),
-                     "test": run_record(binary, parameter_file, folder, "test")}
+            records = ["held", "test"]
             if names["SIGNOFF_CORNER"] in STRETCH_CORNERS:
-                model["stretch"] = run_record(binary, parameter_file, folder, "stretch")
-            transistor, floor = transistor_sfdr(record)
+                records.append("stretch")
+            model, values = {}, {}
+            for name in records:
+                model[name], values[name] = run_record(binary, parameter_file, folder, name)
+            transistor, floor, samples = transistor_record(record)
+            spurs = harmonic_figures(values["held"], samples)
         finally:
             if record.poll() is None:
                 record.kill()
@@ -173,6 +192,11 @@ def main():
     print(f"test_sfdr_dbc = {model['test']:.2f}")
     if "stretch" in model:
         print(f"stretch_sfdr_dbc = {model['stretch']:.2f}")
+
+    # HARMONICS
+    # Model against transistors on the held record, phase against the fundamental
+    for name, value in spurs.items():
+        print(f"{name} = {value:.2f}")
 
     # FITTED BLOCK FIGURES
     print(f"held_gain = {fitted['held1']:.5f}")

@@ -5,10 +5,18 @@ import os
 import re
 import subprocess
 
-# CORE STAIRCASE
-# Differential input levels in V. Each level has a clear, a sample and a
-# readout cycle, and changes in the middle of the readout cycle's hold, so
-# that neither a track phase nor the shared hold sees a step.
+# CORE BLOCK
+# It opens with a new differential level (V) in every normal cycle, so that
+# the top plates' common mode early in each track phase can be fitted against
+# the squares of this level and the two before it. The sequence keeps those
+# three squares apart, and the first levels are left out of the fit while vcm
+# settles from the start.
+COMMON_LEVELS = (0.5, 0.0, 0.0, 0.5, -0.5, 0.0, 1 / 3, 0.5, -1 / 6, 0.0, -0.5, 1 / 3, 1 / 3, 0.0, 1 / 6,
+                 -0.5, 0.5, -1 / 3, 0.0, 1 / 6, -0.5, -1 / 3, 0.0, 0.5)
+COMMON_SKIP = 8
+# The staircase follows. Each level has a clear, a sample and a readout
+# cycle, and changes in the middle of the readout cycle's hold, so that
+# neither a track phase nor the shared hold sees a step.
 LEVELS = (0.0, 0.5, -0.5, 1 / 3, -1 / 3, 1 / 6, -1 / 6)
 START_CYCLES = 4
 PERIOD = 10e-9
@@ -24,7 +32,16 @@ CLOCK_EDGE = 50e-12
 # Nodes whose capacitance matrix the model needs, in its own order.
 MATRIX_NODES = ("inp", "ap", "outn", "outp", "an", "inn")
 MATRIX_FREQUENCY = 10e6
-MATRIX_LEVELS = (0.65, 0.775, 1.025, 1.15)   # input and bottom plates, for their own capacitance
+
+# CHARGE BLOCK
+# The inputs and bottom plates driven together by a slow sine, either side
+# of the common mode, with the boost capacitors charged by a few clock cycles
+# and the clock then stopped in track.
+CHARGE_AMPLITUDE = 0.25        # each side, V
+CHARGE_FREQUENCY = 20e6
+CHARGE_CYCLES = 4              # clock cycles that charge the boost capacitors
+CHARGE_START = 60e-9           # sine start, after the last clock edge has settled
+CHARGE_SETTLE = 5e-9           # left out of the fit after the sine starts
 
 # DC SWEEPS
 SWITCH_SWEEP = (0.55, 1.25, 0.01)      # input level, V
@@ -36,8 +53,12 @@ FALL_OFFSETS = tuple(1e-12 * offset for offset in range(-80, 81, 10))   # around
 BUFFER_SAMPLES = 30
 
 
+def common_cycle(index):
+    return START_CYCLES + index
+
+
 def clear_cycle(index):
-    return START_CYCLES + 3 * index
+    return START_CYCLES + len(COMMON_LEVELS) + 3 * index
 
 
 def sample_cycle(index):
@@ -57,14 +78,15 @@ def _pwl(points):
 
 
 def schedule_text():
-    """Input staircase, select lines and the transient's stop time of the core block."""
+    """Input levels, select lines and the transient's stop time of the core block."""
+    changes = [(common_cycle(index), level) for index, level in enumerate(COMMON_LEVELS)]
+    changes += [(clear_cycle(index), level) for index, level in enumerate(LEVELS)]
     sources = []
     for side, sign in (("p", 1), ("n", -1)):
-        points = [(0.0, f"{COMMON + sign * LEVELS[0] / 2:.6f}")]
-        for index in range(1, len(LEVELS)):
-            change = clear_cycle(index) * PERIOD + LEVEL_CHANGE
-            points += [(change, points[-1][1]),
-                       (change + EDGE, f"{COMMON + sign * LEVELS[index] / 2:.6f}")]
+        points = [(0.0, f"{COMMON:.6f}")]
+        for cycle, level in changes:
+            change = cycle * PERIOD + LEVEL_CHANGE
+            points += [(change, points[-1][1]), (change + EDGE, f"{COMMON + sign * level / 2:.6f}")]
         sources.append(f"vsource{side} src{side} 0 pwl({_pwl(points)})")
     for name, cycle in (("tclr", clear_cycle), ("tsel", sample_cycle)):
         points = [(0.0, 0)]
@@ -166,9 +188,14 @@ def replica_text(netlist):
         text.append(".ends")
 
     # The boosted gates and the bottom plates become ports, so that the bench
-    # can hold the core in its track state without the clock.
+    # can hold the core in its track state without the clock. A second copy
+    # leaves the bootstrap circuits working and makes ports of the bottom
+    # plates alone.
     ports = header.split()[2:]
     text.append(".subckt th_core_track " + " ".join(ports + ["ap", "an", "xswitchp_gate", "xswitchn_gate"]))
+    text += lines
+    text.append(".ends")
+    text.append(".subckt th_core_plates " + " ".join(ports + ["ap", "an"]))
     text += lines
     text.append(".ends")
     return "\n".join(text) + "\n"
@@ -255,19 +282,26 @@ def capacitance_text(operating):
         for name in MATRIX_NODES:
             control.append(f"let c_{name} = -imag(i(vf_{name}))/{omega:.12g}")
         control.append(f"wrdata column_{driven}.txt " + " ".join(f"c_{name}" for name in MATRIX_NODES))
+    return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
 
-    # Own capacitance of the inputs and bottom plates at other levels, all
-    # four nodes moved together
-    control.append(f"alter @vf_{MATRIX_NODES[-1]}[acmag] = 0")
-    for number, level in enumerate(MATRIX_LEVELS):
-        for name in ("inp", "ap", "an", "inn"):
-            control.append(f"alter vf_{name} = {level:g}")
-        for driven in ("inp", "ap", "an", "inn"):
-            control.append(f"alter @vf_{driven}[acmag] = 1")
-            control.append(f"ac lin 1 {MATRIX_FREQUENCY:g} {MATRIX_FREQUENCY:g}")
-            control.append(f"let c_{driven} = -imag(i(vf_{driven}))/{omega:.12g}")
-            control.append(f"wrdata level_{number}_{driven}.txt c_{driven}")
-            control.append(f"alter @vf_{driven}[acmag] = 0")
+
+def charge_text():
+    """Clock, drives and transient of the charge block."""
+    def clock():
+        points = [(0.0, "{vdd}")]
+        for cycle in range(CHARGE_CYCLES):
+            fall = cycle * PERIOD + PERIOD / 2
+            points += [(fall, "{vdd}"), (fall + CLOCK_EDGE, 0),
+                       (fall + PERIOD / 2, 0), (fall + PERIOD / 2 + CLOCK_EDGE, "{vdd}")]
+        return _pwl(points)
+
+    circuit = [f"vclock clksrc 0 pwl({clock()})"]
+    for side, sign in (("p", 1), ("n", -1)):
+        wave = f"sin({COMMON} {sign * CHARGE_AMPLITUDE:g} {CHARGE_FREQUENCY:g} {CHARGE_START * 1e9:g}n 0 0)"
+        circuit += [f"vin{side} in{side} 0 {wave}", f"vbottom{side} a{side} 0 {wave}"]
+    stop = CHARGE_START + 2.0 / CHARGE_FREQUENCY
+    control = ["save i(vinp) i(vinn) i(vbottomp) i(vbottomn) v(inp) v(inn)", f"tran 5p {stop * 1e9:.1f}n 0 20p",
+               "write charge.raw"]
     return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
 
 

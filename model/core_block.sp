@@ -1,4 +1,4 @@
-model block: held transfer, boost level and test sampler transfer against a DC staircase
+model block: top plates' common mode, held transfer, boost level and test sampler transfer against DC levels
 
 * SAMPLING CORE AND TEST SAMPLER
 * As in track_hold, with the decimation controller's select lines driven by
@@ -10,6 +10,11 @@ xtest outn outp testp testn clk tsamp tclear off vcm followp follown vdd 0 test_
 vsupply vdd 0 {vdd}
 cwire_outp outp 0 10f
 cwire_outn outn 0 10f
+
+* CONTROLLER LOAD
+* As in the sfdr deck, so that trk_e falls as it does under the record
+cpins_clock trk_e 0 26f
+cwire_clock trk_e 0 10f
 
 * BUFFER INPUTS
 * Each buffer's feedback input and the sampler's guard follow the held plate
@@ -25,7 +30,7 @@ copenn openn 0 1p
 venable enable 0 {vdd}
 iref 0 iref 10u
 
-* INPUT STAIRCASE AND SELECTS
+* INPUT LEVELS AND SELECTS
 .include schedule.spice
 rsourcep srcp inp 50
 rsourcen srcn inn 50

@@ -22,7 +22,12 @@ SAMPLING_WINDOW = (4e-9, 7e-9)      # trk_e fall after the start of a cycle
 TRACK_WINDOW = (3.5e-9, 4.9e-9)     # boosted gate read here in each track phase
 BOOST_RESIDUAL_LIMIT = 3e-3         # V
 BEFORE_SAMPLING = 100e-12           # clear of the kick that the falling trk_e gives the top plates
+TRACK_START = 1e-9                  # after the start of a cycle: trk_e has risen and the bottom plates jumped
 DROOP_LIMIT = 5e-3                  # V over the decimated hold
+COMMON_RESIDUAL_LIMIT = 0.5e-3      # V; ss_cold reads 434 uV, where the top plates still settle from the start
+COMMON_MEMORY_LIMIT = 0.9           # share of the cycle before
+CHARGE_RESIDUAL = 0.05              # of the largest current, 3.5 % at ss_cold
+WINDOW_CONSTANTS = 12               # track time constants that the model integrates
 
 
 class ExtractError(ValueError):
@@ -87,11 +92,16 @@ def core(vectors, vdd):
         return _at(vectors, "outp", at) - _at(vectors, "outn", at)
 
     # HELD TRANSFER
-    # The clear cycle holds the level alone; the sample cycle also shares it
-    # with the test capacitors.
+    # Fitted on the normal cycles that open the block, as the record runs.
+    # The staircase's test-mode cycles read the quadratic term about 40 %
+    # higher, which put HD2 over the record by 2.4 dB at tt and ff_hot. In
+    # the staircase the clear cycle holds the level alone, and the sample
+    # cycle also shares it with the test capacitors.
+    opening = np.arange(blocks.COMMON_SKIP, len(blocks.COMMON_LEVELS))
+    cycles = np.array([blocks.common_cycle(index) for index in opening]) * period
+    held_fit, held_residual = _fit(np.array(blocks.COMMON_LEVELS)[opening], held(cycles + blocks.HELD_READ), 3)
     normal = held(clear + blocks.HELD_READ)
     shared = held(sample + blocks.HELD_READ)
-    held_fit, held_residual = _fit(levels, normal, 3)
     gain = held_fit[1]
     if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
         raise ExtractError(f"held gain {gain:.4f} outside {GAIN_RANGE}")
@@ -100,19 +110,13 @@ def core(vectors, vdd):
         raise ExtractError(f"share factor {share:.4f} out of range")
 
     # SAMPLING INSTANT
-    # trk_e crosses half the supply. The top plates' common mode just before
-    # it moves with the square of this level and of the one before, through
-    # the main switches' injection and the charge that the ties draw from vcm.
+    # trk_e crosses half the supply
     starts = np.concatenate([clear, sample])
     instants = np.array([_falling(time, _vector(vectors, "trk_e"), vdd / 2,
                                   start + SAMPLING_WINDOW[0], start + SAMPLING_WINDOW[1])
                          for start in starts])
     common = 0.5 * (_at(vectors, "outp", instants - BEFORE_SAMPLING)
                     + _at(vectors, "outn", instants - BEFORE_SAMPLING))
-    now = np.concatenate([levels, levels])
-    before = np.concatenate([np.concatenate([levels[:1], levels[:-1]]), levels])
-    common_fit, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(now), now ** 2, before ** 2]), common,
-                                     rcond=None)
     held_common = 0.5 * (_at(vectors, "outp", clear + blocks.HELD_READ)
                          + _at(vectors, "outn", clear + blocks.HELD_READ))
 
@@ -179,7 +183,6 @@ def core(vectors, vdd):
         "vcm": float(np.mean(_at(vectors, "vcm", clear + blocks.HELD_READ))),
         "sample_delay": float(np.mean(instants - starts) - period / 2),
         "xcm": float(np.mean(common)),
-        "top_common0": common_fit[0], "top_common1": common_fit[1], "top_common2": common_fit[2],
         "fall_start": float(offsets[0]), "fall_step": float(offsets[1] - offsets[0]),
         "fall_gate": list(fall_gate),
         "held_common": float(np.mean(held_common)),
@@ -195,6 +198,37 @@ def core(vectors, vdd):
         parameters[f"plate_common{order}"] = value
     parameters["plate_residual"] = plate_residual
     return parameters
+
+
+def top_common(vectors, vdd, window):
+    """Top plates' common mode at the start of the model's track window, from the core block's
+    normal cycles: a constant, its value in the cycle before, and the squares of the level
+    tracked then and of the two before it.
+
+    vcm recovers from the ties' charge over more than a cycle, so each cycle
+    keeps part of the one before."""
+    time = _vector(vectors, "time")
+    trk_e = _vector(vectors, "trk_e")
+    levels = np.concatenate([np.zeros(2), np.array(blocks.COMMON_LEVELS)])
+    starts = []
+    for index in range(blocks.COMMON_SKIP - 1, len(blocks.COMMON_LEVELS)):
+        start = blocks.common_cycle(index) * blocks.PERIOD
+        instant = _falling(time, trk_e, vdd / 2, start + SAMPLING_WINDOW[0], start + SAMPLING_WINDOW[1])
+        if instant - window < start + TRACK_START:
+            raise ExtractError(f"track window of {window * 1e9:.2f} ns starts before the track phase settles")
+        starts.append(0.5 * (_at(vectors, "outp", instant - window) + _at(vectors, "outn", instant - window)))
+    rows = np.array([[1.0, before] + [levels[index + 2 - back] ** 2 for back in range(3)]
+                     for before, index in zip(starts[:-1], range(blocks.COMMON_SKIP, len(blocks.COMMON_LEVELS)))])
+    values = np.array(starts[1:])
+    fit, *_ = np.linalg.lstsq(rows, values, rcond=None)
+    residual = float(np.max(np.abs(values - rows @ fit)))
+    if residual > COMMON_RESIDUAL_LIMIT:
+        raise ExtractError(f"top plates' common mode misses its fit by {residual * 1e6:.0f} uV")
+    if not 0.0 <= fit[1] < COMMON_MEMORY_LIMIT:
+        raise ExtractError(f"top plates' common mode keeps {fit[1]:.2f} of the cycle before")
+    result = {f"top_common{order}": value for order, value in enumerate(fit)}
+    result["top_common_residual"] = residual
+    return result
 
 
 def core_block(path):
@@ -331,31 +365,59 @@ def track_network(matrix):
     if not 0.5e-12 < hold < 5e-12 or coupling[0] >= 0 or coupling[1] <= 0:
         raise ExtractError("capacitance matrix does not show the hold capacitors")
     top = 0.5 * (matrix[xp, xp] - matrix[xp, xn] - matrix[xn, xp] + matrix[xn, xn])
-    return {"top_capacitance": top, "bottom_pn": matrix[ap, an], "bottom_np": matrix[an, ap],
+
+    # Common mode of both top plates, and its coupling from the bottom plates'
+    common = matrix[xp, xp] + matrix[xp, xn] + matrix[xn, xp] + matrix[xn, xn]
+    common_coupling = -(matrix[xp, ap] + matrix[xp, an] + matrix[xn, ap] + matrix[xn, an]) / common
+    if not 0.0 < common_coupling < 1.0:
+        raise ExtractError(f"top plates' common mode follows the bottom plates by {common_coupling:.3f}")
+    return {"top_capacitance": top, "common_capacitance": common, "common_coupling": common_coupling,
+            "bottom_pn": matrix[ap, an], "bottom_np": matrix[an, ap],
             "cross_p": matrix[ap, inp], "cross_n": matrix[an, inn],
             "coupling_p": coupling[0], "coupling_n": coupling[1]}
 
 
-def own_capacitance(matrix, levels):
-    """Quadratic fits of each input's and bottom plate's own capacitance against its level.
+def charge(vectors, matrix):
+    """Own capacitance of each input and bottom plate against its level, from the charge block.
 
-    levels maps a level in V to the own capacitances there, keyed by node."""
+    Each node's source current is fitted as dv/dt (c0 + c1 w + c2 w^2 + c3 w^3)
+    with w its level less the common mode, beside a cubic in w that takes up
+    the small lag of the boost circuit behind the sine. The model keeps c0 to
+    c2, because c3 moves the two sides alike and leaves their difference. In the block an input and its bottom plate
+    move together and the other side moves the other way, so the couplings
+    between them come back from the matrix to leave the own capacitance, as
+    the track network takes it."""
     index = {name: number for number, name in enumerate(blocks.MATRIX_NODES)}
-    points = {blocks.COMMON: {name: matrix[index[name], index[name]] for name in ("inp", "ap", "an", "inn")}}
-    points.update(levels)
-    x = np.array(sorted(points)) - blocks.COMMON
+    time = _vector(vectors, "time")
+    window = time >= blocks.CHARGE_START + blocks.CHARGE_SETTLE
+    if np.count_nonzero(window) < 50:
+        raise ExtractError("charge block: sine cut short")
     result = {}
-    for name, key in (("inp", "input_p"), ("inn", "input_n"), ("ap", "bottom_p"), ("an", "bottom_n")):
-        try:
-            y = np.array([points[level]["c_" + name if level != blocks.COMMON else name]
-                          for level in sorted(points)])
-        except KeyError as error:
-            raise ExtractError(f"own capacitance of {name} missing at a level") from error
-        if np.any(y <= 0):
-            raise ExtractError(f"own capacitance of {name} is not positive")
-        fit, _ = _fit(x, y, 2)
-        for order, value in enumerate(fit):
+    for node, source, key, level, partner, other in (
+            ("inp", "vinp", "input_p", "inp", "ap", ("an", "inn")),
+            ("ap", "vbottomp", "bottom_p", "inp", "inp", ("an", "inn")),
+            ("inn", "vinn", "input_n", "inn", "an", ("ap", "inp")),
+            ("an", "vbottomn", "bottom_n", "inn", "inn", ("ap", "inp"))):
+        current = -_vector(vectors, f"i({source})")[window]
+        w = _vector(vectors, level)[window] - blocks.COMMON
+        if np.ptp(w) < blocks.CHARGE_AMPLITUDE:
+            raise ExtractError(f"charge block: {level} does not swing")
+        slope = np.gradient(w, time[window])
+        basis = np.column_stack([slope * w ** order for order in range(4)] + [w ** order for order in range(4)])
+        scale = np.max(np.abs(basis), axis=0)
+        fit, *_ = np.linalg.lstsq(basis / scale, current, rcond=None)
+        fit /= scale
+        residual = float(np.max(np.abs(current - basis @ fit)))
+        if residual > CHARGE_RESIDUAL * float(np.max(np.abs(current))):
+            raise ExtractError(f"charge block: {node} misses its fit by {residual:.3g} A")
+        row = index[node]
+        own = fit[:3].copy()
+        own[0] += -matrix[row, index[partner]] + sum(matrix[row, index[name]] for name in other)
+        if own[0] <= 0:
+            raise ExtractError(f"charge block: {node} has no capacitance of its own")
+        for order, value in enumerate(own):
             result[f"{key}{order}"] = value
+        result[f"{key}_residual"] = residual
     return result
 
 
@@ -483,12 +545,14 @@ def parameters(folder):
     columns = {name: read_columns(path("capacitance", f"column_{name}.txt")) for name in blocks.MATRIX_NODES}
     matrix = capacitance(columns)
     result.update(track_network(matrix))
-    levels = {}
-    for number, level in enumerate(blocks.MATRIX_LEVELS):
-        levels[level] = {}
-        for name in ("inp", "ap", "an", "inn"):
-            levels[level].update(read_columns(path("capacitance", f"level_{number}_{name}.txt")))
-    result.update(own_capacitance(matrix, levels))
+    result.update(charge(read_raw(path("charge", "charge.raw")), matrix))
+
+    # The top plates' common mode is integrated over the same window as the
+    # bottom plates, from its value at the window's start.
+    result["window"] = WINDOW_CONSTANTS * (result["source_ohm"] + 1.0 / result["main_p0"]) * result["bottom_p0"]
+    result["common_rate"] = 2.0 * result["tie"] / result["common_capacitance"]
+    core = read_raw(path("core", "core.raw"))
+    result.update(top_common(core, result["vdd"], result["window"]))
     result.update(buffers([read_raw(path("buffer", f"sample{sample}", "buffers.raw"))
                            for sample in range(blocks.BUFFER_SAMPLES)]))
     result.update(settling(read_raw(path("settle", "settle.raw"))))
@@ -499,12 +563,12 @@ def parameters(folder):
 # Scalars and lists that the model reads, in the file's order
 MODEL_SCALARS = ("vcm", "source_ohm", "sample_delay", "common", "drop_limit", "xcm", "held_common", "share",
                  "bottom_pn", "bottom_np", "cross_p", "cross_n", "coupling_p", "coupling_n", "top_capacitance",
-                 "tie", "early_common", "fall_start", "fall_step", "plate_memory", "buffer_start", "buffer_step",
-                 "buffer_tau")
+                 "tie", "early_common", "window", "common_coupling", "common_rate", "fall_start", "fall_step",
+                 "plate_memory", "buffer_start", "buffer_step", "buffer_tau")
 MODEL_TABLES = ("early_gates", "early_off1", "early_off3", "early_off5", "fall_gate", "buffer_p", "buffer_n")
 MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),
                ("plate_common", 3), ("droop_p", 4), ("droop_n", 4), ("input_p", 3), ("input_n", 3),
-               ("bottom_p", 3), ("bottom_n", 3), ("top_common", 3))
+               ("bottom_p", 3), ("bottom_n", 3), ("top_common", 5))
 MODEL_LIST_START = {"early": 1}
 
 

@@ -39,15 +39,17 @@ PLATE_CUBIC = 0.007
 PLATE_MEMORY = 0.006
 
 
-def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scatter=0.0):
+def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scatter=0.0, top=(0.0, 0.0, 0.0),
+              top_memory=0.0, top_scatter=0.0):
     period = blocks.PERIOD
     count = len(blocks.LEVELS)
     cycles = blocks.readout_cycle(count - 1) + 1
     time = np.arange(0.0, cycles * period, 10e-12)
     level = np.zeros_like(time)
-    for index, value in enumerate(blocks.LEVELS):
-        start = blocks.clear_cycle(index) * period + blocks.LEVEL_CHANGE if index else -1.0
-        level[time >= start] = value
+    changes = [(blocks.common_cycle(index), value) for index, value in enumerate(blocks.COMMON_LEVELS)]
+    changes += [(blocks.clear_cycle(index), value) for index, value in enumerate(blocks.LEVELS)]
+    for cycle, value in changes:
+        level[time >= cycle * period + blocks.LEVEL_CHANGE] = value
     cycle = np.floor(time / period).astype(int)
     phase = time - cycle * period
     track = phase < period / 2 + DELAY
@@ -58,8 +60,18 @@ def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scat
     held = gain * sampled + CUBIC * sampled ** 3
     selected = {blocks.sample_cycle(index) for index in range(count)}
     held_now = np.array([held[k] * (SHARE if k in selected else 1.0) for k in range(cycles)])[cycle]
-    outp = np.where(track, XCM, 0.86 + held_now / 2)
-    outn = np.where(track, XCM, 0.86 - held_now / 2)
+    # Top plates' common mode in the track phases of the normal cycles that
+    # open the block, from its value in the cycle before and the squares of
+    # the levels now and before
+    squares = np.concatenate([np.zeros(2), np.array(blocks.COMMON_LEVELS) ** 2])
+    common = np.full(cycles, XCM)
+    deviation = 0.0
+    for index in range(len(blocks.COMMON_LEVELS)):
+        deviation = (top_memory * deviation + sum(top[back] * squares[index + 2 - back] for back in range(3))
+                     + top_scatter * np.sin(2.3 * index))
+        common[blocks.common_cycle(index)] += deviation
+    outp = np.where(track, common[cycle], 0.86 + held_now / 2)
+    outn = np.where(track, common[cycle], 0.86 - held_now / 2)
 
     inputs = {}
     gates = {}
@@ -99,6 +111,46 @@ def test_core_known_answer():
     assert result["plate3"] == pytest.approx(PLATE_CUBIC, abs=1e-5)
     assert result["plate_memory"] == pytest.approx(PLATE_MEMORY, abs=1e-6)
     assert result["plate_common0"] == pytest.approx(0.903, abs=1e-9)
+
+
+TOP = (1.0e-3, -0.48e-3, -0.12e-3)
+TOP_MEMORY = 0.47
+
+
+def test_top_common_known_answer():
+    result = extract.top_common(staircase(top=TOP, top_memory=TOP_MEMORY), 1.8, 2.4e-9)
+    assert result["top_common0"] == pytest.approx(XCM * (1 - TOP_MEMORY), abs=1e-9)
+    assert result["top_common1"] == pytest.approx(TOP_MEMORY, abs=1e-6)
+    for order, value in enumerate(TOP):
+        assert result[f"top_common{order + 2}"] == pytest.approx(value, abs=1e-9)
+
+
+def test_top_common_doubled_reads_double():
+    result = extract.top_common(staircase(top=tuple(2 * value for value in TOP), top_memory=TOP_MEMORY), 1.8,
+                                2.4e-9)
+    assert result["top_common3"] == pytest.approx(2 * TOP[1], abs=1e-9)
+
+
+def test_top_common_scatter_fails():
+    with pytest.raises(extract.ExtractError, match="misses its fit"):
+        extract.top_common(staircase(top=TOP, top_scatter=2e-3), 1.8, 2.4e-9)
+
+
+def test_top_common_runaway_memory_fails():
+    with pytest.raises(extract.ExtractError, match="of the cycle before"):
+        extract.top_common(staircase(top=TOP, top_memory=0.97), 1.8, 2.4e-9)
+
+
+def test_top_common_window_longer_than_track_fails():
+    with pytest.raises(extract.ExtractError, match="before the track phase settles"):
+        extract.top_common(staircase(top=TOP), 1.8, 4.5e-9)
+
+
+def test_top_common_missing_vector_fails():
+    vectors = staircase(top=TOP)
+    del vectors["trk_e"]
+    with pytest.raises(extract.ExtractError, match="trk_e"):
+        extract.top_common(vectors, 1.8, 2.4e-9)
 
 
 def test_core_gain_doubled_fails():
@@ -229,28 +281,81 @@ def test_track_network_known_answer():
     assert result["bottom_pn"] == pytest.approx(0.0, abs=1e-18)
     assert result["coupling_p"] == pytest.approx(-1.57e-12, rel=1e-9)
     assert result["coupling_n"] == pytest.approx(1.57e-12, rel=1e-9)
+    # Both top plates' common mode: 2 (1.57 + 0.65) pF, of which the hold capacitors couple 2 x 1.57 pF
+    assert result["common_capacitance"] == pytest.approx(4.44e-12, rel=1e-9)
+    assert result["common_coupling"] == pytest.approx(1.57 / 2.22, rel=1e-9)
 
 
-def test_own_capacitance_known_answer():
-    matrix = extract.capacitance(matrix_columns())
-    levels = {}
-    for level in blocks.MATRIX_LEVELS:
-        w = level - blocks.COMMON
-        levels[level] = {"c_inp": 0.08e-12 + 0.01e-12 * w - 0.05e-12 * w * w,
-                         "c_inn": 0.08e-12 + 0.01e-12 * w - 0.05e-12 * w * w,
-                         "c_ap": 1.65e-12 - 0.004e-12 * w, "c_an": 1.65e-12 - 0.004e-12 * w}
-    result = extract.own_capacitance(matrix, levels)
-    assert result["input_p1"] == pytest.approx(0.01e-12, rel=1e-6)
-    assert result["input_n2"] == pytest.approx(-0.05e-12, rel=1e-6)
-    assert result["bottom_p0"] == pytest.approx(1.65e-12, rel=1e-9)
-    assert result["bottom_n1"] == pytest.approx(-0.004e-12, rel=1e-6)
+# CHARGE BLOCK
+# Currents of the four sources as the charge block records them, from known
+# own capacitances and the couplings of matrix_columns()
+CHARGE = {"inp": (0.088e-12, -0.008e-12, -0.046e-12), "ap": (1.57e-12 + 0.08e-12, -0.003e-12, 0.0025e-12)}
 
 
-def test_own_capacitance_level_missing_fails():
-    matrix = extract.capacitance(matrix_columns())
-    levels = {level: {"c_inp": 0.08e-12, "c_inn": 0.08e-12, "c_ap": 1.65e-12} for level in blocks.MATRIX_LEVELS}
-    with pytest.raises(extract.ExtractError, match="an"):
-        extract.own_capacitance(matrix, levels)
+def charge_record(scale_input=1.0, swing=blocks.CHARGE_AMPLITUDE):
+    time = np.arange(0.0, blocks.CHARGE_START + 2 / blocks.CHARGE_FREQUENCY, 20e-12)
+    phase = 2 * math.pi * blocks.CHARGE_FREQUENCY * np.clip(time - blocks.CHARGE_START, 0.0, None)
+    w = swing * np.sin(phase)
+    slope = np.gradient(w, time)
+    vectors = {"time": time, "inp": blocks.COMMON + w, "inn": blocks.COMMON - w}
+    for node, source, sign in (("inp", "vinp", 1), ("ap", "vbottomp", 1), ("inn", "vinn", -1),
+                               ("an", "vbottomn", -1)):
+        c = CHARGE["inp" if node in ("inp", "inn") else "ap"]
+        own = c[0] + c[1] * sign * w + c[2] * w * w
+        if node in ("inp", "inn"):
+            own = own * scale_input
+        # Own capacitance plus the coupling to the bottom plate moving alike;
+        # matrix_columns() couples nothing else to these nodes.
+        vectors[f"i({source})"] = -sign * slope * own
+    return vectors
+
+
+def test_charge_known_answer():
+    result = extract.charge(charge_record(), extract.capacitance(matrix_columns()))
+    for key, values in (("input_p", CHARGE["inp"]), ("bottom_p", CHARGE["ap"])):
+        assert result[key + "0"] == pytest.approx(values[0], rel=1e-4)
+        assert result[key + "1"] == pytest.approx(values[1], rel=0.02)
+        assert result[key + "2"] == pytest.approx(values[2], rel=0.02)
+    assert result["input_n1"] == pytest.approx(CHARGE["inp"][1], rel=0.02)
+    assert result["input_n2"] == pytest.approx(CHARGE["inp"][2], rel=0.02)
+
+
+def test_charge_adds_back_the_input_coupling():
+    columns = matrix_columns()
+    columns["ap"]["c_inp"] = columns["inp"]["c_ap"] = -0.012e-12
+    # The coupling carries no current while the input and bottom plate move
+    # alike, so the sources read the own capacitance less it.
+    vectors = charge_record()
+    for source in ("vinp", "vbottomp"):
+        w = vectors["inp"] - blocks.COMMON
+        vectors[f"i({source})"] = vectors[f"i({source})"] + np.gradient(w, vectors["time"]) * 0.012e-12
+    result = extract.charge(vectors, extract.capacitance(columns))
+    assert result["input_p0"] == pytest.approx(CHARGE["inp"][0], rel=1e-4)
+    assert result["bottom_p0"] == pytest.approx(CHARGE["ap"][0], rel=1e-4)
+
+
+def test_charge_doubled_input_reads_double():
+    result = extract.charge(charge_record(scale_input=2.0), extract.capacitance(matrix_columns()))
+    assert result["input_p2"] == pytest.approx(2 * CHARGE["inp"][2], rel=0.02)
+
+
+def test_charge_sign_swapped_fails():
+    vectors = charge_record()
+    vectors["i(vinp)"] = -vectors["i(vinp)"]
+    with pytest.raises(extract.ExtractError, match="no capacitance"):
+        extract.charge(vectors, extract.capacitance(matrix_columns()))
+
+
+def test_charge_without_swing_fails():
+    with pytest.raises(extract.ExtractError, match="does not swing"):
+        extract.charge(charge_record(swing=0.01), extract.capacitance(matrix_columns()))
+
+
+def test_charge_missing_source_fails():
+    vectors = charge_record()
+    del vectors["i(vbottomn)"]
+    with pytest.raises(extract.ExtractError, match="vbottomn"):
+        extract.charge(vectors, extract.capacitance(matrix_columns()))
 
 
 def test_track_network_sign_swapped_fails():
@@ -406,7 +511,7 @@ def test_garbled_raw_fails(tmp_path):
 
 
 # MODEL IN ICARUS
-def parameter_file(path, drop=None):
+def parameter_file(path, drop=None, changes=None):
     values = {
         "vcm": 0.903, "source_ohm": 50, "sample_delay": 0.23e-9, "common": 0.9,
         "drop_limit": 0.03, "xcm": 0.902, "held_common": 0.86, "share": 0.82,
@@ -418,8 +523,10 @@ def parameter_file(path, drop=None):
         "main_n": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0], "early": [0.02, 0, 0.2, 0, 0],
         "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0, 0],
         "droop_n": [0, 0, 0, 0], "input_p": [0.08e-12, 0, 0], "input_n": [0.08e-12, 0, 0],
-        "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0],
+        "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0, 0, 0],
+        "window": 2.4e-9, "common_coupling": 0.7, "common_rate": 5.6e8,
     }
+    values.update(changes or {})
     if drop:
         del values[drop]
     lines = [name + " " + (" ".join(str(v) for v in value) if isinstance(value, list) else str(value))
@@ -430,14 +537,14 @@ def parameter_file(path, drop=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(tmp_path, drop=None):
+def run_model(tmp_path, drop=None, changes=None):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     binary = tmp_path / "model.vvp"
     sources = [os.path.join(ROOT, name) for name in ("model/track_hold.sv", "model/track_hold_tb.sv",
                                                       "rtl/decimator.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, check=True)
-    parameter_file(tmp_path / "parameters.txt", drop)
+    parameter_file(tmp_path / "parameters.txt", drop, changes)
     output = tmp_path / "held.txt"
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={tmp_path / 'parameters.txt'}",
                              "+record=held", "+points=8", "+cycles=3", f"+out={output}"],
@@ -463,3 +570,27 @@ def test_model_missing_parameter_fails(tmp_path):
     result, output = run_model(tmp_path, drop="tie")
     assert "parameter tie missing" in result.stdout + result.stderr
     assert not output.exists() or output.read_text().strip() == ""
+
+
+@pytest.mark.parametrize("name", ["window", "common_rate", "top_common"])
+def test_model_missing_common_mode_parameter_fails(tmp_path, name):
+    result, output = run_model(tmp_path, drop=name)
+    assert f"parameter {name} missing" in result.stdout + result.stderr
+
+
+def held_record(tmp_path, name, changes):
+    folder = tmp_path / name
+    folder.mkdir()
+    result, output = run_model(folder, changes=changes)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return np.loadtxt(output)
+
+
+def test_model_top_common_mode_decays_through_the_ties(tmp_path):
+    # The top plates start the window 20 mV over xcm. With fast ties that is
+    # gone by the sampling instant, and with none it moves the early switch.
+    settled = held_record(tmp_path, "settled", {"common_rate": 1e12})
+    fast = held_record(tmp_path, "fast", {"top_common": [0.922, 0, 0, 0, 0], "common_rate": 1e12})
+    slow = held_record(tmp_path, "slow", {"top_common": [0.922, 0, 0, 0, 0], "common_rate": 1.0})
+    assert np.max(np.abs(fast - settled)) < 1e-9
+    assert np.max(np.abs(slow - settled)) > 1e-4
