@@ -73,6 +73,22 @@ def core_stop():
     return readout_cycle(len(LEVELS) - 1) * PERIOD + PLATE_READ + 0.5e-9
 
 
+# VCM PROBE
+# A known charge put on vcm in the last hold of the core block, with the
+# ties off, gives vcm's own capacitance. Nothing is read from the block after it.
+PROBE_START = 6.0e-9        # after the start of the last readout cycle
+PROBE_CURRENT = 50e-6       # A, into vcm
+PROBE_WIDTH = 0.2e-9        # s at full current, with EDGE either side
+
+
+def probe_start():
+    return readout_cycle(len(LEVELS) - 1) * PERIOD + PROBE_START
+
+
+def probe_charge():
+    return PROBE_CURRENT * (PROBE_WIDTH + EDGE)
+
+
 def _pwl(points):
     return " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points)
 
@@ -95,6 +111,10 @@ def schedule_text():
             fall = rise + PERIOD
             points += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
         sources.append(f"v{name} {name} 0 pwl({_pwl(points)})")
+    start = probe_start()
+    probe = [(0.0, 0), (start, 0), (start + EDGE, PROBE_CURRENT), (start + EDGE + PROBE_WIDTH, PROBE_CURRENT),
+             (start + 2 * EDGE + PROBE_WIDTH, 0)]
+    sources.append(f"iprobe 0 vcm pwl({_pwl(probe)})")
     stop = f"tran 5p {core_stop() * 1e9:.3f}n 0 10p"
     return "\n".join(sources) + "\n", stop + "\n"
 

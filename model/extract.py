@@ -231,6 +231,32 @@ def top_common(vectors, vdd, window):
     return result
 
 
+def vcm_capacitance(vectors):
+    """vcm's own capacitance from the probe charge in the core block's last hold.
+
+    vcm is read on straight lines through the 0.3 ns before and after the
+    charge and taken at its middle, where the divider's pull on either side
+    cancels to first order."""
+    time = _vector(vectors, "time")
+    start = blocks.probe_start()
+    stop = start + 2 * blocks.EDGE + blocks.PROBE_WIDTH
+    middle = 0.5 * (start + stop)
+    if time[-1] < stop + 0.35e-9:
+        raise ExtractError("core block ends before vcm's probe")
+    levels = []
+    for first, last in ((start - 0.35e-9, start - 0.05e-9), (stop + 0.05e-9, stop + 0.35e-9)):
+        when = np.linspace(first, last, 7)
+        line = np.polynomial.polynomial.polyfit(when - middle, _at(vectors, "vcm", when), 1)
+        levels.append(line[0])
+    step = levels[1] - levels[0]
+    if step <= 0:
+        raise ExtractError(f"vcm does not rise with the probe charge ({step * 1e3:.2f} mV)")
+    capacitance = blocks.probe_charge() / step
+    if not 0.2e-12 < capacitance < 20e-12:
+        raise ExtractError(f"vcm capacitance {capacitance * 1e12:.2f} pF out of range")
+    return {"vcm_capacitance": capacitance}
+
+
 def core_block(path):
     vectors = read_raw(path)
     return core(vectors, float(np.max(_vector(vectors, "vdd"))))
@@ -534,7 +560,9 @@ def parameters(folder):
     def path(*parts):
         return os.path.join(folder, *parts)
 
-    result = core_block(path("core", "core.raw"))
+    core_vectors = read_raw(path("core", "core.raw"))
+    result = core(core_vectors, float(np.max(_vector(core_vectors, "vdd"))))
+    result.update(vcm_capacitance(core_vectors))
     result["source_ohm"] = source_resistance(path("core", "run.sp"))
     result["common"] = blocks.COMMON
     result["drop_limit"] = max(abs(limit) for limit in blocks.DROP_SWEEP[:2])
@@ -551,8 +579,7 @@ def parameters(folder):
     # bottom plates, from its value at the window's start.
     result["window"] = WINDOW_CONSTANTS * (result["source_ohm"] + 1.0 / result["main_p0"]) * result["bottom_p0"]
     result["common_rate"] = 2.0 * result["tie"] / result["common_capacitance"]
-    core = read_raw(path("core", "core.raw"))
-    result.update(top_common(core, result["vdd"], result["window"]))
+    result.update(top_common(core_vectors, result["vdd"], result["window"]))
     result.update(buffers([read_raw(path("buffer", f"sample{sample}", "buffers.raw"))
                            for sample in range(blocks.BUFFER_SAMPLES)]))
     result.update(settling(read_raw(path("settle", "settle.raw"))))
@@ -563,7 +590,8 @@ def parameters(folder):
 # Scalars and lists that the model reads, in the file's order
 MODEL_SCALARS = ("vcm", "source_ohm", "sample_delay", "common", "drop_limit", "xcm", "held_common", "share",
                  "bottom_pn", "bottom_np", "cross_p", "cross_n", "coupling_p", "coupling_n", "top_capacitance",
-                 "tie", "early_common", "window", "common_coupling", "common_rate", "fall_start", "fall_step",
+                 "tie", "early_common", "window", "common_capacitance", "common_coupling", "common_rate",
+                 "vcm_capacitance", "fall_start", "fall_step",
                  "plate_memory", "buffer_start", "buffer_step", "buffer_tau")
 MODEL_TABLES = ("early_gates", "early_off1", "early_off3", "early_off5", "fall_gate", "buffer_p", "buffer_n")
 MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),

@@ -32,6 +32,8 @@ module track_hold (
   real top_common[5];                // top plates' common mode at the window's start: constant, memory, levels squared
   real common_coupling = Unset;      // top plates' common mode per volt of the bottom plates'
   real common_rate = Unset;          // 1/s, the ties' pull on the top plates' common mode
+  real common_capacitance = Unset;   // both top plates' common mode, F
+  real vcm_capacitance = Unset;      // vcm's own, F
   real early_common = Unset;         // early switch conductance change per volt of common mode
   real early[5];                     // early switch current against xp - xn
   real tie = Unset;
@@ -70,6 +72,7 @@ module track_hold (
   real rise_level = 0.0;             // source difference as the track phase begins
   real top_cm;                       // top plates' common mode over the track window
   real top_start;                    // and at the start of the last window
+  real vcm_cm;                       // vcm over the track window, from its settled level
   real plate_target_p, plate_target_n, plate_time;
   logic plate_pending = 1'b0;
   real plate_value_p, plate_value_n;
@@ -181,6 +184,8 @@ module track_hold (
         else if (name == "window") window = value;
         else if (name == "common_coupling") common_coupling = value;
         else if (name == "common_rate") common_rate = value;
+        else if (name == "common_capacitance") common_capacitance = value;
+        else if (name == "vcm_capacitance") vcm_capacitance = value;
         else if (name == "top_capacitance") top_capacitance = value;
         else if (name == "fall_start") fall_start = value;
         else if (name == "fall_step") fall_step = value;
@@ -206,6 +211,7 @@ module track_hold (
     check(bottom_pn, "bottom_pn"); check(bottom_np, "bottom_np"); check(cross_p, "cross_p");
     check(cross_n, "cross_n"); check(early_common, "early_common"); check(window, "window");
     check(common_coupling, "common_coupling"); check(common_rate, "common_rate");
+    check(common_capacitance, "common_capacitance"); check(vcm_capacitance, "vcm_capacitance");
     check(coupling_p, "coupling_p"); check(coupling_n, "coupling_n"); check(tie, "tie");
     check(buffer_start, "buffer_start"); check(buffer_step, "buffer_step");
     check(buffer_tau, "buffer_tau");
@@ -228,6 +234,7 @@ module track_hold (
     read_parameters();
     window = 1.0e9 * window;
     top_cm = xcm;
+    vcm_cm = 0.0;
     top_start = top_common[0] / (1.0 - top_common[1]);
     ready = 1'b1;
     bottom_p = common;
@@ -328,12 +335,26 @@ module track_hold (
            slope_p2, slope_n2);
     bottom_p = bottom_p + 0.5 * h * (slope_p1 + slope_p2);
     bottom_n = bottom_n + 0.5 * h * (slope_n1 + slope_n2);
-    top_cm = xcm + (top_cm - xcm) * $exp(-1.0e-9 * common_rate * h);
+    share_common(h);
     if (to_time > coupled_from)
       top_cm = top_cm + common_coupling * 0.25 * h * (slope_p1 + slope_p2 + slope_n1 + slope_n2);
     last_time = to_time;
     last_p = source_p;
     last_n = source_n;
+  endtask
+
+  // COMMON MODE
+  // The ties share charge between the top plates and vcm, whose own
+  // capacitance is a few picofarads, so the top plates settle towards a
+  // level that vcm's ripple moves with them. The divider is left out over the
+  // window, because it acts over more than a cycle.
+  task automatic share_common(input real h);
+    real ratio, mean, deviation;
+    ratio = common_capacitance / vcm_capacitance;
+    mean = (ratio * (top_cm - xcm) + vcm_cm) / (1.0 + ratio);
+    deviation = (top_cm - xcm - mean) * $exp(-1.0e-9 * common_rate * (1.0 + ratio) * h);
+    top_cm = xcm + mean + deviation;
+    vcm_cm = mean - ratio * deviation;
   endtask
 
   // TABLE LOOKUP
@@ -478,8 +499,8 @@ module track_hold (
   // at the source. The previous phase's length places them, and the grid
   // stops short of the turn-off, which is integrated once trk_e has fallen.
   // The top plates' common mode starts the window at the core block's value
-  // for the levels and for its start in the cycle before, and then decays
-  // through the ties. The bottom plates'
+  // for the levels and for its start in the cycle before, and then shares
+  // its charge with vcm through the ties. The bottom plates'
   // common mode is coupled in only after their first quarter, while they
   // settle from the source.
   always @(posedge trk_e) begin : track_phase
@@ -501,6 +522,7 @@ module track_hold (
                 + top_common[3] * last_difference * last_difference
                 + top_common[4] * earlier_difference * earlier_difference;
     top_cm = top_start;
+    vcm_cm = 0.0;
     coupled_from = $realtime + 0.25 * window;
     current_p = 0.0;
     current_n = 0.0;

@@ -153,6 +153,40 @@ def test_top_common_missing_vector_fails():
         extract.top_common(vectors, 1.8, 2.4e-9)
 
 
+# VCM PROBE
+def probe_record(capacitance=2.1e-12, charge=None):
+    """vcm through the probe: a ramp over the charge, then a recovery of 5 ns."""
+    charge = blocks.probe_charge() if charge is None else charge
+    start = blocks.probe_start()
+    stop = start + 2 * blocks.EDGE + blocks.PROBE_WIDTH
+    time = np.arange(start - 2e-9, stop + 3e-9, 5e-12)
+    step = charge / capacitance
+    vcm = 0.9 - 1e-3 * np.exp(-(time - time[0]) / 5e-9)
+    vcm += step * np.clip((time - start) / (stop - start), 0.0, 1.0) * np.exp(-np.clip(time - stop, 0.0, None) / 5e-9)
+    return {"time": time, "vcm": vcm}
+
+
+def test_vcm_capacitance_known_answer():
+    assert extract.vcm_capacitance(probe_record())["vcm_capacitance"] == pytest.approx(2.1e-12, rel=0.03)
+
+
+def test_vcm_capacitance_halved_reads_half():
+    result = extract.vcm_capacitance(probe_record(capacitance=1.05e-12))
+    assert result["vcm_capacitance"] == pytest.approx(1.05e-12, rel=0.03)
+
+
+def test_vcm_capacitance_probe_reversed_fails():
+    with pytest.raises(extract.ExtractError, match="does not rise"):
+        extract.vcm_capacitance(probe_record(charge=-blocks.probe_charge()))
+
+
+def test_vcm_capacitance_cut_short_fails():
+    vectors = probe_record()
+    keep = vectors["time"] < blocks.probe_start()
+    with pytest.raises(extract.ExtractError, match="ends before"):
+        extract.vcm_capacitance({name: values[keep] for name, values in vectors.items()})
+
+
 def test_core_gain_doubled_fails():
     with pytest.raises(extract.ExtractError, match="held gain"):
         extract.core(staircase(gain=2 * GAIN), 1.8)
@@ -524,7 +558,8 @@ def parameter_file(path, drop=None, changes=None):
         "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0, 0],
         "droop_n": [0, 0, 0, 0], "input_p": [0.08e-12, 0, 0], "input_n": [0.08e-12, 0, 0],
         "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0, 0, 0],
-        "window": 2.4e-9, "common_coupling": 0.7, "common_rate": 5.6e8,
+        "window": 2.4e-9, "common_coupling": 0.7, "common_rate": 5.6e8, "common_capacitance": 4.4e-12,
+        "vcm_capacitance": 2.1e-12,
     }
     values.update(changes or {})
     if drop:
@@ -572,7 +607,7 @@ def test_model_missing_parameter_fails(tmp_path):
     assert not output.exists() or output.read_text().strip() == ""
 
 
-@pytest.mark.parametrize("name", ["window", "common_rate", "top_common"])
+@pytest.mark.parametrize("name", ["window", "common_rate", "top_common", "vcm_capacitance"])
 def test_model_missing_common_mode_parameter_fails(tmp_path, name):
     result, output = run_model(tmp_path, drop=name)
     assert f"parameter {name} missing" in result.stdout + result.stderr
@@ -587,10 +622,15 @@ def held_record(tmp_path, name, changes):
 
 
 def test_model_top_common_mode_decays_through_the_ties(tmp_path):
-    # The top plates start the window 20 mV over xcm. With fast ties that is
-    # gone by the sampling instant, and with none it moves the early switch.
-    settled = held_record(tmp_path, "settled", {"common_rate": 1e12})
-    fast = held_record(tmp_path, "fast", {"top_common": [0.922, 0, 0, 0, 0], "common_rate": 1e12})
-    slow = held_record(tmp_path, "slow", {"top_common": [0.922, 0, 0, 0, 0], "common_rate": 1.0})
+    # The top plates start the window 20 mV over xcm. With fast ties into a
+    # stiff vcm that is gone by the sampling instant, and with none it moves
+    # the early switch. A vcm as small as the top plates keeps half of it.
+    stiff = {"common_rate": 1e12, "vcm_capacitance": 1.0}
+    settled = held_record(tmp_path, "settled", stiff)
+    fast = held_record(tmp_path, "fast", dict(stiff, top_common=[0.922, 0, 0, 0, 0]))
+    slow = held_record(tmp_path, "slow", dict(stiff, top_common=[0.922, 0, 0, 0, 0], common_rate=1.0))
+    shared = held_record(tmp_path, "shared", dict(stiff, top_common=[0.922, 0, 0, 0, 0], vcm_capacitance=4.4e-12))
+    half = held_record(tmp_path, "half", dict(stiff, top_common=[0.912, 0, 0, 0, 0], common_rate=1.0))
     assert np.max(np.abs(fast - settled)) < 1e-9
     assert np.max(np.abs(slow - settled)) > 1e-4
+    assert np.max(np.abs(shared - half)) < 1e-6
