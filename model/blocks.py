@@ -5,20 +5,16 @@ import os
 import re
 import subprocess
 
-# CORE BLOCK
-# It opens with a new differential level (V) in every normal cycle, so that
-# the top plates' common mode early in each track phase can be fitted against
-# the squares of this level and the two before it. The sequence keeps those
-# three squares apart, and the first levels are left out of the fit while vcm
-# settles from the start.
-COMMON_LEVELS = (0.5, 0.0, 0.0, 0.5, -0.5, 0.0, 1 / 3, 0.5, -1 / 6, 0.0, -0.5, 1 / 3, 1 / 3, 0.0, 1 / 6,
-                 -0.5, 0.5, -1 / 3, 0.0, 1 / 6, -0.5, -1 / 3, 0.0, 0.5)
-COMMON_SKIP = 8
-# The staircase follows. Each level has a clear, a sample and a readout
-# cycle, and changes in the middle of the readout cycle's hold, so that
-# neither a track phase nor the shared hold sees a step.
+# CORE STAIRCASE
+# Differential input levels in V. Each level has a clear, a sample and a
+# readout cycle, and changes in the middle of the readout cycle's hold, so
+# that neither a track phase nor the shared hold sees a step.
 LEVELS = (0.0, 0.5, -0.5, 1 / 3, -1 / 3, 1 / 6, -1 / 6)
 START_CYCLES = 4
+# Normal cycles follow, each at a new level, for the held transfer. The
+# first are left out while the last clear's kick on vcm settles.
+NORMAL_LEVELS = (0.5, -0.5, 0.0, 1 / 3, -1 / 3, 1 / 6, -1 / 6, 0.5, -0.5, 1 / 3, -1 / 3, 0.0)
+NORMAL_SKIP = 2
 PERIOD = 10e-9
 COMMON = 0.9
 HELD_READ = 9e-9          # after the start of a cycle, 1 ns before track
@@ -53,12 +49,8 @@ FALL_OFFSETS = tuple(1e-12 * offset for offset in range(-80, 81, 10))   # around
 BUFFER_SAMPLES = 30
 
 
-def common_cycle(index):
-    return START_CYCLES + index
-
-
 def clear_cycle(index):
-    return START_CYCLES + len(COMMON_LEVELS) + 3 * index
+    return START_CYCLES + 3 * index
 
 
 def sample_cycle(index):
@@ -69,24 +61,12 @@ def readout_cycle(index):
     return clear_cycle(index) + 2
 
 
+def normal_cycle(index):
+    return readout_cycle(len(LEVELS) - 1) + 1 + index
+
+
 def core_stop():
-    return readout_cycle(len(LEVELS) - 1) * PERIOD + PLATE_READ + 0.5e-9
-
-
-# VCM PROBE
-# A known charge put on vcm in the last hold of the core block, with the
-# ties off, gives vcm's own capacitance. Nothing is read from the block after it.
-PROBE_START = 6.0e-9        # after the start of the last readout cycle
-PROBE_CURRENT = 50e-6       # A, into vcm
-PROBE_WIDTH = 0.2e-9        # s at full current, with EDGE either side
-
-
-def probe_start():
-    return readout_cycle(len(LEVELS) - 1) * PERIOD + PROBE_START
-
-
-def probe_charge():
-    return PROBE_CURRENT * (PROBE_WIDTH + EDGE)
+    return normal_cycle(len(NORMAL_LEVELS) - 1) * PERIOD + HELD_READ + 0.5e-9
 
 
 def _pwl(points):
@@ -95,8 +75,8 @@ def _pwl(points):
 
 def schedule_text():
     """Input levels, select lines and the transient's stop time of the core block."""
-    changes = [(common_cycle(index), level) for index, level in enumerate(COMMON_LEVELS)]
-    changes += [(clear_cycle(index), level) for index, level in enumerate(LEVELS)]
+    changes = [(clear_cycle(index), level) for index, level in enumerate(LEVELS)]
+    changes += [(normal_cycle(index), level) for index, level in enumerate(NORMAL_LEVELS)]
     sources = []
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, f"{COMMON:.6f}")]
@@ -111,10 +91,6 @@ def schedule_text():
             fall = rise + PERIOD
             points += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
         sources.append(f"v{name} {name} 0 pwl({_pwl(points)})")
-    start = probe_start()
-    probe = [(0.0, 0), (start, 0), (start + EDGE, PROBE_CURRENT), (start + EDGE + PROBE_WIDTH, PROBE_CURRENT),
-             (start + 2 * EDGE + PROBE_WIDTH, 0)]
-    sources.append(f"iprobe 0 vcm pwl({_pwl(probe)})")
     stop = f"tran 5p {core_stop() * 1e9:.3f}n 0 10p"
     return "\n".join(sources) + "\n", stop + "\n"
 

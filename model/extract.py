@@ -22,12 +22,8 @@ SAMPLING_WINDOW = (4e-9, 7e-9)      # trk_e fall after the start of a cycle
 TRACK_WINDOW = (3.5e-9, 4.9e-9)     # boosted gate read here in each track phase
 BOOST_RESIDUAL_LIMIT = 3e-3         # V
 BEFORE_SAMPLING = 100e-12           # clear of the kick that the falling trk_e gives the top plates
-TRACK_START = 1e-9                  # after the start of a cycle: trk_e has risen and the bottom plates jumped
 DROOP_LIMIT = 5e-3                  # V over the decimated hold
-COMMON_RESIDUAL_LIMIT = 0.5e-3      # V; ss_cold reads 434 uV, where the top plates still settle from the start
-COMMON_MEMORY_LIMIT = 0.9           # share of the cycle before
 CHARGE_RESIDUAL = 0.05              # of the largest current, 3.5 % at ss_cold
-WINDOW_CONSTANTS = 12               # track time constants that the model integrates
 
 
 class ExtractError(ValueError):
@@ -92,14 +88,13 @@ def core(vectors, vdd):
         return _at(vectors, "outp", at) - _at(vectors, "outn", at)
 
     # HELD TRANSFER
-    # Fitted on the normal cycles that open the block, as the record runs.
-    # The staircase's test-mode cycles read the quadratic term about 40 %
-    # higher, which put HD2 over the record by 2.4 dB at tt and ff_hot. In
-    # the staircase the clear cycle holds the level alone, and the sample
-    # cycle also shares it with the test capacitors.
-    opening = np.arange(blocks.COMMON_SKIP, len(blocks.COMMON_LEVELS))
-    cycles = np.array([blocks.common_cycle(index) for index in opening]) * period
-    held_fit, held_residual = _fit(np.array(blocks.COMMON_LEVELS)[opening], held(cycles + blocks.HELD_READ), 3)
+    # Fitted on the normal cycles that close the block, as the record runs,
+    # because the staircase's test-mode cycles read the quadratic term about
+    # 40 % higher. In the staircase the clear cycle holds the level alone, and
+    # the sample cycle also shares it with the test capacitors.
+    closing = np.arange(blocks.NORMAL_SKIP, len(blocks.NORMAL_LEVELS))
+    cycles = np.array([blocks.normal_cycle(index) for index in closing]) * period
+    held_fit, held_residual = _fit(np.array(blocks.NORMAL_LEVELS)[closing], held(cycles + blocks.HELD_READ), 3)
     normal = held(clear + blocks.HELD_READ)
     shared = held(sample + blocks.HELD_READ)
     gain = held_fit[1]
@@ -110,13 +105,19 @@ def core(vectors, vdd):
         raise ExtractError(f"share factor {share:.4f} out of range")
 
     # SAMPLING INSTANT
-    # trk_e crosses half the supply
+    # trk_e crosses half the supply. The top plates' common mode just before
+    # it moves with the square of this level and of the one before, through
+    # the main switches' injection and the charge that the ties draw from vcm.
     starts = np.concatenate([clear, sample])
     instants = np.array([_falling(time, _vector(vectors, "trk_e"), vdd / 2,
                                   start + SAMPLING_WINDOW[0], start + SAMPLING_WINDOW[1])
                          for start in starts])
     common = 0.5 * (_at(vectors, "outp", instants - BEFORE_SAMPLING)
                     + _at(vectors, "outn", instants - BEFORE_SAMPLING))
+    now = np.concatenate([levels, levels])
+    before = np.concatenate([np.concatenate([levels[:1], levels[:-1]]), levels])
+    common_fit, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(now), now ** 2, before ** 2]), common,
+                                     rcond=None)
     held_common = 0.5 * (_at(vectors, "outp", clear + blocks.HELD_READ)
                          + _at(vectors, "outn", clear + blocks.HELD_READ))
 
@@ -183,6 +184,7 @@ def core(vectors, vdd):
         "vcm": float(np.mean(_at(vectors, "vcm", clear + blocks.HELD_READ))),
         "sample_delay": float(np.mean(instants - starts) - period / 2),
         "xcm": float(np.mean(common)),
+        "top_common0": common_fit[0], "top_common1": common_fit[1], "top_common2": common_fit[2],
         "fall_start": float(offsets[0]), "fall_step": float(offsets[1] - offsets[0]),
         "fall_gate": list(fall_gate),
         "held_common": float(np.mean(held_common)),
@@ -198,63 +200,6 @@ def core(vectors, vdd):
         parameters[f"plate_common{order}"] = value
     parameters["plate_residual"] = plate_residual
     return parameters
-
-
-def top_common(vectors, vdd, window):
-    """Top plates' common mode at the start of the model's track window, from the core block's
-    normal cycles: a constant, its value in the cycle before, and the squares of the level
-    tracked then and of the two before it.
-
-    vcm recovers from the ties' charge over more than a cycle, so each cycle
-    keeps part of the one before."""
-    time = _vector(vectors, "time")
-    trk_e = _vector(vectors, "trk_e")
-    levels = np.concatenate([np.zeros(2), np.array(blocks.COMMON_LEVELS)])
-    starts = []
-    for index in range(blocks.COMMON_SKIP - 1, len(blocks.COMMON_LEVELS)):
-        start = blocks.common_cycle(index) * blocks.PERIOD
-        instant = _falling(time, trk_e, vdd / 2, start + SAMPLING_WINDOW[0], start + SAMPLING_WINDOW[1])
-        if instant - window < start + TRACK_START:
-            raise ExtractError(f"track window of {window * 1e9:.2f} ns starts before the track phase settles")
-        starts.append(0.5 * (_at(vectors, "outp", instant - window) + _at(vectors, "outn", instant - window)))
-    rows = np.array([[1.0, before] + [levels[index + 2 - back] ** 2 for back in range(3)]
-                     for before, index in zip(starts[:-1], range(blocks.COMMON_SKIP, len(blocks.COMMON_LEVELS)))])
-    values = np.array(starts[1:])
-    fit, *_ = np.linalg.lstsq(rows, values, rcond=None)
-    residual = float(np.max(np.abs(values - rows @ fit)))
-    if residual > COMMON_RESIDUAL_LIMIT:
-        raise ExtractError(f"top plates' common mode misses its fit by {residual * 1e6:.0f} uV")
-    if not 0.0 <= fit[1] < COMMON_MEMORY_LIMIT:
-        raise ExtractError(f"top plates' common mode keeps {fit[1]:.2f} of the cycle before")
-    result = {f"top_common{order}": value for order, value in enumerate(fit)}
-    result["top_common_residual"] = residual
-    return result
-
-
-def vcm_capacitance(vectors):
-    """vcm's own capacitance from the probe charge in the core block's last hold.
-
-    vcm is read on straight lines through the 0.3 ns before and after the
-    charge and taken at its middle, where the divider's pull on either side
-    cancels to first order."""
-    time = _vector(vectors, "time")
-    start = blocks.probe_start()
-    stop = start + 2 * blocks.EDGE + blocks.PROBE_WIDTH
-    middle = 0.5 * (start + stop)
-    if time[-1] < stop + 0.35e-9:
-        raise ExtractError("core block ends before vcm's probe")
-    levels = []
-    for first, last in ((start - 0.35e-9, start - 0.05e-9), (stop + 0.05e-9, stop + 0.35e-9)):
-        when = np.linspace(first, last, 7)
-        line = np.polynomial.polynomial.polyfit(when - middle, _at(vectors, "vcm", when), 1)
-        levels.append(line[0])
-    step = levels[1] - levels[0]
-    if step <= 0:
-        raise ExtractError(f"vcm does not rise with the probe charge ({step * 1e3:.2f} mV)")
-    capacitance = blocks.probe_charge() / step
-    if not 0.2e-12 < capacitance < 20e-12:
-        raise ExtractError(f"vcm capacitance {capacitance * 1e12:.2f} pF out of range")
-    return {"vcm_capacitance": capacitance}
 
 
 def core_block(path):
@@ -391,14 +336,7 @@ def track_network(matrix):
     if not 0.5e-12 < hold < 5e-12 or coupling[0] >= 0 or coupling[1] <= 0:
         raise ExtractError("capacitance matrix does not show the hold capacitors")
     top = 0.5 * (matrix[xp, xp] - matrix[xp, xn] - matrix[xn, xp] + matrix[xn, xn])
-
-    # Common mode of both top plates, and its coupling from the bottom plates'
-    common = matrix[xp, xp] + matrix[xp, xn] + matrix[xn, xp] + matrix[xn, xn]
-    common_coupling = -(matrix[xp, ap] + matrix[xp, an] + matrix[xn, ap] + matrix[xn, an]) / common
-    if not 0.0 < common_coupling < 1.0:
-        raise ExtractError(f"top plates' common mode follows the bottom plates by {common_coupling:.3f}")
-    return {"top_capacitance": top, "common_capacitance": common, "common_coupling": common_coupling,
-            "bottom_pn": matrix[ap, an], "bottom_np": matrix[an, ap],
+    return {"top_capacitance": top, "bottom_pn": matrix[ap, an], "bottom_np": matrix[an, ap],
             "cross_p": matrix[ap, inp], "cross_n": matrix[an, inn],
             "coupling_p": coupling[0], "coupling_n": coupling[1]}
 
@@ -409,10 +347,11 @@ def charge(vectors, matrix):
     Each node's source current is fitted as dv/dt (c0 + c1 w + c2 w^2 + c3 w^3)
     with w its level less the common mode, beside a cubic in w that takes up
     the small lag of the boost circuit behind the sine. The model keeps c0 to
-    c2, because c3 moves the two sides alike and leaves their difference. In the block an input and its bottom plate
-    move together and the other side moves the other way, so the couplings
-    between them come back from the matrix to leave the own capacitance, as
-    the track network takes it."""
+    c2, because c3 moves the two sides alike and leaves their difference.
+
+    In the block an input and its bottom plate move together and the other
+    side moves the other way, so the couplings between them come back from
+    the matrix to leave the own capacitance, as the track network takes it."""
     index = {name: number for number, name in enumerate(blocks.MATRIX_NODES)}
     time = _vector(vectors, "time")
     window = time >= blocks.CHARGE_START + blocks.CHARGE_SETTLE
@@ -560,9 +499,7 @@ def parameters(folder):
     def path(*parts):
         return os.path.join(folder, *parts)
 
-    core_vectors = read_raw(path("core", "core.raw"))
-    result = core(core_vectors, float(np.max(_vector(core_vectors, "vdd"))))
-    result.update(vcm_capacitance(core_vectors))
+    result = core_block(path("core", "core.raw"))
     result["source_ohm"] = source_resistance(path("core", "run.sp"))
     result["common"] = blocks.COMMON
     result["drop_limit"] = max(abs(limit) for limit in blocks.DROP_SWEEP[:2])
@@ -574,12 +511,6 @@ def parameters(folder):
     matrix = capacitance(columns)
     result.update(track_network(matrix))
     result.update(charge(read_raw(path("charge", "charge.raw")), matrix))
-
-    # The top plates' common mode is integrated over the same window as the
-    # bottom plates, from its value at the window's start.
-    result["window"] = WINDOW_CONSTANTS * (result["source_ohm"] + 1.0 / result["main_p0"]) * result["bottom_p0"]
-    result["common_rate"] = 2.0 * result["tie"] / result["common_capacitance"]
-    result.update(top_common(core_vectors, result["vdd"], result["window"]))
     result.update(buffers([read_raw(path("buffer", f"sample{sample}", "buffers.raw"))
                            for sample in range(blocks.BUFFER_SAMPLES)]))
     result.update(settling(read_raw(path("settle", "settle.raw"))))
@@ -590,13 +521,12 @@ def parameters(folder):
 # Scalars and lists that the model reads, in the file's order
 MODEL_SCALARS = ("vcm", "source_ohm", "sample_delay", "common", "drop_limit", "xcm", "held_common", "share",
                  "bottom_pn", "bottom_np", "cross_p", "cross_n", "coupling_p", "coupling_n", "top_capacitance",
-                 "tie", "early_common", "window", "common_capacitance", "common_coupling", "common_rate",
-                 "vcm_capacitance", "fall_start", "fall_step",
-                 "plate_memory", "buffer_start", "buffer_step", "buffer_tau")
+                 "tie", "early_common", "fall_start", "fall_step", "plate_memory", "buffer_start", "buffer_step",
+                 "buffer_tau")
 MODEL_TABLES = ("early_gates", "early_off1", "early_off3", "early_off5", "fall_gate", "buffer_p", "buffer_n")
 MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),
                ("plate_common", 3), ("droop_p", 4), ("droop_n", 4), ("input_p", 3), ("input_n", 3),
-               ("bottom_p", 3), ("bottom_n", 3), ("top_common", 5))
+               ("bottom_p", 3), ("bottom_n", 3), ("top_common", 3))
 MODEL_LIST_START = {"early": 1}
 
 

@@ -29,11 +29,7 @@ module track_hold (
   real coupling_p = Unset, coupling_n = Unset;
   real input_p[3], input_n[3];       // own capacitance of each input against its level
   real bottom_cap_p[3], bottom_cap_n[3];  // own capacitance of each bottom plate against its level
-  real top_common[5];                // top plates' common mode at the window's start: constant, memory, levels squared
-  real common_coupling = Unset;      // top plates' common mode per volt of the bottom plates'
-  real common_rate = Unset;          // 1/s, the ties' pull on the top plates' common mode
-  real common_capacitance = Unset;   // both top plates' common mode, F
-  real vcm_capacitance = Unset;      // vcm's own, F
+  real top_common[3];                // top plates' common mode against this and the last level squared
   real early_common = Unset;         // early switch conductance change per volt of common mode
   real early[5];                     // early switch current against xp - xn
   real tie = Unset;
@@ -63,16 +59,10 @@ module track_hold (
   real last_time, last_p, last_n;    // time and source at the last step
   realtime fall_time, rise_time;
   real track_length = 0.0;          // of the previous track phase, ns
-  real window = Unset;              // integrated end of each track phase, s in the file and ns here
-  real coupled_from;                // the bottom plates' common mode reaches the top plates after this
+  real window;                      // integrated end of each track phase, ns
   real held_now = 0.0;
   real last_selected = 0.0;          // held difference of the last decimated sample
   real last_difference = 0.0;        // bottom-plate difference at the last sampling instant
-  real earlier_difference = 0.0;     // and at the one before
-  real rise_level = 0.0;             // source difference as the track phase begins
-  real top_cm;                       // top plates' common mode over the track window
-  real top_start;                    // and at the start of the last window
-  real vcm_cm;                       // vcm over the track window, from its settled level
   real plate_target_p, plate_target_n, plate_time;
   logic plate_pending = 1'b0;
   real plate_value_p, plate_value_n;
@@ -102,9 +92,8 @@ module track_hold (
     end
     for (int i = 0; i < 3; i++) begin
       plate_common[i] = Unset; input_p[i] = Unset;
-      input_n[i] = Unset; bottom_cap_p[i] = Unset; bottom_cap_n[i] = Unset;
+      input_n[i] = Unset; bottom_cap_p[i] = Unset; bottom_cap_n[i] = Unset; top_common[i] = Unset;
     end
-    for (int i = 0; i < 5; i++) top_common[i] = Unset;
     for (int i = 0; i < 9; i++) begin main_p[i] = Unset; main_n[i] = Unset; end
     for (int i = 0; i < 5; i++) early[i] = Unset;
     while ($fscanf(fd, "%s", name) == 1) begin
@@ -134,7 +123,7 @@ module track_hold (
       end else if (name == "bottom_n") begin
         `READ_LIST(bottom_cap_n, 3)
       end else if (name == "top_common") begin
-        `READ_LIST(top_common, 5)
+        `READ_LIST(top_common, 3)
       end else if (name == "buffer_p" || name == "buffer_n" || name == "fall_gate" || name == "early_gates"
                    || name == "early_off1" || name == "early_off3" || name == "early_off5") begin
         code = $fscanf(fd, "%d", count);
@@ -181,11 +170,6 @@ module track_hold (
         else if (name == "cross_p") cross_p = value;
         else if (name == "cross_n") cross_n = value;
         else if (name == "early_common") early_common = value;
-        else if (name == "window") window = value;
-        else if (name == "common_coupling") common_coupling = value;
-        else if (name == "common_rate") common_rate = value;
-        else if (name == "common_capacitance") common_capacitance = value;
-        else if (name == "vcm_capacitance") vcm_capacitance = value;
         else if (name == "top_capacitance") top_capacitance = value;
         else if (name == "fall_start") fall_start = value;
         else if (name == "fall_step") fall_step = value;
@@ -209,9 +193,7 @@ module track_hold (
     check(drop_limit, "drop_limit");
     check(held_common, "held_common"); check(share, "share");
     check(bottom_pn, "bottom_pn"); check(bottom_np, "bottom_np"); check(cross_p, "cross_p");
-    check(cross_n, "cross_n"); check(early_common, "early_common"); check(window, "window");
-    check(common_coupling, "common_coupling"); check(common_rate, "common_rate");
-    check(common_capacitance, "common_capacitance"); check(vcm_capacitance, "vcm_capacitance");
+    check(cross_n, "cross_n"); check(early_common, "early_common");
     check(coupling_p, "coupling_p"); check(coupling_n, "coupling_n"); check(tie, "tie");
     check(buffer_start, "buffer_start"); check(buffer_step, "buffer_step");
     check(buffer_tau, "buffer_tau");
@@ -220,9 +202,8 @@ module track_hold (
     end
     for (int i = 0; i < 3; i++) begin
       check(plate_common[i], "plate_common"); check(input_p[i], "input_p"); check(input_n[i], "input_n"); check(bottom_cap_p[i], "bottom_p");
-      check(bottom_cap_n[i], "bottom_n");
+      check(bottom_cap_n[i], "bottom_n"); check(top_common[i], "top_common");
     end
-    for (int i = 0; i < 5; i++) check(top_common[i], "top_common");
     for (int i = 0; i < 9; i++) begin check(main_p[i], "main_p"); check(main_n[i], "main_n"); end
     for (int i = 0; i < 5; i++) check(early[i], "early");
     if (buffer_points == 0) $fatal(1, "track_hold: buffer tables missing");
@@ -232,10 +213,7 @@ module track_hold (
 
   initial begin
     read_parameters();
-    window = 1.0e9 * window;
-    top_cm = xcm;
-    vcm_cm = 0.0;
-    top_start = top_common[0] / (1.0 - top_common[1]);
+    window = 12.0e9 * (source_ohm + 1.0 / main_p[0]) * bottom_cap_p[0];
     ready = 1'b1;
     bottom_p = common;
     bottom_n = common;
@@ -335,26 +313,9 @@ module track_hold (
            slope_p2, slope_n2);
     bottom_p = bottom_p + 0.5 * h * (slope_p1 + slope_p2);
     bottom_n = bottom_n + 0.5 * h * (slope_n1 + slope_n2);
-    share_common(h);
-    if (to_time > coupled_from)
-      top_cm = top_cm + common_coupling * 0.25 * h * (slope_p1 + slope_p2 + slope_n1 + slope_n2);
     last_time = to_time;
     last_p = source_p;
     last_n = source_n;
-  endtask
-
-  // COMMON MODE
-  // The ties share charge between the top plates and vcm, whose own
-  // capacitance is a few picofarads, so the top plates settle towards a
-  // level that vcm's ripple moves with them. The divider is left out over the
-  // window, because it acts over more than a cycle.
-  task automatic share_common(input real h);
-    real ratio, mean, deviation;
-    ratio = common_capacitance / vcm_capacitance;
-    mean = (ratio * (top_cm - xcm) + vcm_cm) / (1.0 + ratio);
-    deviation = (top_cm - xcm - mean) * $exp(-1.0e-9 * common_rate * (1.0 + ratio) * h);
-    top_cm = xcm + mean + deviation;
-    vcm_cm = mean - ratio * deviation;
   endtask
 
   // TABLE LOOKUP
@@ -440,12 +401,14 @@ module track_hold (
   // their turn-off and is frozen after it. The held difference is that charge
   // on the hold capacitance, with the static part of the held transfer.
   task automatic sample;
-    real scale, source_p, source_n, slope_p, slope_n, target, v, value, slope, tie_now;
+    real level, top, scale, source_p, source_n, slope_p, slope_n, target, v, value, slope, tie_now;
     real charge, when, last, fine, gate, difference, hold_capacitance, current, rate_p, rate_n;
     last = fall_time + 1.0e9 * (fall_start + (fall_points - 1) * fall_step);
     when = fall_time + 1.0e9 * fall_start;
     if (last_time < when) advance_to(when);
-    scale = 1.0 + early_common * (top_cm - xcm);
+    level = bottom_p - bottom_n;
+    top = top_common[0] + top_common[1] * level * level + top_common[2] * last_difference * last_difference;
+    scale = 1.0 + early_common * (top - xcm);
 
     // Quasi-static start: 2 Ie(v) + Gtie v equals the difference of the
     // currents through the hold capacitors into the two top plates.
@@ -487,7 +450,6 @@ module track_hold (
     difference = bottom_p - bottom_n;
     hold_capacitance = -coupling_p / held[1];
     held_now = -charge / hold_capacitance + held[0] + difference * difference * (held[2] + difference * held[3]);
-    earlier_difference = last_difference;
     last_difference = difference;
     previous_p = source_p - source_ohm * current_p;
     previous_n = source_n - source_ohm * current_n;
@@ -498,15 +460,9 @@ module track_hold (
   // constants, so only its last twelve are integrated, from the bottom plates
   // at the source. The previous phase's length places them, and the grid
   // stops short of the turn-off, which is integrated once trk_e has fallen.
-  // The top plates' common mode starts the window at the core block's value
-  // for the levels and for its start in the cycle before, and then shares
-  // its charge with vcm through the ties. The bottom plates'
-  // common mode is coupled in only after their first quarter, while they
-  // settle from the source.
   always @(posedge trk_e) begin : track_phase
     real wait_for, turn_off, done;
     rise_time = $realtime;
-    rise_level = inp - inn;
     outp = xcm;
     outn = xcm;
     wait_for = track_length - window;
@@ -518,12 +474,6 @@ module track_hold (
     last_n = inn;
     bottom_p = inp;
     bottom_n = inn;
-    top_start = top_common[0] + top_common[1] * top_start + top_common[2] * rise_level * rise_level
-                + top_common[3] * last_difference * last_difference
-                + top_common[4] * earlier_difference * earlier_difference;
-    top_cm = top_start;
-    vcm_cm = 0.0;
-    coupled_from = $realtime + 0.25 * window;
     current_p = 0.0;
     current_n = 0.0;
     history_count = 0;

@@ -39,15 +39,14 @@ PLATE_CUBIC = 0.007
 PLATE_MEMORY = 0.006
 
 
-def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scatter=0.0, top=(0.0, 0.0, 0.0),
-              top_memory=0.0, top_scatter=0.0):
+def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scatter=0.0, normal_quadratic=0.0):
     period = blocks.PERIOD
     count = len(blocks.LEVELS)
-    cycles = blocks.readout_cycle(count - 1) + 1
+    cycles = blocks.normal_cycle(len(blocks.NORMAL_LEVELS) - 1) + 1
     time = np.arange(0.0, cycles * period, 10e-12)
     level = np.zeros_like(time)
-    changes = [(blocks.common_cycle(index), value) for index, value in enumerate(blocks.COMMON_LEVELS)]
-    changes += [(blocks.clear_cycle(index), value) for index, value in enumerate(blocks.LEVELS)]
+    changes = [(blocks.clear_cycle(index), value) for index, value in enumerate(blocks.LEVELS)]
+    changes += [(blocks.normal_cycle(index), value) for index, value in enumerate(blocks.NORMAL_LEVELS)]
     for cycle, value in changes:
         level[time >= cycle * period + blocks.LEVEL_CHANGE] = value
     cycle = np.floor(time / period).astype(int)
@@ -58,20 +57,13 @@ def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scat
     # Level held in each cycle: the input at its sampling instant
     sampled = np.array([level[np.searchsorted(time, k * period + period / 2)] for k in range(cycles)])
     held = gain * sampled + CUBIC * sampled ** 3
+    # The normal cycles that close the block may bend otherwise than the staircase
+    normal = np.arange(cycles) >= blocks.normal_cycle(0)
+    held = held + normal * normal_quadratic * sampled ** 2
     selected = {blocks.sample_cycle(index) for index in range(count)}
     held_now = np.array([held[k] * (SHARE if k in selected else 1.0) for k in range(cycles)])[cycle]
-    # Top plates' common mode in the track phases of the normal cycles that
-    # open the block, from its value in the cycle before and the squares of
-    # the levels now and before
-    squares = np.concatenate([np.zeros(2), np.array(blocks.COMMON_LEVELS) ** 2])
-    common = np.full(cycles, XCM)
-    deviation = 0.0
-    for index in range(len(blocks.COMMON_LEVELS)):
-        deviation = (top_memory * deviation + sum(top[back] * squares[index + 2 - back] for back in range(3))
-                     + top_scatter * np.sin(2.3 * index))
-        common[blocks.common_cycle(index)] += deviation
-    outp = np.where(track, common[cycle], 0.86 + held_now / 2)
-    outn = np.where(track, common[cycle], 0.86 - held_now / 2)
+    outp = np.where(track, XCM, 0.86 + held_now / 2)
+    outn = np.where(track, XCM, 0.86 - held_now / 2)
 
     inputs = {}
     gates = {}
@@ -113,78 +105,10 @@ def test_core_known_answer():
     assert result["plate_common0"] == pytest.approx(0.903, abs=1e-9)
 
 
-TOP = (1.0e-3, -0.48e-3, -0.12e-3)
-TOP_MEMORY = 0.47
-
-
-def test_top_common_known_answer():
-    result = extract.top_common(staircase(top=TOP, top_memory=TOP_MEMORY), 1.8, 2.4e-9)
-    assert result["top_common0"] == pytest.approx(XCM * (1 - TOP_MEMORY), abs=1e-9)
-    assert result["top_common1"] == pytest.approx(TOP_MEMORY, abs=1e-6)
-    for order, value in enumerate(TOP):
-        assert result[f"top_common{order + 2}"] == pytest.approx(value, abs=1e-9)
-
-
-def test_top_common_doubled_reads_double():
-    result = extract.top_common(staircase(top=tuple(2 * value for value in TOP), top_memory=TOP_MEMORY), 1.8,
-                                2.4e-9)
-    assert result["top_common3"] == pytest.approx(2 * TOP[1], abs=1e-9)
-
-
-def test_top_common_scatter_fails():
-    with pytest.raises(extract.ExtractError, match="misses its fit"):
-        extract.top_common(staircase(top=TOP, top_scatter=2e-3), 1.8, 2.4e-9)
-
-
-def test_top_common_runaway_memory_fails():
-    with pytest.raises(extract.ExtractError, match="of the cycle before"):
-        extract.top_common(staircase(top=TOP, top_memory=0.97), 1.8, 2.4e-9)
-
-
-def test_top_common_window_longer_than_track_fails():
-    with pytest.raises(extract.ExtractError, match="before the track phase settles"):
-        extract.top_common(staircase(top=TOP), 1.8, 4.5e-9)
-
-
-def test_top_common_missing_vector_fails():
-    vectors = staircase(top=TOP)
-    del vectors["trk_e"]
-    with pytest.raises(extract.ExtractError, match="trk_e"):
-        extract.top_common(vectors, 1.8, 2.4e-9)
-
-
-# VCM PROBE
-def probe_record(capacitance=2.1e-12, charge=None):
-    """vcm through the probe: a ramp over the charge, then a recovery of 5 ns."""
-    charge = blocks.probe_charge() if charge is None else charge
-    start = blocks.probe_start()
-    stop = start + 2 * blocks.EDGE + blocks.PROBE_WIDTH
-    time = np.arange(start - 2e-9, stop + 3e-9, 5e-12)
-    step = charge / capacitance
-    vcm = 0.9 - 1e-3 * np.exp(-(time - time[0]) / 5e-9)
-    vcm += step * np.clip((time - start) / (stop - start), 0.0, 1.0) * np.exp(-np.clip(time - stop, 0.0, None) / 5e-9)
-    return {"time": time, "vcm": vcm}
-
-
-def test_vcm_capacitance_known_answer():
-    assert extract.vcm_capacitance(probe_record())["vcm_capacitance"] == pytest.approx(2.1e-12, rel=0.03)
-
-
-def test_vcm_capacitance_halved_reads_half():
-    result = extract.vcm_capacitance(probe_record(capacitance=1.05e-12))
-    assert result["vcm_capacitance"] == pytest.approx(1.05e-12, rel=0.03)
-
-
-def test_vcm_capacitance_probe_reversed_fails():
-    with pytest.raises(extract.ExtractError, match="does not rise"):
-        extract.vcm_capacitance(probe_record(charge=-blocks.probe_charge()))
-
-
-def test_vcm_capacitance_cut_short_fails():
-    vectors = probe_record()
-    keep = vectors["time"] < blocks.probe_start()
-    with pytest.raises(extract.ExtractError, match="ends before"):
-        extract.vcm_capacitance({name: values[keep] for name, values in vectors.items()})
+def test_core_held_transfer_from_normal_cycles():
+    result = extract.core(staircase(normal_quadratic=-4e-5), 1.8)
+    assert result["held2"] == pytest.approx(-4e-5, abs=1e-7)
+    assert result["held1"] == pytest.approx(GAIN, abs=1e-6)
 
 
 def test_core_gain_doubled_fails():
@@ -315,9 +239,6 @@ def test_track_network_known_answer():
     assert result["bottom_pn"] == pytest.approx(0.0, abs=1e-18)
     assert result["coupling_p"] == pytest.approx(-1.57e-12, rel=1e-9)
     assert result["coupling_n"] == pytest.approx(1.57e-12, rel=1e-9)
-    # Both top plates' common mode: 2 (1.57 + 0.65) pF, of which the hold capacitors couple 2 x 1.57 pF
-    assert result["common_capacitance"] == pytest.approx(4.44e-12, rel=1e-9)
-    assert result["common_coupling"] == pytest.approx(1.57 / 2.22, rel=1e-9)
 
 
 # CHARGE BLOCK
@@ -557,9 +478,7 @@ def parameter_file(path, drop=None, changes=None):
         "main_n": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0], "early": [0.02, 0, 0.2, 0, 0],
         "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0, 0],
         "droop_n": [0, 0, 0, 0], "input_p": [0.08e-12, 0, 0], "input_n": [0.08e-12, 0, 0],
-        "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0, 0, 0],
-        "window": 2.4e-9, "common_coupling": 0.7, "common_rate": 5.6e8, "common_capacitance": 4.4e-12,
-        "vcm_capacitance": 2.1e-12,
+        "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0],
     }
     values.update(changes or {})
     if drop:
@@ -605,32 +524,3 @@ def test_model_missing_parameter_fails(tmp_path):
     result, output = run_model(tmp_path, drop="tie")
     assert "parameter tie missing" in result.stdout + result.stderr
     assert not output.exists() or output.read_text().strip() == ""
-
-
-@pytest.mark.parametrize("name", ["window", "common_rate", "top_common", "vcm_capacitance"])
-def test_model_missing_common_mode_parameter_fails(tmp_path, name):
-    result, output = run_model(tmp_path, drop=name)
-    assert f"parameter {name} missing" in result.stdout + result.stderr
-
-
-def held_record(tmp_path, name, changes):
-    folder = tmp_path / name
-    folder.mkdir()
-    result, output = run_model(folder, changes=changes)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return np.loadtxt(output)
-
-
-def test_model_top_common_mode_decays_through_the_ties(tmp_path):
-    # The top plates start the window 20 mV over xcm. With fast ties into a
-    # stiff vcm that is gone by the sampling instant, and with none it moves
-    # the early switch. A vcm as small as the top plates keeps half of it.
-    stiff = {"common_rate": 1e12, "vcm_capacitance": 1.0}
-    settled = held_record(tmp_path, "settled", stiff)
-    fast = held_record(tmp_path, "fast", dict(stiff, top_common=[0.922, 0, 0, 0, 0]))
-    slow = held_record(tmp_path, "slow", dict(stiff, top_common=[0.922, 0, 0, 0, 0], common_rate=1.0))
-    shared = held_record(tmp_path, "shared", dict(stiff, top_common=[0.922, 0, 0, 0, 0], vcm_capacitance=4.4e-12))
-    half = held_record(tmp_path, "half", dict(stiff, top_common=[0.912, 0, 0, 0, 0], common_rate=1.0))
-    assert np.max(np.abs(fast - settled)) < 1e-9
-    assert np.max(np.abs(slow - settled)) > 1e-4
-    assert np.max(np.abs(shared - half)) < 1e-6
