@@ -120,6 +120,51 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
   The block's outer plates sit at 0.79 and 1.05 V at tt, where the bench's sit at 0.78 and 1.03 V, and the drift falls steeply with the level there, so the block reads less than the bench's 0.187 mV. At the slow corners it peaks near 0.80 V, between the levels that the bench's two samples visit, and the cubic follows that peak only to the residual above (0.07 mV over 640 ns at ss_cold). With the block the model's test record at tt reads 72.05 dBc (71.20 with the DC block), and the held records do not change. The block ran for about 3 minutes alone, and its clock now stops through most of the hold (under Sign-off run time). It carries the drift of the first hold after entry, which is larger than in later holds (the bench's second window reads 0.146 mV at tt).
 
 
+## Model agreement at tt and ff_hot
+
+The model bench read 3.82 dB of agreement at tt (model bench, tt, 2026-12-26), the transistors' record at 89.79 dBc and the model at 93.61 dBc. The bench now prints each harmonic of both held records, with the phase between them taken against the fundamental. That run read:
+
+| Harmonic | Transistors (dBc) | Model (dBc) | Phase error (rad) |
+|---|---|---|---|
+| HD2 | -95.72 | -93.61 | -0.80 |
+| HD3 | -89.79 | -93.93 | -2.50 |
+| HD5 | -105.97 | -150.77 | 1.27 |
+
+We saved the bottom plates, the top plates, vcm and the inputs on copies of that run's record folder and read each at the 128 sampling instants. Each copy changed one thing (sfdr record, tt, 2026-12-26):
+
+| Copy of the record | SFDR (dBc) | HD3 held (uV) | HD3 bottom plates (uV) | HD3 across the early switch (uV) | top plates' common mode at 2f (uV) | vcm at 2f (uV) |
+|---|---|---|---|---|---|---|
+| unchanged | 89.69 | 11.5 | 12.0 | 7.2 | 402 | 350 |
+| vcm_ref replaced by an ideal 0.90125 V source | 89.06 | 12.4 | 12.8 | 4.7 | 302 | 0 |
+
+- The inputs carry 6.7 uV of HD3 1 ns before the instant, the drop of a nonlinear input charge across the 50 ohm source.
+- The model with that run's parameters read 7.9 uV across the early switch, 2.3 rad away from the transistors' phase, from a common-mode ripple of 465 uV in opposite phase to theirs. With the early switch's common-mode term set to zero, its HD3 across the early switch fell to 0.4 uV, so the common mode carries all of it. With the sign of the common-mode fit reversed (a diagnostic, not kept) the model read 10.1 uV of held HD3, 1.1 dB under the record.
+- Over the track phase of the ideal-vcm copy the common-mode ripple reads 1820 uV 4 ns before the instant and falls to 302 uV with about 2 ns, the ties' time constant (4.42 pF of common-mode capacitance on the top plates against 2.46 mS of ties). The held common mode moves by 76 mV per V squared of the held level (core block, normal cycles, tt), and each track phase starts from it.
+
+The third harmonic is therefore set by the top plates' common mode that each track phase inherits from the hold before it and from vcm, which modulates the early switch, together with the bottom plates' third harmonic. The staircase fits that common mode on its test-mode cycles, with the level held through the track phase, and gets the phase of its ripple wrong (2.97 rad from the transistors' at tt). The attempts below (2026-12-26) were read either on the model alone against the record of a bench run at the same corner, or as model bench runs:
+
+1. The core block opens with 24 normal cycles, each at a new level, and its `trk_e` carries the controller's load as in the sfdr deck. The top plates' common mode is fitted there at the start of the model's track window against the squares of the level at the start of the track phase and of the two levels before. The model lets it decay through the ties and adds the bottom plates' common mode through the hold capacitors. At tt (model alone) 93.57 dBc, 3.78 dB, HD3 -101.65 dBc with a phase error of 1.67 rad. The ripple at the instant came out at 79 uV and -1.50 rad.
+2. The own capacitances of the inputs and bottom plates from a charge block, a transient in which each input and its bottom plate follow one ideal 20 MHz sine with the boost circuits working, in place of AC fits at four common levels with the boosted gates driven by ideal sources. The inputs' quadratic term reads -46 and -49 fF per V squared (the AC fits gave -36 and -17), the bottom plates' 2.6 and 2.5 (21 and 1.3). Bench at tt 3.48 dB, HD3 -100.44 dBc, phase error 0.54 rad, and at ff_hot 2.44 dB, with HD2 2.45 dB over the record's.
+3. The held transfer fitted on normal cycles instead of the staircase's clear cycles. Its quadratic term reads -4.19e-5 against -6.08e-5 per V at tt, and -7.18e-5 against -9.98e-5 at ff_hot. HD2 then agrees (bench, tt -96.48 against -95.72 dBc, ff_hot -91.51 against -91.09), and ff_hot agrees within 0.42 dB. At tt the model's SFDR is then set by its low HD3, and the agreement reads 6.69 dB.
+4. The common-mode fit takes the window-start value of the cycle before as a further term, because vcm recovers over more than a cycle (0.47 of it is kept at tt). The model's ripple at the window start reads 405 uV at -2.57 rad, where the transistors read 502 uV at -2.22 rad, but it still decayed to 126 uV by the instant. At tt (model alone) HD3 -98.61 dBc, phase error 0.46 rad.
+5. The top plates share their common mode with vcm through the ties, instead of decaying towards a fixed level. vcm's own capacitance is read from a known charge (15 fC) put on it in the core block's last hold, 2.09 pF at tt. At tt the ripple at the instant reads 285 uV at -2.22 rad and vcm's 287 uV at -2.38 rad (transistors 402 uV at -1.89 rad and 350 uV at -1.96 rad). Bench: tt 4.15 dB (HD3 -93.94 dBc, phase error 0.45 rad), ff_hot 0.42 dB, ss_cold 4.55 dB (model 66.45 against 71.00 dBc, HD3 phase error -0.78 rad).
+
+At ss_cold the top plates sit 42 mV under vcm, because the ties cannot restore them within a track phase, and the fit of attempts 4 and 5 leaves 434 uV of residual. Its result moved from 66.45 to 68.99 and 75.39 dBc as the first 8, 10 and 12 normal cycles were left out of it, and with 8 idle cycles more before the normal ones it read 77.37 dBc (model alone, ss_cold). The same run of the model as it stood before these attempts read 71.00 dBc, 0.00 dB (bench, ss_cold), although with an HD3 phase error of -1.67 rad. The common-mode terms of attempts 1, 4 and 5 were therefore taken out again, and the model keeps the staircase's fit at the instant. Attempts 2 and 3 and the controller's load on `trk_e` are kept, with the normal cycles after the staircase, so that the staircase sees the same history as before. The model bench then read (one run a corner, 2026-12-26):
+
+| Corner | Transistors (dBc) | Model (dBc) | Agreement (dB) | HD3 phase error (rad) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 89.79 | 94.69 | 4.90 | -2.03 | 494 |
+| ss_cold | 71.00 | 70.73 | 0.27 | -1.69 | 552 |
+| ss_hot | 78.87 | 79.61 | 0.74 | 2.98 | 492 |
+| ff_hot | 91.09 | 91.24 | 0.15 | -1.00 | 516 |
+| ss_hot_rc_low | 81.06 | 81.50 | 0.44 | 2.20 | 471 |
+
+The CPU time is that of the whole `signoff sim` command, which took 435 s at tt and 495 s at ss_cold before these changes. At the slow corners the amplitudes agree while the phase does not, so the staircase's common-mode term there is also not the transistors' mechanism.
+
+Also not kept: vcm's own value at the window start fitted as the top plates' is (HD3 -94.37 dBc at tt, model alone), a ramp block (36 normal cycles, the input ramping through each track phase, tt), which predicts 184 uV of ripple at -2.62 rad at the instant, and a fit against the squared level at ten delays from the ramp block, which was ill-conditioned.
+
+Open at tt: the top plates' common-mode ripple at the instant, which a staircase with the level held or ramped through the track phase does not reproduce, and the bottom plates' HD3. 80 ps before the instant the model's input terminals carry 5.5 uV of HD3 and its bottom plates 5.9 uV, where the transistors' carry 10.0 and 18.2 uV, all in phase. At that point the transistors' sampling edge has begun (1 ns earlier their inputs read 6.7 uV, near the charge block's 5.4 uV). The next steps are a common-mode model that holds at ss_cold as well as at tt (the ties' large-signal current against the top plates' offset from vcm, and vcm's own capacitance), and a copy of the record with the early switch's gate driven from a separate ideal edge, to find what the falling `trk_e` adds to the bottom plates' HD3.
+
 ## Sign-off run time
 
 The clean-clone run of 2026-12-25 took 32.6 minutes and 221 CPU minutes on 8 cores. Each try below is one run folder copied from that run, with its `.spiceinit` (SPICE_USERINIT_DIR), changed in one place and run alone beside it.
