@@ -1,4 +1,4 @@
-model block: top plates' common mode, held transfer, boost level and test sampler transfer against DC levels
+model block: held transfer, boost level and test sampler transfer against DC levels
 
 * SAMPLING CORE AND TEST SAMPLER
 * As in track_hold, with the decimation controller's select lines driven by
