@@ -4,7 +4,7 @@ model block: held transfer, boost level and test sampler transfer against a DC s
 * As in track_hold, with the decimation controller's select lines driven by
 * the bench and the sampler in test mode from the start.
 xcore inp inn outp outn trk_e trk hold vcm vdd 0 th_core
-xreference vcm vdd 0 vcm_ref
+xreference vcm vpark vdd 0 vcm_ref
 xclock clk tclr tsel trk_e trk hold tclear tsamp vdd 0 clock_gen
 xtest outn outp testp testn clk tsamp tclear off vcm followp follown vdd 0 test_sampler
 vsupply vdd 0 {vdd}

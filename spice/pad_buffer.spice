@@ -1,4 +1,4 @@
-.subckt pad_buffer in out fb on off vbn vbp vsteer vcm vdd vss
+.subckt pad_buffer in out fb on off vbn vbp vsteer vpark vdd vss
 
 * NFET INPUT PAIR
 * The nfet pair alone sets the offset in the pad band, so each side is four
@@ -65,9 +65,8 @@ cbottom out vss 0.13p  $ estimated bottom-plate parasitic of xcc, 5 %
 
 * DISABLE
 xoff_gate d2 on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* The pad is parked at vcm in normal mode, so that the first sample after
-* entry starts from the common mode and the T-switch guards sit there too.
-* About 30 to 60 kohm over the corners. At power-up the pads' 20 pF pull vcm
-* down by about 0.1 V for a few microseconds.
-xpark_pad out off vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The pad is parked at vpark in normal mode, so that a tester pin on it
+* never reaches vcm. About 30 to 60 kohm over the corners, which with the
+* park divider's source gives the pads 2 to 3 us to park.
+xpark_pad out off vpark vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends pad_buffer

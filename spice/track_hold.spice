@@ -2,7 +2,7 @@
 
 * SAMPLING
 xcore inp inn outp outn trk_e trk hold vcm vdd vss th_core
-xreference vcm vdd vss vcm_ref
+xreference vcm vpark vdd vss vcm_ref
 xclock clk tclr tsel trk_e trk hold tclear tsamp vdd vss clock_gen
 
 * DECIMATION CONTROLLER
@@ -12,8 +12,8 @@ xlogic trk_e rst_n test_en tclr tsel tvalid test_on vdd vss decimator
 * The sampler inverts once more, so its side on outn holds testp for padp.
 xtest outn outp testp testn clk tsamp tclear off vcm padp padn vdd vss test_sampler
 xbias iref test_on on off vbn vbp vsteer vdd vss buffer_bias
-xbufferp testp padp padp on off vbn vbp vsteer vcm vdd vss pad_buffer
-xbuffern testn padn padn on off vbn vbp vsteer vcm vdd vss pad_buffer
+xbufferp testp padp padp on off vbn vbp vsteer vpark vdd vss pad_buffer
+xbuffern testn padn padn on off vbn vbp vsteer vpark vdd vss pad_buffer
 
 * ESTIMATED WIRING
 * Routes from the core's outputs to the test sampler and from the clock

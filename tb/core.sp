@@ -9,7 +9,7 @@ th_core SFDR of 128 held samples, 61 cycles at 100 MS/s, extracted core alone
 
 * SAMPLING CORE
 xcore inp inn outp outn trk_e trk hold vcm vdd 0 th_core
-xreference vcm vdd 0 vcm_ref
+xreference vcm vpark vdd 0 vcm_ref
 xclock clk 0 0 trk_e trk hold tclear tsamp vdd 0 clock_gen
 vsupply vdd 0 {vdd}
 

@@ -3,7 +3,7 @@ track_hold settling of a 1 V differential step in one track phase
 
 * SAMPLING CORE
 xcore inp inn outp outn trk_e trk hold vcm vdd 0 th_core
-xreference vcm vdd 0 vcm_ref
+xreference vcm vpark vdd 0 vcm_ref
 xclock clk 0 0 trk_e trk hold tclear tsamp vdd 0 clock_gen
 vsupply vdd 0 {vdd}
 
