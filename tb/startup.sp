@@ -53,7 +53,7 @@ cpadn_late padn_late 0 20p
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(outp_early) v(outn_early) v(xearly.vcm) v(outp_late) v(outn_late) v(xlate.vcm)
+save v(srcp) v(srcn) v(outp_early) v(outn_early) v(xearly.vcm) v(outp_late) v(outn_late) v(xlate.vcm) v(vdd_early) v(vdd_late)
 * The default tolerance moved gain and offset by at most 14 uV at tt and
 * ss_cold, far inside the 1 mV that counts a cycle as settled.
 option reltol=1e-3
@@ -67,6 +67,8 @@ tran 20p 240n 0 100p
 let count = 12
 let worst_cycles = 0
 let worst_cm = 0
+let worst_vcm = 0
+let worst_vcm_final = 0
 let input = v(srcp) - v(srcn)
 let index = 0
 while index < 2
@@ -117,20 +119,22 @@ while index < 2
     echo "startup_failed: $copy settled gain $&gain out of range"
     quit 1
   end
+  * Errors are divided by the gain, so that they count at the input.
+  let input_error = (held - gain * applied - offset) / gain
   let k = count - 6
   while k < count
-    if abs(held[k] - gain * applied[k] - offset) > 0.3e-3
+    if abs(input_error[k]) > 0.3e-3
       echo "startup_failed: $copy not settled at the end of the run"
       quit 1
     end
     let k = k + 1
   end
 
-  * First cycle from which every held value is within 1 mV of its expected value
+  * First cycle from which every held value is within 1 mV of the input
   let settled = count + 1
   let k = count - 1
   while k >= 0
-    if abs(held[k] - gain * applied[k] - offset) > 1e-3
+    if abs(input_error[k]) > 1e-3
       break
     end
     let settled = k + 1
@@ -153,12 +157,36 @@ while index < 2
     let worst_cm = abs(error)
   end
   let error_mv = error * 1e3
-  echo "$copy: cycles $&settled, gain $&gain, offset $&offset, x common mode error $&error_mv mV"
+
+  * vcm against half the supply at the same instant and at the last read
+  let midpoint = v($reference) - v(vdd_$copy) / 2
+  let level = 1e3
+  let final = 1e3
+  let last = first + (count - 1) * 10n + 9n
+  meas tran level find midpoint at=$&check
+  meas tran final find midpoint at=$&last
+  if abs(level) > 10 or abs(final) > 10
+    echo "startup_failed: $copy vcm not read"
+    quit 1
+  end
+  if abs(level) > worst_vcm
+    let worst_vcm = abs(level)
+  end
+  if abs(final) > worst_vcm_final
+    let worst_vcm_final = abs(final)
+  end
+  let level_mv = level * 1e3
+  let final_mv = final * 1e3
+  echo "$copy: cycles $&settled, gain $&gain, offset $&offset, x common mode error $&error_mv mV, vcm error $&level_mv mV, then $&final_mv mV"
   let index = index + 1
 end
 
 let cm_error_mv = worst_cm * 1e3
+let vcm_error_mv = worst_vcm * 1e3
+let vcm_final_error_mv = worst_vcm_final * 1e3
 echo "cycles = $&worst_cycles"
 echo "cm_error_mv = $&cm_error_mv"
+echo "vcm_error_mv = $&vcm_error_mv"
+echo "vcm_final_error_mv = $&vcm_final_error_mv"
 .endc
 .end
