@@ -130,3 +130,32 @@ The clean-clone run of 2026-12-25 took 32.6 minutes and 221 CPU minutes on 8 cor
 - **Pads bench at the default tolerance (not kept).** At reltol 1e-3 the pads bench at ss_hot ran in about half the time with the same settling (0.167 mV), but the droop read 0.759 against 0.150 mV over 640 ns. The droop is tens of microvolts in a window, so the bench keeps 1e-4.
 - **Kept.** The function, startup and power benches run at the default tolerance, which moved their figures by at most 14 uV (function 1.175 against 1.161 mV at ss_cold, startup cycles unchanged at tt and ss_cold, power 0.6309 against 0.6303 mW). The function bench took 57 % of its time at tt. The startup bench stops after 12 cycles of the late copy, enough to fit its settled gain over the last 6, and took 47 % of its time at tt. The power average spans 20 cycles instead of 50, which moved it by 0.3 uW, and that run took 49 s at the default tolerance against 80 s at 1e-4. The pads bench stops at 1350 ns, 4 ns after the last clear it reads.
 - **Droop block as long as the transistor record.** With the clock running through the whole hold, the model's droop block took 7.5 minutes at tt in the clean-clone run of 2026-12-25, longer than the record beside it, and the model command took 10 minutes at three corners. Fix: the clock stops high from two cycles after the sample until two cycles before the next clear. On a copy of that run's block the fit's coefficients moved by at most 0.02 %, the droop over 640 ns read 0.151 against 0.149 mV, and the block ran in 39 s alone.
+
+## Park reference and the pads from power-up
+
+The pads used to be parked at `vcm`, so their 20 pF pulled `vcm` down at power-up and a tester pin on a pad in normal mode would have moved the core's common mode. They are now parked at `vpark`, a second divider in `vcm_ref`. Each try below names its run, all of 2026-12-26.
+
+- **Park divider power.** A DC operating point of `vcm_ref` alone read 16.3 uW at tt and 19.92 uW at ff_hot with eighteen units of the common-mode divider's resistor in each leg, inside the 20 uW budget by 0.1 uW. With twenty units it reads 14.68 (tt), 11.97 (ss_cold), 11.37 (ss_hot), 17.93 (ff_hot) and 15.15 uW (ss_hot_rc_low), with `vpark` equal to `vcm` at each corner. Kept.
+- **`vcm` after power-up.** The start-up bench reads `vcm` against half the supply at the end of the second track phase and at its last read, 240 ns into the run. At ss_cold, with the pads parked at `vcm`, it read -61.8 and -59.0 mV at two cycles (the early and late copies) and still -61.0 and -59.0 mV at the end. With `vpark` it reads -5.9 and -26.2 mV at two cycles, where the ties' first charge is still recovering in the late copy, and -1.9 and -2.2 mV at the end.
+- **Start-up criterion referred to the input.** Dividing the held error by the fitted gain (0.725 at ss_cold) moved the early copy from 1 to 2 cycles at ss_cold, on the circuit with the pads on `vcm` and on the one with `vpark` alike. The late copy read 3 cycles either way, so the row's figure stayed at 3. The `x` common-mode error after two cycles read 8.42 mV with the pads on `vcm` and 7.28 mV with `vpark`.
+- **Pads not near vss after power-up.** With test mode entered 17 ns after a 20 ns supply ramp, the pads already sat at 0.577 V (tt) and 0.510 V (ss_cold) at entry. On a copy of the tt run, cut at 45 ns, the drive gate `d2` lagged the supply by up to 0.8 V, because the 1 um disable pfet on it turns on only once `on` has settled low near 12 ns and must then charge the Miller capacitor and the drive's gate. The lvt drive pfet conducts meanwhile. A 4 um disable pfet left the pads at 0.321 V, an lvt one of 1 um at 0.572 V and of 4 um at 0.300 V, and a 100 ns ramp with the present device at 0.489 V. No size of that device keeps the pads near vss through a fast ramp, and a slow ramp parks them at `vpark` anyway, so the pads sit at vss only after a long power-down. The bench therefore holds each pad at vss through a 50 ohm tester pin until 1 ns before entry. The circuit was not changed.
+- **First sample from pads at vss under the pad band at ss_cold and ss_hot.** With the pads held at vss until entry, the pads bench reads a lowest pad of 0.7404 V at tt and 0.6872 V at ss_cold, where the parked entry read 0.781 V (main's bench at tt) and 0.726 V (ss_cold, CI run of 2026-12-25). Settling is met (0.047 and 0.013 mV). The first sample's pads sit 38 mV under `vcm` in common mode at ss_cold, while their difference is within 2 % of the second sample's, and the second sample is unchanged. We cut a copy of the ss_cold run at 610 ns and read the pads 500 ns after the first sample (`padp` / `padn`):
+
+  | Copy of the pads run, ss_cold | `padp` (V) | `padn` (V) | common mode (V) |
+  |---|---|---|---|
+  | as run, pads from vss | 0.947 | 0.687 | 0.817 |
+  | guard inputs of the test sampler held at those pad levels by ideal sources | 0.978 | 0.720 | 0.849 |
+  | both buffers fed from a copy of their plate | 0.976 | 0.697 | 0.837 |
+  | pins holding the pads at 0.855 V (`vcm`) until entry | 0.990 | 0.733 | 0.862 |
+
+  A copy cut at 112 ns, with `vcm` saved, found the larger part. Outside the reference phases the middle node of each reference T-switch follows its pad, so with the pads near vss it sits near vss. Each time the outer reference devices close, at the clear and again a few nanoseconds before the sampling instant, both middle nodes are charged from `vcm`, which then dips by 22 to 25 mV and recovers through the divider's 2.5 kohm. At the sampling instant (100.08 ns) `vcm` read 0.827 V with the pads from vss and 0.859 V with the pins at `vcm`, and the plates were sampled 29 mV low in common mode accordingly. The plates then lose another 8 to 11 mV between 300 and 400 ns, as the pads come within 0.3 V of them and the buffers' input stages leave their unbalanced state. The buffers are enabled about 50 ns before the sample, sink the pads back to vss until about 130 ns, and then slew up at about 3.5 V/us. Two tries on `vcm_ref` in the same copy, read at 600 ns:
+  1. Decoupling capacitor doubled (44 by 44 um): `vcm` 0.822 V at the sampling instant and pads at 0.943 and 0.683 V, worse. Not kept.
+  2. Divider resistance halved (two units in parallel a leg, 0.32 mW more at tt): `vcm` 0.840 V at the sampling instant and pads at 0.959 and 0.700 V, still on the band's edge. Not kept.
+
+  Open: the fix belongs where the middle nodes are charged, in the test sampler (for example by keeping them at `vcm` until the pads are in the band), or in a later first sample after entry. The pad band row misses at ss_cold (0.687 V) and ss_hot (0.688 V) until then.
+- **Droop of the first sample.** From pads at vss the droop over 640 ns reads 0.042 mV at tt, 0.061 mV at ss_cold and 0.146 to 0.151 mV at ss_hot, ff_hot and ss_hot_rc_low, against 0.184 mV at tt from the parked entry. The buffers' pfet pairs conduct fully while the pads slew up, so their fold nodes are charged before the droop window, where after a parked entry they still charged through subthreshold current. The parked entry's droop is no longer in the pads bench. The model's droop block still enters from bias-off with the plates at the pad level (0.151 mV at tt).
+- **Pads bench run time.** The pads bench ran for 423 s at tt from the parked operating point and 415 s from power-up with the pins (`signoff sim`, one corner, beside other runs on the machine), so the 20 ns added in front cost little. On copies of the tt run, run by ngspice directly:
+  1. Maximum step 200 ps instead of 100 ps: 354 s against 406 s for ngspice in the unchanged run, with every figure as before to the printed digit (settling 0.047 mV, droop 0.0419 mV over 640 ns, band 0.7404 to 1.0352 V, gaps 302.9, 227.4 and 196.4 ps, `vpark` error 0.009 against 0.005 mV, both noise in the average). At ss_cold through `signoff sim` it took 382 s against 399 s, with the lowest pad at 0.68720 against 0.68718 V and the gaps within 0.1 ps. Kept.
+  2. Maximum step 400 ps: 348 s, with the band's ends moved by 0.03 mV and one gap by 0.1 ps. Not kept, because it gained only 2 % more.
+
+  Every saved vector is read by a measurement, so none was dropped. The bench's steps are set by the clock edges of its 137 cycles, so the step limit only thins the quiet parts of each cycle. With the 200 ps step the five corners took 379 (tt), 382 (ss_cold), 410 (ss_hot), 348 (ff_hot) and 345 s (ss_hot_rc_low), 31 minutes in all.
