@@ -66,7 +66,6 @@ cbottom out vss 0.13p  $ estimated bottom-plate parasitic of xcc, 5 %
 * DISABLE
 xoff_gate d2 on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * The pad is parked at vpark in normal mode, so that a tester pin on it
-* never reaches vcm. About 30 to 60 kohm over the corners, which with the
-* park divider's source gives the pads 2 to 3 us to park.
+* never reaches vcm. About 30 to 60 kohm over the corners.
 xpark_pad out off vpark vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends pad_buffer
