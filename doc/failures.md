@@ -153,7 +153,7 @@ The pads used to be parked at `vcm`, so their 20 pF pulled `vcm` down at power-u
   2. Divider resistance halved (two units in parallel a leg, 0.32 mW more at tt): `vcm` 0.840 V at the sampling instant and pads at 0.959 and 0.700 V, still on the band's edge. Not kept.
 
   Open: the fix belongs where the middle nodes are charged, in the test sampler (for example by keeping them at `vcm` until the pads are in the band), or in a later first sample after entry. The pad band row misses at ss_cold (0.687 V) and ss_hot (0.688 V) until then.
-- **Droop of the first sample.** From pads at vss the droop over 640 ns reads 0.042 mV at tt, 0.061 mV at ss_cold, 0.147 mV at ff_hot and 0.146 and 0.151 mV at ss_hot and ss_hot_rc_low, where the parked entry read 0.184, 0.060 and 0.089 mV at tt, ss_cold and ff_hot. At tt the buffers' pfet pairs conduct fully while the pads slew up, so their fold nodes are charged before the droop window, where after a parked entry they still charged through subthreshold current. The parked entry's larger droop at tt is no longer in the pads bench. The model's droop block still enters from bias-off with the plates at the pad level (0.151 mV at tt).
+- **Droop of the first sample.** From pads at vss the droop over 640 ns reads 0.042 mV at tt, 0.061 mV at ss_cold, 0.147 mV at ff_hot and 0.146 and 0.151 mV at ss_hot and ss_hot_rc_low, where the parked entry read 0.184, 0.060 and 0.089 mV at tt, ss_cold and ff_hot. At tt the buffers' pfet pairs conduct fully while the pads slew up, so their fold nodes are charged before the droop window, where after a parked entry they still charged through subthreshold current. The parked entry's larger droop at tt is no longer in the pads bench. At ff_hot the droop rose instead, which we have not traced. The model's droop block still enters from bias-off with the plates at the pad level (0.151 mV at tt).
 - **Pads bench run time.** The pads bench ran for 423 s at tt from the parked operating point and 415 s from power-up with the pins (`signoff sim`, one corner, beside other runs on the machine), so the 20 ns added in front cost little. From the parked operating point it took 444 s at ss_cold and 407 s at ff_hot. On copies of the tt run, run by ngspice directly:
   1. Maximum step 200 ps instead of 100 ps: 354 s against 406 s for ngspice in the unchanged run, with every figure as before to the printed digit (settling 0.047 mV, droop 0.0419 mV over 640 ns, band 0.7404 to 1.0352 V, gaps 302.9, 227.4 and 196.4 ps, `vpark` error 0.009 against 0.005 mV, both noise in the average). At ss_cold through `signoff sim` it took 382 s against 399 s, with the lowest pad at 0.68720 against 0.68718 V and the gaps within 0.1 ps. Kept.
   2. Maximum step 400 ps: 348 s, with the band's ends moved by 0.03 mV and one gap by 0.1 ps. Not kept, because it gained only 2 % more.
