@@ -175,6 +175,10 @@ def collect(configs, build, pending):
             measured = values.get(name, [])
             figure = figures.get(f"spec.{name}")
             worst = figure["value"] if isinstance(figure, dict) else figure
+            if worst is None and measured:
+                # An item that could not be judged has no figure, but its bench's values stand.
+                pick = max if "max" in row else min
+                worst = pick(value for _, value in measured)
             item = items.get(name, {})
             where = ""
             match = re.search(r" at ([^;]+)", item.get("text", ""))

@@ -51,8 +51,7 @@ Xkeeper vdd vdd top vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.
 * less the charger's threshold, so the pump capacitor is sized against the
 * charger gate and the drawn pump wiring, and ss_cold with high capacitors
 * gives the highest pump ratio. The pump_b capacitor must lift pump_b a
-* threshold above vdd, or the pair never starts: at 2 um the pump stayed
-* under vdd at ss_hot with low capacitors and the main switch did not turn on.
+* threshold above vdd, or the pair never starts at ss_hot with low capacitors.
 Xpump_left vdd pump_b pump vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xpump_right vdd pump pump_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xpump_cap pump hold sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9

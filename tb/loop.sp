@@ -9,10 +9,9 @@ vcommon vcm 0 {vdd/2}
 * Each loop is broken at the feedback input. A replica buffer in unity gain,
 * with its own bias block, sets the operating point: the voltage-controlled
 * source copies its output to the broken input, and the series source injects
-* the test signal. The replica sees no signal, so the copy adds none. A
-* 1 GH inductor with a 1 F injection capacitor served before; with the
-* sign-off's ngspice settings its ac solution at 1.15 V was numerical noise
-* (the two identical loops differed by 80 dB), doc/failures.md.
+* the test signal. The replica sees no signal, so the copy adds none. An
+* inductor break is avoided because its ac solution at 1.15 V was numerical
+* noise under the sign-off's ngspice settings.
 * The out node loses the pair's gate load, about 0.08 pF beside the 20 pF pad.
 .subckt loop_pair vin vdd en vcm
 iref 0 iref 10u

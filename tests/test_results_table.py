@@ -59,6 +59,14 @@ def test_row_without_figure_fails(project):
     assert run() == 1
 
 
+def test_unjudged_row_takes_worst_value(project):
+    report = project / "run" / "track_hold" / "report.json"
+    report.write_text(report.read_text().replace('"spec.sfdr": {"value": 71.16}, ', ""))
+    assert run() == 0
+    readme = (project / "README.md").read_text()
+    assert "| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 71.16 (ss_cold) |" in readme
+
+
 def test_unlabelled_row_fails(project):
     config = project / "signoff" / "th_core.toml"
     config.write_text(config.read_text().replace("core_sfdr", "new_row"))

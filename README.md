@@ -27,6 +27,9 @@ Figures from the last sign-off run `make test` (`signoff run` on `signoff/th_cor
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), as locked, and ss_hot_rc_low (slow transistors with low resistors and capacitors, 1.71 V, 100 C).
 
+<!-- results: written by scripts/results_table.py -->
+Figures from the run named above.
+
 | Row | Limit | Worst (corner) | Typical | Source | Status |
 |---|---|---|---|---|---|
 | SFDR near Nyquist, whole circuit | at least 64 dBc | 71.16 dBc (ss_cold) | 89.18 dBc | extracted core | met |
@@ -55,6 +58,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 | Model: SFDR of a 4096-point record (stretch) | at least 70 dBc | | 86.32 dBc | model | stretch, met |
 | Controller: logic bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | RTL and gate netlist in Icarus | met |
 | Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met |
+<!-- end of results -->
 
 The boost figures come from `signoff sim signoff/track_hold.toml boost` at the five corners on 2026-12-25; the boost bench holds no row and is left out of CI. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
 

@@ -44,6 +44,9 @@ The figures below come from the last clean-clone CI run of 2026-12-25 (`make tes
 
 Note that the sign-off tool labels every figure of the whole-circuit configuration "on the schematic", although every bench that holds the core simulates its extraction.
 
+<!-- corner results: written by scripts/results_table.py -->
+Figures from the run named above.
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.18 | 71.16 | 78.93 | 90.90 | 81.07 | extracted core | met |
@@ -80,6 +83,7 @@ Note that the sign-off tool labels every figure of the whole-circuit configurati
 | Model: test capacitor droop over 640 ns, one plate and difference (mV) | none | 0.151, 0.093 | 0.173, 0.089 | 0.069, 0.075 | 0.100, 0.029 | 0.063, 0.087 | model's droop block | for comparison |
 | Controller: bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | | | | RTL and gate netlist in Icarus | met |
 | Controller: setup slack, hold slack (ns), routing violations | at least 0, 0, 0 | 2.814 (slow), 0.184 (fast), 0 | | | | | stock OpenROAD flow | met |
+<!-- end of corner results -->
 
 The offset, function-typical, power and buffer offset-step rows are taken at tt alone, as the specification bounds them. The core-alone row runs in the core's own configuration, which has the four locked corners.
 
