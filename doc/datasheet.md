@@ -97,7 +97,15 @@ The model misses one row. Its 128-point record agrees with the transistors withi
 
 ### Sampled noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient. The sampled noise is therefore an estimate: kT/C of the track network plus `.noise` integrals of the track network and of the hold switch's loop, referred to the input. It is not a measurement of the sampled output.
+ngspice has no periodic noise analysis, and its devices are silent in transient. The sampled noise is therefore an estimate, not a measurement of the sampled output. The noise bench (`tb/noise.sp`) works it out at each corner as follows:
+
+- the gain g is measured in a short transient with an input that alternates every cycle,
+- the hold capacitance Ch is read from an ac run of one side's four capacitor units at the corner, and the top plate's load as Ch(1 - g)/g,
+- kT/C of the hold capacitor and that load, referred to the input, is printed as `ktc_uv`, with the `.noise` integral of the track network beside it (`track_uv`) as its cross-check,
+- the `.noise` integral of the hold switch's loop is printed as `hold_uv`,
+- the estimate is the root sum of squares of `ktc_uv` and `hold_uv`.
+
+For the small-signal analysis the DC solution would leave the boost capacitors nearly empty and the main switches off. Ideal bench sources inside the core therefore hold each boost capacitor at the charge that it carries in track, near 0.84 vdd. The estimate rests on that assumption: those sources also short the boost capacitors for small signals.
 
 ## Plots
 
