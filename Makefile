@@ -36,10 +36,11 @@ $(SIGNOFF_RUNS): signoff-%: build/decimator.spice build/layout/th_core.gds
 	signoff run signoff/$*.toml
 
 # RESULTS TABLES
-# Rewrites the README's results table and the datasheet's from the reports in
-# build/signoff. RUN names the run, for example RUN="the clean-clone CI run of 2026-12-26".
+# Rewrites the README's results and run-time tables and the datasheet's
+# results from the reports and run folders in build/signoff. RUN names the run, for example RUN="the clean-clone CI run of 2026-12-26".
 results:
 	$(PYTHON) scripts/results_table.py --run "$(RUN)"
+	$(PYTHON) scripts/run_times.py --run "$(RUN)"
 
 # CROSSINGS, OUTSIDE CI
 crossings: build/decimator.spice

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Writes the README's run-time table from the run folders of a sign-off run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+MARKS = ("<!-- run times: written by scripts/run_times.py -->", "<!-- end of run times -->")
+STARTS = ("run.sp", "run.log.cmd")
+
+
+class InputError(Exception):
+    pass
+
+
+# READING
+# Every simulator run leaves a folder with its deck and its log. The deck is
+# written as the run starts and the log last written as it ends, so the
+# difference of their times is the run's duration. Each run is one thread.
+
+def runs(build):
+    found = {}
+    for config in sorted(Path(build).iterdir()):
+        spec = config / "spec"
+        if not spec.is_dir():
+            continue
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            for log in bench.rglob("run.log"):
+                starts = [log.parent / name for name in STARTS if (log.parent / name).is_file()]
+                if not starts:
+                    raise InputError(f"{log.parent} has a log but no deck")
+                seconds = log.stat().st_mtime - min(path.stat().st_mtime for path in starts)
+                if seconds < 0:
+                    raise InputError(f"{log} is older than its deck")
+                name = bench.name if config.name == "track_hold" else f"{bench.name} ({config.name})"
+                found.setdefault(name, []).append(seconds)
+    if not found:
+        raise InputError(f"no run folders under {build}")
+    return found
+
+
+# WRITING
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
+def table(found):
+    lines = ["| Bench | Simulator runs | Longest run (min) | All runs (CPU min) |", "|---|---|---|---|"]
+    ordered = sorted(found.items(), key=lambda item: -sum(item[1]))
+    for name, seconds in ordered:
+        lines.append(f"| `{name}` | {len(seconds)} | {minutes(max(seconds))} | {minutes(sum(seconds))} |")
+    total = sum(sum(seconds) for seconds in found.values())
+    lines.append(f"| all simulator runs | {sum(len(seconds) for seconds in found.values())} | | {minutes(total)} |")
+    return lines
+
+
+def replace_between(path, lines, run):
+    path = Path(path)
+    text = path.read_text()
+    start, end = MARKS
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise InputError(f"{path} needs one {start} and one {end}")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    path.write_text(head + "\n".join([start, f"From {run}.", "", *lines, end]) + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, help="the run that made the folders, as the table names it")
+    parser.add_argument("--build", default="build/signoff")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        print("run_times: name the run with --run", file=sys.stderr)
+        return 1
+    try:
+        replace_between(args.readme, table(runs(args.build)), args.run)
+    except (InputError, OSError) as error:
+        print(f"run_times: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -96,6 +96,9 @@ The project needs these tools on the path: ngspice, Yosys with `read_slang`, Mag
 
 The table gives each bench's wall time in the last clean-clone CI run of 2026-12-25, from the start and end of each run folder. That run kept all 8 cores busy, with the core's own configuration beside it, so a run took about 1.5 times as long as it does alone. One ngspice run uses one thread, and the model command runs its transistor record beside its blocks.
 
+<!-- run times: written by scripts/run_times.py -->
+From the run named above.
+
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
 | `pads` | 5 corners | 11 min 45 s | 54 min 26 s |
@@ -112,6 +115,7 @@ The table gives each bench's wall time in the last clean-clone CI run of 2026-12
 | `settle` | 5 corners | 10 s | 45 s |
 | `noise`, `logic` | 5 corners, once | 2 s | 8 s |
 | `core` (th_core) | 4 corners | 6 min 35 s | 25 min 21 s |
+<!-- end of run times -->
 
 That run (`CI=true bash .ci/run` on a clean clone, both configurations at once, with the model, the logic bench, the flow and the four faults) took 23.4 minutes of wall time and 171 CPU minutes on 8 cores. The run before it, on the same netlists and benches, printed the same figures in 27.6 minutes and 204 CPU minutes, so the machine's speed varies by about 15 % from run to run. Both are within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), and the records, the pads bench and the function bench take about four fifths of the run time in the table. The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
 
