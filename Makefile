@@ -37,7 +37,8 @@ $(SIGNOFF_RUNS): signoff-%: build/decimator.spice build/layout/th_core.gds
 
 # RESULTS TABLES
 # Rewrites the README's results and run-time tables and the datasheet's
-# results from the reports and run folders in build/signoff. RUN names the run, for example RUN="the clean-clone CI run of 2026-12-26".
+# results from the reports and run folders in build/signoff. RUN names the
+# run, for example RUN="the clean-clone CI run of 2026-12-26".
 results:
 	$(PYTHON) scripts/results_table.py --run "$(RUN)"
 	$(PYTHON) scripts/run_times.py --run "$(RUN)"
