@@ -27,6 +27,9 @@ Figures from the last sign-off run `make test` (`signoff run` on `signoff/th_cor
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), as locked, and ss_hot_rc_low (slow transistors with low resistors and capacitors, 1.71 V, 100 C).
 
+<!-- results: written by scripts/results_table.py -->
+Figures from the run named above.
+
 | Row | Limit | Worst (corner) | Typical | Source | Status |
 |---|---|---|---|---|---|
 | SFDR near Nyquist, whole circuit | at least 64 dBc | 71.16 dBc (ss_cold) | 89.18 dBc | extracted core | met |
@@ -55,6 +58,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_
 | Model: SFDR of a 4096-point record (stretch) | at least 70 dBc | | 86.32 dBc | model | stretch, met |
 | Controller: logic bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | RTL and gate netlist in Icarus | met |
 | Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met |
+<!-- end of results -->
 
 The boost figures come from `signoff sim signoff/track_hold.toml boost` at the five corners on 2026-12-25; the boost bench holds no row and is left out of CI. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
 
@@ -92,6 +96,9 @@ The project needs these tools on the path: ngspice, Yosys with `read_slang`, Mag
 
 The table gives each bench's wall time in the last clean-clone CI run of 2026-12-25, from the start and end of each run folder. That run kept all 8 cores busy, with the core's own configuration beside it, so a run took about 1.5 times as long as it does alone. One ngspice run uses one thread, and the model command runs its transistor record beside its blocks.
 
+<!-- run times: written by scripts/run_times.py -->
+From the run named above.
+
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
 | `pads` | 5 corners | 11 min 45 s | 54 min 26 s |
@@ -108,6 +115,7 @@ The table gives each bench's wall time in the last clean-clone CI run of 2026-12
 | `settle` | 5 corners | 10 s | 45 s |
 | `noise`, `logic` | 5 corners, once | 2 s | 8 s |
 | `core` (th_core) | 4 corners | 6 min 35 s | 25 min 21 s |
+<!-- end of run times -->
 
 That run (`CI=true bash .ci/run` on a clean clone, both configurations at once, with the model, the logic bench, the flow and the four faults) took 23.4 minutes of wall time and 171 CPU minutes on 8 cores. The run before it, on the same netlists and benches, printed the same figures in 27.6 minutes and 204 CPU minutes, so the machine's speed varies by about 15 % from run to run. Both are within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), and the records, the pads bench and the function bench take about four fifths of the run time in the table. The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
 
