@@ -1,6 +1,10 @@
 .subckt buffer_bias iref en on off vbn vbp vsteer vdd vss
 
 * ENABLE BUFFERS
+* The controller's flip-flop drives en with little load, so the edges of the
+* gates behind it couple en over vdd. The gate load damps that, and en is
+* quasi-static.
+xen_cn vss en vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xinv1_n off en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xinv1_p off en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinv2_n on off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
@@ -24,4 +28,11 @@ xvbp_off vbp on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 * with the range in which the nfet pair alone can follow.
 xsleg vsteer vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsdiode vsteer vsteer vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* ESTIMATED WIRING
+* Until the block is drawn, about 200 um of metal2 from the bias block to both
+* pad buffers.
+cwire_vbn vbn vss 20f
+cwire_vbp vbp vss 20f
+cwire_vsteer vsteer vss 20f
 .ends buffer_bias

@@ -1,8 +1,9 @@
 .subckt clock_gen clk tclr tsel trk_e trk hold tclear tsamp vdd vss
 
 * CLOCK INPUT
-xinb_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ fanout of 4 slows clk_b
-xinb_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ twice n
+xinb_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ fanout of 4 slows clk_b
+xinb_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ twice n
+xinb_cn vss clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ damps the clock input's fast edge on clk_b
 
 * TRACK NOR
 * In each pfet stack the input that rises first sits at vdd, so the stack node
@@ -10,7 +11,7 @@ xinb_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 
 * lets channel charge push that node about 0.2 V above vdd.
 xtn_clk track_node clk_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ sets the sampling edge
 xtn_hold track_node hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds track_node against the fall of clk_b
-xtp_clk track_stack clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ series pair, rises first
+xtp_clk track_stack clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair, rises first, narrower for less clock kick
 xtp_hold track_node hold track_stack vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ series pair
 
 * EARLY TRACK DRIVER
@@ -22,18 +23,19 @@ xeb_p trk_e trk_e_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps
 * TRACK FALL DELAY
 xda_n delay_1 track_node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 xda_p delay_1 track_node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum
-xdb_n track_late delay_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ delay with its load
-xdb_p track_late delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
-xdb_cn vss track_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ delay load
-xdb_cp vdd track_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ delay load
+xdb_n track_late delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 as=0.261 ad=0.261 ps=2.38 pd=2.38 $ delay with its load
+xdb_p track_late delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18 $ twice n
+xdb_cn vss track_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ delay load, also absorbs the kick from trk_b
+xdb_cp vdd track_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ delay load
 
 * BOOTSTRAP ENABLE DRIVER
-xkn_now trk_b track_node vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ fast rise of trk
-xkn_late trk_b track_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ keeper only
+xkn_now trk_b track_node vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fast rise of trk
+xkn_late trk_b track_late vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ keeper only
 xkp_now trk_stack track_node vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair, rises first
 xkp_late trk_b track_late trk_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair
 xk_n trk trk_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 60 fF
-xk_p trk trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ twice n
+xk_p trk trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ slow rise, so the precharge kicks the core's tie gate less
+xk_cp vdd trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ keeps trk_b's load and so the trk_e lead
 
 * NON-OVERLAP DELAY
 xfa_n guard_1 trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
@@ -46,9 +48,9 @@ xfb_cp vdd trk_guard vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=
 * HOLD NOR
 * Hold waits for trk itself through the guard delay, and track waits for hold
 * itself, so the non-overlap includes both drivers.
-xhn_clk hold_node clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ends hold
+xhn_clk hold_node clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ ends hold, no faster than the test gates can follow
 xhn_trk hold_node trk_guard vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ keeper only
-xhp_clk hold_stack clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ series pair, rises first, small for less clock kick
+xhp_clk hold_stack clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ series pair, rises first, small for less clock kick
 xhp_trk hold_node trk_guard hold_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series pair
 
 * HOLD DRIVER
@@ -58,8 +60,8 @@ xhb_n hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=
 xhb_p hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ twice n
 
 * SELECT LOADS
-* The controller's flip-flops drive tclr and tsel with edges that left them
-* about 65 mV above vdd at ff_hot. These loads slow the edges, which is harmless
+* The controller's flip-flops drive tclr and tsel with fast edges that
+* overshoot vdd on a light load. These loads slow the edges, which is harmless
 * because both change only during track.
 xclr_cn vss tclr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xclr_cp vdd tclr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -68,29 +70,40 @@ xsel_cp vdd tsel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58
 
 * TEST CLEAR GATE
 * Gated from hold_node, which leads hold, so tclear and tsamp drop before
-* trk_e rises. The select device sits at vss because it switches once in 64
-* cycles. It turns off during track with the stack node floating, which
-* pulled that node 0.15 V below vss at ff_hot, so a half-size dummy on the
-* inverted select takes the charge back.
-xcn_sel clear_stack tclr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice its dummy
-xcn_dummy clear_stack tclr_b clear_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ takes back the select device's charge
+* trk_e rises. hold_node toggles every cycle and sits at the output end. The
+* select device switches once in 64 cycles and sits at vss. It turns off during
+* track with the stack node floating, so a half-size dummy on the inverted
+* select takes its channel charge back.
+xcn_sel clear_stack tclr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.78 pd=3.78 $ twice its dummy
+xcn_dummy clear_stack tclr_b clear_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ takes back the select device's charge
 xclr_b_n tclr_b tclr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 xclr_b_p tclr_b tclr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum
 xcn_hold clear_b hold_node clear_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair
 xcp_sel clear_b tclr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg
-xcp_hold clear_b hold_node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg
-xc_n tclear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 30 fF
-xc_p tclear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ twice n
+xcp_hold clear_b hold_node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg, lifts clear_b against the fall of hold_node
+xcb_cn vss clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the channel charge of xcn_hold as it turns off
+xc_n tclear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 35 fF with the line, slow edges for the sampler's gates
+xc_p tclear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
 
 * TEST SAMPLE GATE
-xsn_sel sample_stack tsel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice its dummy
-xsn_dummy sample_stack tsel_b sample_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ takes back the select device's charge
+xsn_sel sample_stack tsel vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.78 pd=3.78 $ twice its dummy
+xsn_dummy sample_stack tsel_b sample_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ takes back the select device's charge
 xsel_b_n tsel_b tsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 xsel_b_p tsel_b tsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum
 xsn_hold sample_b hold_node sample_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair
 xsp_sel sample_b tsel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg
-xsp_hold sample_b hold_node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg
-xs_n tsamp sample_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 30 fF
-xs_p tsamp sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ twice n
+xsp_hold sample_b hold_node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg, lifts sample_b against the fall of hold_node
+xsb_cn vss sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the channel charge of xsn_hold as it turns off
+xs_n tsamp sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 35 fF with the line, slow edges for the sampler's gates
+xs_p tsamp sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
 
+* ESTIMATED WIRING
+* Until the block is drawn. trk_e, trk and hold run about 100 um of metal2
+* from the drivers to both switches of the core, and tclear and tsamp about
+* 200 um to the test sampler.
+cwire_trk_e trk_e vss 10f
+cwire_trk trk vss 10f
+cwire_hold hold vss 10f
+cwire_tclear tclear vss 20f
+cwire_tsamp tsamp vss 20f
 .ends clock_gen
