@@ -206,8 +206,8 @@ def phases(vectors):
     return {
         "lead_fall": gaps(("trk_e", False), ("trk", False)),
         "lead_rise": gaps(("trk_e", True), ("trk", True)),
-        "gap_fall": gaps(("trk", False), ("hold", True)),
-        "gap_rise": gaps(("hold", False), ("trk", True)),
+        "gap_hold_rise": gaps(("trk", False), ("hold", True)),
+        "gap_track_rise": gaps(("hold", False), ("trk", True)),
     }
 
 
@@ -291,7 +291,7 @@ def main(folder):
     # CLOCK PHASES AT THE CORE
     phase = phases(vectors)
     for key, text in (("lead_fall", "trk_e fall to trk fall"), ("lead_rise", "trk_e rise to trk rise"),
-                      ("gap_fall", "trk fall to hold rise"), ("gap_rise", "hold fall to trk rise")):
+                      ("gap_hold_rise", "trk fall to hold rise"), ("gap_track_rise", "hold fall to trk rise")):
         print(f"# {text}: {phase[key].min():.1f} to {phase[key].max():.1f} ps over {phase[key].size} edges")
 
     # MAIN SWITCH DRIVE AT TRACK START
@@ -306,8 +306,8 @@ def main(folder):
     results["lead_min_ps"] = f"{phase['lead_fall'].min():.1f}"
     results["lead_max_ps"] = f"{phase['lead_fall'].max():.1f}"
     results["lead_rise_min_ps"] = f"{phase['lead_rise'].min():.1f}"
-    results["gap_fall_min_ps"] = f"{phase['gap_fall'].min():.1f}"
-    results["gap_rise_min_ps"] = f"{phase['gap_rise'].min():.1f}"
+    results["gap_hold_rise_min_ps"] = f"{phase['gap_hold_rise'].min():.1f}"
+    results["gap_track_rise_min_ps"] = f"{phase['gap_track_rise'].min():.1f}"
     for name, text in results.items():
         print(f"{name} = {text}")
 

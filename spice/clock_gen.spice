@@ -29,7 +29,7 @@ xdb_cn vss track_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps
 xdb_cp vdd track_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ delay load
 
 * BOOTSTRAP ENABLE DRIVER
-xkn_now trk_b track_node vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fast rise of trk
+xkn_now trk_b track_node vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ starts trk; slow, since the fall of trk_b kicks track_late through xkp_late
 xkn_late trk_b track_late vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ keeper only
 xkp_now trk_stack track_node vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair, rises first
 xkp_late trk_b track_late trk_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair

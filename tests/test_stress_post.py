@@ -181,8 +181,8 @@ def test_phases_read_known_edges():
     result = phases(phase_vectors())
     assert result["lead_fall"] == pytest.approx(np.full(4, 200.0), abs=0.5)
     assert result["lead_rise"] == pytest.approx(np.full(4, 50.0), abs=0.5)
-    assert result["gap_fall"] == pytest.approx(np.full(4, 250.0), abs=0.5)
-    assert result["gap_rise"].min() == pytest.approx(200.0, abs=0.5)
+    assert result["gap_hold_rise"] == pytest.approx(np.full(4, 250.0), abs=0.5)
+    assert result["gap_track_rise"].min() == pytest.approx(200.0, abs=0.5)
 
 
 def test_phases_keep_a_negative_lead():
