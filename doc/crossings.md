@@ -108,3 +108,20 @@ Command: `signoff sim crossings/track_hold.toml settle sfdr startup stress loop 
 - `gate_to_a`: met on the schematic: 1.8758 V (at most 1.9) at ss_cold_high_vdd; 7 values from 1.5543 to 1.8758
 
 signoff exited with code 1 (rows missed: stress_vgs, stress_vgd, stress_vds, junctions, own_stress_vgs, own_stress_vgd, own_stress_vds, own_junctions).
+
+## Stress at ff_cold_high_vdd on the circuit of 2026-12-26
+
+After the test sampler's gates were driven from their select nodes and the fast nodes of the generator and the sampler were loaded (doc/failures.md, "Own devices under 1.95 V"), the stress bench alone was run once more at ff_cold_high_vdd with `signoff sim crossings/track_hold.toml stress --corner ff_cold_high_vdd` on 2026-12-26. Every other figure in this file is from the run of 2026-12-25 above and was not repeated. `make crossings` rewrites this file, this section included.
+
+| Figure | Value |
+|---|---|
+| own devices, gate-source, gate-drain and drain-source | 1.9445 V each, the bootstrap switch's tie gate 54.5 mV over vdd |
+| own devices, forward bias | 54.5 mV |
+| kit cells, gate-source, gate-drain and drain-source | 2.0894, 2.0894 and 2.3209 V |
+| kit cells, forward bias | 447.8 mV |
+| gate to `a` | 1.8311 V |
+| `trk_e` fall to `trk` fall | 163.6 to 165.7 ps |
+| `trk` fall to `hold` rise | 280.7 ps |
+| `hold` fall to `trk` rise | 302.2 ps |
+
+Rows as signoff judged them: `own_stress_vgs`, `own_stress_vgd`, `own_stress_vds`, `gate_to_a` and the four clock rows met; `own_junctions` (out of reach) and the kit cells' `stress_vgs`, `stress_vgd`, `stress_vds` and `junctions` missed.

@@ -47,6 +47,52 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 - **Rail overshoot in the clock generator and the test sampler.** At ff_hot every switching node overshoots a rail by 20 to 150 mV, through the driver's own gate-drain overlap at 50 ps edges, and the worst own figure read 2.036 V on the test sampler's readout gate. The readout gate's inputs were reordered (the last to move at the output device), the clock input inverter was halved with a 2 um keeper on the track NOR, pfets on floating stack nodes were shrunk and given small gate loads, and the controller's `tclr` and `tsel` got small loads. The worst own figure at ff_hot is about 1.99 V on the reference gate's stack node. Three attempts on that node: a dummy driven from a new inverter (its own node went 166 mV below vss), a small discharge device gated by the clock (worse, 2.12 V), and smaller pfets with a gate load (163 to 102 mV of forward bias). The node floats when the select rises about 200 ps after the clock, and the kick is set by a ratio of capacitances that does not shrink with width.
 - **Clear gate reordered (not kept).** With `tclear` at the vdd end of the clear gate's stack, the bias block's `off` net went 145 mV below vss.
 
+## Own devices under 1.95 V
+
+At ff_hot the stress bench read 1.992, 1.992 and 1.999 V on our own devices, 30 of them over 1.95 V and 106 over 1.93 V. Two causes were at work. Stack nodes floated at a rail when an input that changes once in 64 cycles moved while the other device of the stack was off, and fast internal edges coupled through the gate-drain overlap of small drivers onto lightly loaded nodes.
+
+The test sampler's reference, inner and outer gates now take the pull-up of their clock pfet from a driven select node (`sel`, `samp`) instead of a series pfet, so those stack nodes no longer exist. The readout gate is a two-input NOR of `sel` and `read_delay`, with `sel` at the vdd end moving only while `read_delay` holds the output-end pfet on. In the clock generator the test gates keep `hold_node`, which toggles every cycle, at the output end and the select at vss with its half-size dummy. The dummies' drivers (`tclr_b`, `tsel_b`) stay within 32 mV of the rails at ff_cold_high_vdd.
+
+With that rework alone the stress bench read 1.9431, 1.9454 and 1.9431 V at ff_hot and 1.9518 V at the ff_cold_high_vdd crossing (2026-12-26). The lead of `trk_e` over `trk` read 176.6 to 179.4 ps at ff_hot, 162.6 ps at ff_cold_high_vdd and 281.3 and 281.7 ps at ss_cold and ss_hot, so the delay path was left alone wherever possible.
+
+We then changed one group at a time in copies of the ff_cold_high_vdd run folder, cut at 340 ns so that they hold the `tclear` and `tsamp` cycles, and read the worst own pair and the worst nodes (2026-12-26). Each step below adds to the one before unless it says otherwise.
+
+| Try | Change | Read |
+|---|---|---|
+| 1 | test gate pfets 1 um (from 0.5) | `clear_b` 53.0 mV under vss (61.8 before), but faster `tclear` and `tsamp` edges lifted the sampler's `sel_b` gate pair to 1.9532 V and `samp_delay` to 60.4 mV over vdd; not kept alone |
+| 2 | instead, a 1/0.5 um gate load on `clear_b` and `sample_b` | 56.9 and 54.7 mV, worst 1.9481 V |
+| 3 | both, the sampler's `sel_b` nfets 1 um, loads on `samp_in_b` and `samp_b` | `read_stack` 61.7 mV over vdd, 1.9504 V, from the 40 ps rise of `sel` |
+| 4 | a load on `clk_b`, `hold_node` pull-down 1 um | `clear_b` 36 mV, `clk_b` under 44 mV (55 before); `read_stack` 60.2 mV |
+| 5 | a 2/0.5 um load on `sel` | `read_stack` 49.7 mV; worst outside the core 1.9427 V, the core's tie gate 1.9480 V |
+| 6 | `tclear` and `tsamp` drivers 1/2 um (from 1.5/3) | 1.9421 V outside the core |
+| 7 | `trk` pull-up 7 um (from 10) | the core's tie gate 55.1 mV (1.9451 V), but the lead fell to 146.2 ps because `trk_b` lost load, and `track_late` reached 55.4 mV; not kept alone |
+| 8 | from 6, a load on `delay_1` and lighter `track_late` loads | `track_late` 59.8 mV under vss, 1.9498 V; not kept |
+| 9 | from 6, `trk` pull-up 7 um with a 3 um gate load on `trk_b` for the load it lost | lead 161.7 ps, core 1.9452 V, outside the core 1.9425 V |
+| 10 | the `track_late` stage 0.9/1.8 um with 1/1 um loads (from 0.75/1.5 and 0.8/1) | `track_late` 46.7 mV, lead 164.7 ps, outside the core 1.9412 V; kept |
+
+Try 10 passed the own rows at every corner, but `track_late` dipped 81.7 mV under vss at ss_cold, where the slow `delay_1` stage and the fall of `trk_b` (through the overlap of `xkp_late`) land on it together. On copies of the ss_cold run folder cut at 200 ns:
+
+| Try | Change | Read |
+|---|---|---|
+| 11 | the `track_late` stage 1.2/2.4 um with 2/1 um loads | dip 59.6 mV, but the lead 309.4 ps, over the 300 ps row; not kept |
+| 12 | `xkn_now` 0.6 um (from 1), so `trk_b` falls more slowly | dip 56.7 mV, lead 276.0 to 278.9 ps |
+| 13 | with 12, the `hold_node` keeper 1 um and heavier loads on the sampler's `clk_delay_b` | `clk_delay_b` under 53 mV, but `hold_node` 60.7 mV under vss through the keeper's own overlap, so the keeper stays at 0.5 um; at ff_cold_high_vdd 1.9448 V |
+
+Kept: try 10 with `xkn_now` at 0.6 um and the heavier `clk_delay_b` loads.
+
+The stress bench on the kept circuit (one run per corner, 2026-12-26):
+
+| Corner | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Forward bias (mV) | `trk_e` lead (ps) | `trk` fall to `hold` rise (ps) | `hold` fall to `trk` rise (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8561 | 1.8561 | 1.8552 | 55.2 | 213.1 to 215.8 | 349.8 | 383.2 |
+| ss_cold | 1.7726 | 1.7726 | 1.8169 | 62.6 | 275.7 to 279.6 | 460.5 | 505.7 |
+| ss_hot | 1.7636 | 1.7636 | 1.7760 | 52.0 | 276.3 to 279.2 | 435.5 | 487.4 |
+| ss_hot_rc_low | 1.7628 | 1.7628 | 1.7620 | 52.0 | 275.9 to 278.4 | 433.9 | 486.5 |
+| ff_hot | 1.9399 | 1.9399 | 1.9399 | 49.9 | 176.3 to 178.9 | 284.6 | 313.3 |
+| ff_cold_high_vdd | 1.9445 | 1.9445 | 1.9445 | 54.5 | 163.6 to 165.7 | 280.7 | 302.2 |
+
+The worst own figure at ff_cold_high_vdd and the forward bias at every corner now come from the bootstrap switch's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start. Slowing the rise of `trk` (try 9) took that node from 57.8 to 54.5 mV at ff_cold_high_vdd on the kept circuit. The stack nodes read at most 48 mV past a rail at ff_cold_high_vdd (`read_stack` in the `tclear` cycle) and 50.8 mV at ss_cold (`hold_stack`, ordinary cycles). At ss_cold several nodes of the generator and the sampler still pass a rail by 51 to 59 mV (`delay_1`, `track_late`, `read_b`, `ref_b`), because slow devices answer fast input edges late. The stress rows hold there by more than 130 mV.
+
 ## Test path
 
 - **Pad buffers biased a microsecond late.** With the output sink and the tails at L = 2 um, the 10 uA reference charged about 17 pF of gate on `vbn`, so the buffers came up about 1.3 us after test entry and the first decimated sample never reached the pads. The function bench showed the pads near 0 V until 800 ns. Fix: the mirror on `vbn` uses L = 0.5 um, which leaves about 1 pF of gate load.
