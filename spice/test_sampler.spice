@@ -75,8 +75,9 @@ xouterb_p outer_b outer vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.
 
 * READOUT GATES
 * Off in tclear and in tsamp, back on two loaded stages behind the outer sample
-* devices. sel moves only while read_delay is low or read is already low, so
-* the stack node is never left floating at vdd.
+* devices. sel rises only while read_delay holds the output-end pfet on, and
+* falls into a stack node that its own pfet then drives, so the stack node
+* never floats at vdd while a gate moves.
 xreadd1_n read_delay_b outer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xreadd1_p read_delay_b outer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xreadd1_cn vss read_delay_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
