@@ -34,8 +34,7 @@ xkn_late trk_b track_late vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 
 xkp_now trk_stack track_node vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair, rises first
 xkp_late trk_b track_late trk_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair
 xk_n trk trk_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 60 fF
-xk_p trk trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ slow rise, so the precharge kicks the core's tie gate less
-xk_cp vdd trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ keeps trk_b's load and so the trk_e lead
+xk_p trk trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ twice n; a slower rise costs sfdr at ss_cold
 
 * NON-OVERLAP DELAY
 xfa_n guard_1 trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
@@ -81,7 +80,7 @@ xclr_b_p tclr_b tclr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=
 xcn_hold clear_b hold_node clear_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair
 xcp_sel clear_b tclr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg
 xcp_hold clear_b hold_node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg, lifts clear_b against the fall of hold_node
-xcb_cn vss clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the channel charge of xcn_hold as it turns off
+xcb_cn vss clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ absorbs the channel charge of xcn_hold as it turns off
 xc_n tclear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 35 fF with the line, slow edges for the sampler's gates
 xc_p tclear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
 
@@ -93,7 +92,7 @@ xsel_b_p tsel_b tsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=
 xsn_hold sample_b hold_node sample_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair
 xsp_sel sample_b tsel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg
 xsp_hold sample_b hold_node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg, lifts sample_b against the fall of hold_node
-xsb_cn vss sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the channel charge of xsn_hold as it turns off
+xsb_cn vss sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ absorbs the channel charge of xsn_hold as it turns off
 xs_n tsamp sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 35 fF with the line, slow edges for the sampler's gates
 xs_p tsamp sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
 

@@ -115,13 +115,23 @@ After the test sampler's gates were driven from their select nodes and the fast 
 
 | Figure | Value |
 |---|---|
-| own devices, gate-source, gate-drain and drain-source | 1.9445 V each, the bootstrap switch's tie gate 54.5 mV over vdd |
-| own devices, forward bias | 54.5 mV |
-| kit cells, gate-source, gate-drain and drain-source | 2.0894, 2.0894 and 2.3209 V |
-| kit cells, forward bias | 447.8 mV |
+| own devices, gate-source, gate-drain and drain-source | 1.9477 V each, the bootstrap switch's tie gate 57.7 mV over vdd; 1.9446 V outside the core |
+| own devices, forward bias | 57.8 mV, the bootstrap switch's `pgate` |
+| kit cells, gate-source, gate-drain and drain-source | 2.0875, 2.0875 and 2.3208 V |
+| kit cells, forward bias | 447.6 mV |
 | gate to `a` | 1.8311 V |
-| `trk_e` fall to `trk` fall | 163.6 to 165.7 ps |
-| `trk` fall to `hold` rise | 280.7 ps |
-| `hold` fall to `trk` rise | 302.2 ps |
+| `trk_e` fall to `trk` fall | 164.7 to 166.8 ps |
+| `trk` fall to `hold` rise | 280.9 ps |
+| `hold` fall to `trk` rise | 277.3 ps |
 
 Rows as signoff judged them: `own_stress_vgs`, `own_stress_vgd`, `own_stress_vds`, `gate_to_a` and the four clock rows met; `own_junctions` (out of reach) and the kit cells' `stress_vgs`, `stress_vgd`, `stress_vds` and `junctions` missed.
+
+The other crossings at 1.89 V were run the same way, once each, on the same circuit and date:
+
+| Crossing | Own devices, largest pair (V) | Where | Own forward bias (mV) | `trk_e` lead (ps) | `trk` fall to `hold` rise (ps) | `hold` fall to `trk` rise (ps) |
+|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | 1.9515 | the bootstrap switch's tie gate, 61.5 mV over vdd | 61.6 | 231.7 to 234.7 | 376.2 | 383.2 |
+| ss_hot_high_vdd | 1.9445 | the bootstrap switch's tie gate, 54.5 mV over vdd | 59.2 | 239.6 to 242.5 | 369.6 | 385.6 |
+| ff_hot_rc_high | 1.9432 | the bootstrap switch's tie gate, 53.2 mV over vdd | 53.7 | 178.2 to 181.2 | 286.2 | 288.2 |
+
+At ss_cold_high_vdd the own stress rows miss by 1.5 mV on the core's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start. A slower `trk` rise from the generator lowers that node by about 3 mV but costs 0.37 dB of sfdr at ss_cold (doc/failures.md), so the mend belongs in the bootstrap switch.

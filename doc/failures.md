@@ -80,18 +80,39 @@ Try 10 passed the own rows at every corner, but `track_late` dipped 81.7 mV unde
 
 Kept: try 10 with `xkn_now` at 0.6 um and the heavier `clk_delay_b` loads.
 
-The stress bench on the kept circuit (one run per corner, 2026-12-26):
+That circuit met every stress and clock row, and the function bench (0.956 mV at tt, 1.066 mV at ff_hot) and the pads bench at ff_hot (reference to sample 235.9 ps, readout to sample 260.6 ps, sample to readout 154.5 ps) still met theirs, but the sfdr bench at ss_cold read 69.78 dBc against 71.00 dBc before. On copies of that sfdr run folder (2026-12-26):
+
+| Copy | sfdr at ss_cold (dBc) |
+|---|---|
+| as run | 69.78 |
+| generator and sampler as on main before this work | 71.00 |
+| generator as before, sampler as now | 70.97 |
+| `xkn_now` 1 um | 69.86 |
+| `xkn_now` 1 um, `trk` pull-up 10 um without the load on `trk_b` | 70.23 |
+| the same without the estimated wiring on `trk_e`, `trk` and `hold` | 70.40 |
+| the same with the `hold_node` pull-down at 1.5 um and no load on `clk_b` | 70.23 |
+| the same with the clock input inverter at 0.75/1.5 um, the track NOR's clock pfet at 6 um and the hold NOR's at 2.5 um | 70.71 |
+| the same with the delay stage and `trk_b` nfets as before (the lead path) | 70.30 |
+| `trk` pull-up 10 um alone, and the track NOR's clock pfet at 4.5 um | 70.24 |
+
+The record at ss_cold loses where the track phase starts later: a slower rise of `trk` cost 0.37 dB and the smaller clock input inverter and track NOR pfet about 0.5 dB, while the wiring estimate costs 0.17 dB. The input inverter and the NOR pfets at their earlier sizes took the stress figure at ff_cold_high_vdd to 1.9545 V (`hold_stack` 61.9 mV and `delay_1` 60.8 mV over vdd), so they stay small. The `trk` pull-up went back to 10 um, which costs the core's tie gate 3 mV (1.9477 V at ff_cold_high_vdd on a copy cut at 340 ns).
+
+The stress bench on the kept circuit, with the `trk` pull-up at 10 um (one run per corner, 2026-12-26):
 
 | Corner | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Forward bias (mV) | `trk_e` lead (ps) | `trk` fall to `hold` rise (ps) | `hold` fall to `trk` rise (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8561 | 1.8561 | 1.8552 | 55.2 | 213.1 to 215.8 | 349.8 | 383.2 |
-| ss_cold | 1.7726 | 1.7726 | 1.8169 | 62.6 | 275.7 to 279.6 | 460.5 | 505.7 |
-| ss_hot | 1.7636 | 1.7636 | 1.7760 | 52.0 | 276.3 to 279.2 | 435.5 | 487.4 |
-| ss_hot_rc_low | 1.7628 | 1.7628 | 1.7620 | 52.0 | 275.9 to 278.4 | 433.9 | 486.5 |
-| ff_hot | 1.9399 | 1.9399 | 1.9399 | 49.9 | 176.3 to 178.9 | 284.6 | 313.3 |
-| ff_cold_high_vdd | 1.9445 | 1.9445 | 1.9445 | 54.5 | 163.6 to 165.7 | 280.7 | 302.2 |
+| tt | 1.8571 | 1.8571 | 1.8571 | 58.5 | 214.5 to 217.2 | 350.0 | 353.2 |
+| ss_cold | 1.7733 | 1.7733 | 1.8254 | 63.3 | 277.4 to 281.2 | 461.2 | 467.0 |
+| ss_hot | 1.7635 | 1.7635 | 1.7838 | 57.2 | 278.3 to 281.1 | 436.0 | 452.0 |
+| ss_hot_rc_low | 1.7633 | 1.7633 | 1.7633 | 57.5 | 277.8 to 280.4 | 434.4 | 451.0 |
+| ff_hot | 1.9432 | 1.9432 | 1.9432 | 53.9 | 177.9 to 180.6 | 285.1 | 287.8 |
+| ff_cold_high_vdd | 1.9477 | 1.9477 | 1.9477 | 57.8 | 164.7 to 166.8 | 280.9 | 277.3 |
 
-The worst own figure at ff_cold_high_vdd and the forward bias at every corner now come from the bootstrap switch's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start. Slowing the rise of `trk` (try 9) took that node from 57.8 to 54.5 mV at ff_cold_high_vdd on the kept circuit. The stack nodes read at most 48 mV past a rail at ff_cold_high_vdd (`read_stack` in the `tclear` cycle) and 50.8 mV at ss_cold (`hold_stack`, ordinary cycles). At ss_cold several nodes of the generator and the sampler still pass a rail by 51 to 59 mV (`delay_1`, `track_late`, `read_b`, `ref_b`), because slow devices answer fast input edges late. The stress rows hold there by more than 130 mV.
+With it the sfdr bench read 70.11 dBc at ss_cold, the function bench 0.952 mV at tt and 1.068 mV at ff_hot, and the pads bench at ff_hot met its rows (reference to sample 236.0 ps, readout to sample 260.8 ps, sample to readout 154.5 ps, pads 0.842 to 1.080 V, settling 0.034 mV).
+
+The worst own figure at every fast corner and the forward bias at every corner now come from the bootstrap switch in the core. Its tie gate, which a 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start, reads 57.7 mV over vdd at ff_cold_high_vdd and 63.3 mV at ss_cold, and `pgate`, pulled up through a 1 um pfet as `trk` falls, reads 53.9 to 57.8 mV at the other corners. Outside the core the stack nodes read at most 47.1 mV past a rail at ff_cold_high_vdd (`read_stack` in the `tsamp` cycle) and 50.9 mV at ss_cold (`hold_stack`, ordinary cycles). At ss_cold several nodes of the generator and the sampler still pass a rail by 51 to 59 mV (`delay_1`, `track_late`, `trk_guard`, `hold_node`, `clear_b`, `sample_b`, `read_b`, `samp_delay`), because slow devices answer fast input edges late. The stress rows hold there by more than 120 mV.
+
+Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, but 1.9515 V at ss_cold_high_vdd, where the core's tie gate reaches 61.5 mV over vdd. That node is set inside the bootstrap switch (the 0.42 um pfet of its tie-gate inverter against the 2 um nfet's overlap), and is open.
 
 ## Test path
 

@@ -1,19 +1,19 @@
 # own_junctions, attempt 3: no floating stack nodes, loaded fast nodes
 
-The test sampler's reference, inner and outer gates now take the pull-up of their clock pfet from a driven select node (`sel`, `samp`), so the floating stack node of attempts 1 and 2 is gone. Every other gate of our own keeps the input that toggles every cycle at the output end of its stack, and an input that changes once in 64 cycles at the rail end, moving while the other device conducts or beside a half-size dummy. Fast internal nodes got gate loads or slower drivers for a fanout near four, and the `tclear` and `tsamp` drivers were halved. The tries and their figures are in the failure record under "Own devices under 1.95 V".
+The test sampler's reference, inner and outer gates now take the pull-up of their clock pfet from a driven select node (`sel`, `samp`), so the floating stack node of attempts 1 and 2 is gone. Every other gate of our own keeps the input that toggles every cycle at the output end of its stack, and an input that changes once in 64 cycles at the rail end, moving while the other device conducts or beside a half-size dummy. Fast internal nodes got gate loads or slower drivers for a fanout near four, and the `tclear` and `tsamp` drivers went from 1.5/3 to 1/2 um. The tries and their figures are in the failure record under "Own devices under 1.95 V".
 
 On the stress bench (2026-12-26) the forward bias now reads:
 
 | Corner | Forward bias (mV) | Where |
 |---|---|---|
-| tt | 55.2 | the core's tie gate over vdd |
-| ss_cold | 62.6 | the core's tie gate over vdd |
-| ss_hot | 52.0 | the core's tie gate over vdd |
-| ss_hot_rc_low | 52.0 | the core's tie gate over vdd |
-| ff_hot | 49.9 | the core's tie gate over vdd |
-| ff_cold_high_vdd (crossing) | 54.5 | the core's tie gate over vdd |
+| tt | 58.5 | the core's `pgate` over vdd |
+| ss_cold | 63.3 | the core's tie gate over vdd |
+| ss_hot | 57.2 | the core's `pgate` over vdd |
+| ss_hot_rc_low | 57.5 | the core's `pgate` over vdd |
+| ff_hot | 53.9 | the core's `pgate` over vdd |
+| ff_cold_high_vdd (crossing) | 57.8 | the core's `pgate` over vdd |
 
-Before this attempt the same bench read 95 to 112 mV over the corners (run of 2026-12-25). Outside the core the worst node of our own blocks reads 51 mV past a rail at ff_cold_high_vdd (`sel_b`) and 59 mV at ss_cold (`delay_1`), where slow devices answer fast input edges late. The worst of all is the bootstrap switch's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start, and the rise couples through the 2 um nfet's overlap.
+Before this attempt the same bench read 95 to 112 mV over the corners (run of 2026-12-25). Outside the core the worst node of our own blocks reads about 51 mV past a rail at ff_cold_high_vdd (`sel_b`) and 59 mV at ss_cold (`delay_1`), where slow devices answer fast input edges late. The worst of all are two nodes of the bootstrap switch. Its tie gate is held at vdd by a 0.42 um pfet while the precharge lifts the discharge node at track start, and the rise couples through the 2 um nfet's overlap. Its `pgate` is pulled up through a 1 um pfet as `trk` falls, and the fall couples through the overlap of both devices on `trk`. A slower `trk` edge took both down by about 3 mV, but cost 0.37 dB of sfdr at ss_cold, so `trk` keeps its edges.
 
 ## Why zero cannot be reached
 
