@@ -49,7 +49,7 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 
 ## Own devices under 1.95 V
 
-At ff_hot the stress bench read 1.992, 1.992 and 1.999 V on our own devices, 30 of them over 1.95 V and 106 over 1.93 V. Two causes were at work. Stack nodes floated at a rail when an input that changes once in 64 cycles moved while the other device of the stack was off, and fast internal edges coupled through the gate-drain overlap of small drivers onto lightly loaded nodes.
+At ff_hot the stress bench read 1.992, 1.992 and 1.999 V on our own devices (run of 2026-12-25), 30 of them over 1.95 V and 106 over 1.93 V. Two causes were at work. Stack nodes floated at a rail when an input that changes once in 64 cycles moved while the other device of the stack was off, and fast internal edges coupled through the gate-drain overlap of small drivers onto lightly loaded nodes.
 
 The test sampler's reference, inner and outer gates now take the pull-up of their clock pfet from a driven select node (`sel`, `samp`) instead of a series pfet, so those stack nodes no longer exist. The readout gate is a two-input NOR of `sel` and `read_delay`, with `sel` at the vdd end moving only while `read_delay` holds the output-end pfet on. In the clock generator the test gates keep `hold_node`, which toggles every cycle, at the output end and the select at vss with its half-size dummy. The dummies' drivers (`tclr_b`, `tsel_b`) stay within 32 mV of the rails at ff_cold_high_vdd.
 
@@ -110,7 +110,7 @@ The stress bench on the kept circuit, with the `trk` pull-up at 10 um (one run p
 
 With it the sfdr bench read 70.11 dBc at ss_cold, the function bench 0.952 mV at tt and 1.068 mV at ff_hot, and the pads bench at ff_hot met its rows (reference to sample 236.0 ps, readout to sample 260.8 ps, sample to readout 154.5 ps, pads 0.842 to 1.080 V, settling 0.034 mV).
 
-The worst own figure at every fast corner and the forward bias at every corner now come from the bootstrap switch in the core. Its tie gate, which a 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start, reads 57.7 mV over vdd at ff_cold_high_vdd and 63.3 mV at ss_cold, and `pgate`, pulled up through a 1 um pfet as `trk` falls, reads 53.9 to 57.8 mV at the other corners. Outside the core the stack nodes read at most 47.1 mV past a rail at ff_cold_high_vdd (`read_stack` in the `tsamp` cycle) and 50.9 mV at ss_cold (`hold_stack`, ordinary cycles). At ss_cold several nodes of the generator and the sampler still pass a rail by 51 to 59 mV (`delay_1`, `track_late`, `trk_guard`, `hold_node`, `clear_b`, `sample_b`, `read_b`, `samp_delay`), because slow devices answer fast input edges late. The stress rows hold there by more than 120 mV.
+The worst own figure at every fast corner and the forward bias at every corner now come from the bootstrap switch in the core. Its tie gate, which a 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start, reads 57.7 mV over vdd at ff_cold_high_vdd and 63.3 mV at ss_cold, and `pgate`, pulled up through a 1 um pfet as `trk` falls, reads 53.9 to 58.5 mV and sets the forward bias at the other corners and at ff_cold_high_vdd. Outside the core the stack nodes read at most 47.1 mV past a rail at ff_cold_high_vdd (`read_stack` in the `tsamp` cycle) and 50.9 mV at ss_cold (`hold_stack`, ordinary cycles). At ss_cold several nodes of the generator and the sampler still pass a rail by 51 to 59 mV (`delay_1`, `track_late`, `trk_guard`, `hold_node`, `clear_b`, `sample_b`, `read_b`, `samp_delay`), because slow devices answer fast input edges late. The stress rows hold there by more than 120 mV.
 
 Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, but 1.9515 V at ss_cold_high_vdd, where the core's tie gate reaches 61.5 mV over vdd. That node is set inside the bootstrap switch (the 0.42 um pfet of its tie-gate inverter against the 2 um nfet's overlap), and is open.
 
