@@ -108,3 +108,30 @@ Command: `signoff sim crossings/track_hold.toml settle sfdr startup stress loop 
 - `gate_to_a`: met on the schematic: 1.8758 V (at most 1.9) at ss_cold_high_vdd; 7 values from 1.5543 to 1.8758
 
 signoff exited with code 1 (rows missed: stress_vgs, stress_vgd, stress_vds, junctions, own_stress_vgs, own_stress_vgd, own_stress_vds, own_junctions).
+
+## Stress at ff_cold_high_vdd on the circuit of 2026-12-26
+
+After the test sampler's gates were driven from their select nodes and the fast nodes of the generator and the sampler were loaded (doc/failures.md, "Own devices under 1.95 V"), the stress bench alone was run once more at ff_cold_high_vdd with `signoff sim crossings/track_hold.toml stress --corner ff_cold_high_vdd` on 2026-12-26. Every other figure in this file is from the run of 2026-12-25 above and was not repeated. `make crossings` rewrites this file, this section included.
+
+| Figure | Value |
+|---|---|
+| own devices, gate-source, gate-drain and drain-source | 1.9477 V each, the bootstrap switch's tie gate 57.7 mV over vdd; 1.9446 V outside the core |
+| own devices, forward bias | 57.8 mV, the bootstrap switch's `pgate` |
+| kit cells, gate-source, gate-drain and drain-source | 2.0875, 2.0875 and 2.3208 V |
+| kit cells, forward bias | 447.6 mV |
+| gate to `a` | 1.8311 V |
+| `trk_e` fall to `trk` fall | 164.7 to 166.8 ps |
+| `trk` fall to `hold` rise | 280.9 ps |
+| `hold` fall to `trk` rise | 277.3 ps |
+
+Rows as signoff judged them: `own_stress_vgs`, `own_stress_vgd`, `own_stress_vds`, `gate_to_a` and the four clock rows met; `own_junctions` (out of reach) and the kit cells' `stress_vgs`, `stress_vgd`, `stress_vds` and `junctions` missed.
+
+The other crossings at 1.89 V were run the same way, once each, on the same circuit and date:
+
+| Crossing | Own devices, largest pair (V) | Where | Own forward bias (mV) | `trk_e` lead (ps) | `trk` fall to `hold` rise (ps) | `hold` fall to `trk` rise (ps) |
+|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | 1.9515 | the bootstrap switch's tie gate, 61.5 mV over vdd | 61.6 | 231.7 to 234.7 | 376.2 | 383.2 |
+| ss_hot_high_vdd | 1.9445 | the bootstrap switch's tie gate, 54.5 mV over vdd | 59.2 | 239.6 to 242.5 | 369.6 | 385.6 |
+| ff_hot_rc_high | 1.9432 | the bootstrap switch's tie gate, 53.2 mV over vdd | 53.7 | 178.2 to 181.2 | 286.2 | 288.2 |
+
+At ss_cold_high_vdd the own stress rows miss by 1.5 mV on the core's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start. A slower `trk` rise from the generator lowers that node by about 3 mV but costs 0.37 dB of sfdr at ss_cold (doc/failures.md), so the mend belongs in the bootstrap switch.

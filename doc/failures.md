@@ -47,6 +47,73 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 - **Rail overshoot in the clock generator and the test sampler.** At ff_hot every switching node overshoots a rail by 20 to 150 mV, through the driver's own gate-drain overlap at 50 ps edges, and the worst own figure read 2.036 V on the test sampler's readout gate. The readout gate's inputs were reordered (the last to move at the output device), the clock input inverter was halved with a 2 um keeper on the track NOR, pfets on floating stack nodes were shrunk and given small gate loads, and the controller's `tclr` and `tsel` got small loads. The worst own figure at ff_hot is about 1.99 V on the reference gate's stack node. Three attempts on that node: a dummy driven from a new inverter (its own node went 166 mV below vss), a small discharge device gated by the clock (worse, 2.12 V), and smaller pfets with a gate load (163 to 102 mV of forward bias). The node floats when the select rises about 200 ps after the clock, and the kick is set by a ratio of capacitances that does not shrink with width.
 - **Clear gate reordered (not kept).** With `tclear` at the vdd end of the clear gate's stack, the bias block's `off` net went 145 mV below vss.
 
+## Own devices under 1.95 V
+
+At ff_hot the stress bench read 1.992, 1.992 and 1.999 V on our own devices (run of 2026-12-25), 30 of them over 1.95 V and 106 over 1.93 V. Two causes were at work. Stack nodes floated at a rail when an input that changes once in 64 cycles moved while the other device of the stack was off, and fast internal edges coupled through the gate-drain overlap of small drivers onto lightly loaded nodes.
+
+The test sampler's reference, inner and outer gates now take the pull-up of their clock pfet from a driven select node (`sel`, `samp`) instead of a series pfet, so those stack nodes no longer exist. The readout gate is a two-input NOR of `sel` and `read_delay`, with `sel` at the vdd end moving only while `read_delay` holds the output-end pfet on. In the clock generator the test gates keep `hold_node`, which toggles every cycle, at the output end and the select at vss with its half-size dummy. The dummies' drivers (`tclr_b`, `tsel_b`) stay within 32 mV of the rails at ff_cold_high_vdd.
+
+With that rework alone the stress bench read 1.9431, 1.9454 and 1.9431 V at ff_hot and 1.9518 V at the ff_cold_high_vdd crossing (2026-12-26). The lead of `trk_e` over `trk` read 176.6 to 179.4 ps at ff_hot, 162.6 ps at ff_cold_high_vdd and 281.3 and 281.7 ps at ss_cold and ss_hot, so the delay path was left alone wherever possible.
+
+We then changed one group at a time in copies of the ff_cold_high_vdd run folder, cut at 340 ns so that they hold the `tclear` and `tsamp` cycles, and read the worst own pair and the worst nodes (2026-12-26). Each step below adds to the one before unless it says otherwise.
+
+| Try | Change | Read |
+|---|---|---|
+| 1 | test gate pfets 1 um (from 0.5) | `clear_b` 53.0 mV under vss (61.8 before), but faster `tclear` and `tsamp` edges lifted the sampler's `sel_b` gate pair to 1.9532 V and `samp_delay` to 60.4 mV over vdd; not kept alone |
+| 2 | instead, a 1/0.5 um gate load on `clear_b` and `sample_b` | 56.9 and 54.7 mV, worst 1.9481 V |
+| 3 | both, the sampler's `sel_b` nfets 1 um, loads on `samp_in_b` and `samp_b` | `read_stack` 61.7 mV over vdd, 1.9504 V, from the 40 ps rise of `sel` |
+| 4 | a load on `clk_b`, `hold_node` pull-down 1 um | `clear_b` 36 mV, `clk_b` under 44 mV (55 before); `read_stack` 60.2 mV |
+| 5 | a 2/0.5 um load on `sel` | `read_stack` 49.7 mV; worst outside the core 1.9427 V, the core's tie gate 1.9480 V |
+| 6 | `tclear` and `tsamp` drivers 1/2 um (from 1.5/3) | 1.9421 V outside the core |
+| 7 | `trk` pull-up 7 um (from 10) | the core's tie gate 55.1 mV (1.9451 V), but the lead fell to 146.2 ps because `trk_b` lost load, and `track_late` reached 55.4 mV; not kept alone |
+| 8 | from 6, a load on `delay_1` and lighter `track_late` loads | `track_late` 59.8 mV under vss, 1.9498 V; not kept |
+| 9 | from 6, `trk` pull-up 7 um with a 3 um gate load on `trk_b` for the load it lost | lead 161.7 ps, core 1.9452 V, outside the core 1.9425 V |
+| 10 | the `track_late` stage 0.9/1.8 um with 1/1 um loads (from 0.75/1.5 and 0.8/1) | `track_late` 46.7 mV, lead 164.7 ps, outside the core 1.9412 V; kept |
+
+Try 10 passed the own rows at every corner, but `track_late` dipped 81.7 mV under vss at ss_cold, where the slow `delay_1` stage and the fall of `trk_b` (through the overlap of `xkp_late`) land on it together. On copies of the ss_cold run folder cut at 200 ns:
+
+| Try | Change | Read |
+|---|---|---|
+| 11 | the `track_late` stage 1.2/2.4 um with 2/1 um loads | dip 59.6 mV, but the lead 309.4 ps, over the 300 ps row; not kept |
+| 12 | `xkn_now` 0.6 um (from 1), so `trk_b` falls more slowly | dip 56.7 mV, lead 276.0 to 278.9 ps |
+| 13 | with 12, the `hold_node` keeper 1 um and heavier loads on the sampler's `clk_delay_b` | `clk_delay_b` under 53 mV, but `hold_node` 60.7 mV under vss through the keeper's own overlap, so the keeper stays at 0.5 um; at ff_cold_high_vdd 1.9448 V |
+
+Kept: try 10 with `xkn_now` at 0.6 um and the heavier `clk_delay_b` loads.
+
+That circuit met every stress and clock row, and the function bench (0.956 mV at tt, 1.066 mV at ff_hot) and the pads bench at ff_hot (reference to sample 235.9 ps, readout to sample 260.6 ps, sample to readout 154.5 ps) still met theirs, but the sfdr bench at ss_cold read 69.78 dBc against 71.00 dBc before. On copies of that sfdr run folder (2026-12-26):
+
+| Copy | sfdr at ss_cold (dBc) |
+|---|---|
+| as run | 69.78 |
+| generator and sampler as on main before this work | 71.00 |
+| generator as before, sampler as now | 70.97 |
+| `xkn_now` 1 um | 69.86 |
+| `xkn_now` 1 um, `trk` pull-up 10 um without the load on `trk_b` | 70.23 |
+| the same without the estimated wiring on `trk_e`, `trk` and `hold` | 70.40 |
+| the same with the `hold_node` pull-down at 1.5 um and no load on `clk_b` | 70.23 |
+| the same with the clock input inverter at 0.75/1.5 um, the track NOR's clock pfet at 6 um and the hold NOR's at 2.5 um | 70.71 |
+| the same with the delay stage and `trk_b` nfets as before (the lead path) | 70.30 |
+| `trk` pull-up 10 um alone, and the track NOR's clock pfet at 4.5 um | 70.24 |
+
+The record at ss_cold loses where the track phase starts later: a slower rise of `trk` cost 0.37 dB and the smaller clock input inverter and track NOR pfet about 0.5 dB, while the wiring estimate costs 0.17 dB. The input inverter and the NOR pfets at their earlier sizes took the stress figure at ff_cold_high_vdd to 1.9545 V (`hold_stack` 61.9 mV and `delay_1` 60.8 mV over vdd), so they stay small. The `trk` pull-up went back to 10 um, which costs the core's tie gate 3 mV (1.9477 V at ff_cold_high_vdd on a copy cut at 340 ns).
+
+The stress bench on the kept circuit, with the `trk` pull-up at 10 um (one run per corner, 2026-12-26):
+
+| Corner | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Forward bias (mV) | `trk_e` lead (ps) | `trk` fall to `hold` rise (ps) | `hold` fall to `trk` rise (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8571 | 1.8571 | 1.8571 | 58.5 | 214.5 to 217.2 | 350.0 | 353.2 |
+| ss_cold | 1.7733 | 1.7733 | 1.8254 | 63.3 | 277.4 to 281.2 | 461.2 | 467.0 |
+| ss_hot | 1.7635 | 1.7635 | 1.7838 | 57.2 | 278.3 to 281.1 | 436.0 | 452.0 |
+| ss_hot_rc_low | 1.7633 | 1.7633 | 1.7633 | 57.5 | 277.8 to 280.4 | 434.4 | 451.0 |
+| ff_hot | 1.9432 | 1.9432 | 1.9432 | 53.9 | 177.9 to 180.6 | 285.1 | 287.8 |
+| ff_cold_high_vdd | 1.9477 | 1.9477 | 1.9477 | 57.8 | 164.7 to 166.8 | 280.9 | 277.3 |
+
+With it the sfdr bench read 70.11 dBc at ss_cold, the function bench 0.952 mV at tt and 1.068 mV at ff_hot, and the pads bench at ff_hot met its rows (reference to sample 236.0 ps, readout to sample 260.8 ps, sample to readout 154.5 ps, pads 0.842 to 1.080 V, settling 0.034 mV).
+
+The worst own figure at every fast corner and the forward bias at every corner now come from the bootstrap switch in the core. Its tie gate, which a 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start, reads 57.7 mV over vdd at ff_cold_high_vdd and 63.3 mV at ss_cold, and `pgate`, pulled up through a 1 um pfet as `trk` falls, reads 53.9 to 58.5 mV and sets the forward bias at the other corners and at ff_cold_high_vdd. Outside the core the stack nodes read at most 47.1 mV past a rail at ff_cold_high_vdd (`read_stack` in the `tsamp` cycle) and 50.9 mV at ss_cold (`hold_stack`, ordinary cycles). At ss_cold several nodes of the generator and the sampler still pass a rail by 51 to 59 mV (`delay_1`, `track_late`, `trk_guard`, `hold_node`, `clear_b`, `sample_b`, `read_b`, `samp_delay`), because slow devices answer fast input edges late. The stress rows hold there by more than 120 mV.
+
+Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, but 1.9515 V at ss_cold_high_vdd, where the core's tie gate reaches 61.5 mV over vdd. That node is set inside the bootstrap switch (the 0.42 um pfet of its tie-gate inverter against the 2 um nfet's overlap), and is open.
+
 ## Test path
 
 - **Pad buffers biased a microsecond late.** With the output sink and the tails at L = 2 um, the 10 uA reference charged about 17 pF of gate on `vbn`, so the buffers came up about 1.3 us after test entry and the first decimated sample never reached the pads. The function bench showed the pads near 0 V until 800 ns. Fix: the mirror on `vbn` uses L = 0.5 um, which leaves about 1 pF of gate load.
