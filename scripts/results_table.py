@@ -36,14 +36,13 @@ LABELS = {
     "startup": ("Cycles to a settled held value after power-up", "cycles", "extracted core"),
     "startup_cm_error": ("Start-up `x` common mode against `vcm` after two cycles", "mV", "extracted core"),
     "vpark_offset": ("`vpark` against `vcm` in steady state", "mV", "schematic"),
+    "vpark_power": ("Park divider power", "uW", "schematic"),
     "boost_top_drop": ("Boost top plate under vdd at the end of hold", "mV", "extracted core"),
     "boost_charger_lift": ("Charger gate above vdd", "mV", "extracted core"),
-    "clock_lead_rise": ("`trk_e` lead over `trk`, rising", "ps", "schematic"),
-    "clock_lead_fall": ("`trk_e` lead over `trk`, falling", "ps", "schematic"),
-    "clock_lead_rise_max": ("`trk_e` lead over `trk`, rising, upper bound", "ps", "schematic"),
-    "clock_lead_fall_max": ("`trk_e` lead over `trk`, falling, upper bound", "ps", "schematic"),
-    "clock_nonoverlap_rise": ("`trk` and `hold` non-overlap, `hold` rising", "ps", "schematic"),
-    "clock_nonoverlap_fall": ("`trk` and `hold` non-overlap, `trk` rising", "ps", "schematic"),
+    "clock_lead_min": ("`trk_e` lead over `trk` at the core's inputs, shortest", "ps", "extracted core"),
+    "clock_lead_max": ("`trk_e` lead over `trk` at the core's inputs, longest", "ps", "extracted core"),
+    "clock_gap_hold_rise": ("Non-overlap from `trk` falling to `hold` rising", "ps", "extracted core"),
+    "clock_gap_track_rise": ("Non-overlap from `hold` falling to `trk` rising", "ps", "extracted core"),
     "pad_settling": ("Pad settling 500 ns after the test sample", "mV", "extracted core"),
     "pad_band_low": ("Lowest pad while `tvalid` is high", "V", "extracted core"),
     "pad_band_high": ("Highest pad while `tvalid` is high", "V", "extracted core"),
@@ -51,6 +50,7 @@ LABELS = {
     "test_phase_gap": ("Reference opening to sample T-switch opening", "ps", "extracted core"),
     "test_phase_gap_close": ("Readout opening to sample T-switch closing", "ps", "extracted core"),
     "test_phase_gap_readout": ("Sample T-switch opening to readout closing", "ps", "extracted core"),
+    "pad_entry_level": ("Higher pad at test entry in the pads bench", "V", "extracted core"),
     "buffer_phase_margin": ("Pad buffer phase margin", "deg", "schematic"),
     "buffer_gain_margin": ("Pad buffer gain margin", "dB", "schematic"),
     "buffer_ugb_low": ("Pad buffer unity-gain bandwidth, lowest", "MHz", "schematic"),
@@ -175,6 +175,10 @@ def collect(configs, build, pending):
             measured = values.get(name, [])
             figure = figures.get(f"spec.{name}")
             worst = figure["value"] if isinstance(figure, dict) else figure
+            if worst is None and measured:
+                # An item that could not be judged has no figure, but its bench's values stand.
+                pick = max if "max" in row else min
+                worst = pick(value for _, value in measured)
             item = items.get(name, {})
             where = ""
             match = re.search(r" at ([^;]+)", item.get("text", ""))

@@ -44,6 +44,9 @@ The figures below come from the last clean-clone CI run of 2026-12-25 (`make tes
 
 Note that the sign-off tool labels every figure of the whole-circuit configuration "on the schematic", although every bench that holds the core simulates its extraction.
 
+<!-- corner results: written by scripts/results_table.py -->
+Figures from the run named above.
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.18 | 71.16 | 78.93 | 90.90 | 81.07 | extracted core | met |
@@ -80,6 +83,7 @@ Note that the sign-off tool labels every figure of the whole-circuit configurati
 | Model: test capacitor droop over 640 ns, one plate and difference (mV) | none | 0.151, 0.093 | 0.173, 0.089 | 0.069, 0.075 | 0.100, 0.029 | 0.063, 0.087 | model's droop block | for comparison |
 | Controller: bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | | | | RTL and gate netlist in Icarus | met |
 | Controller: setup slack, hold slack (ns), routing violations | at least 0, 0, 0 | 2.814 (slow), 0.184 (fast), 0 | | | | | stock OpenROAD flow | met |
+<!-- end of corner results -->
 
 The offset, function-typical, power and buffer offset-step rows are taken at tt alone, as the specification bounds them. The core-alone row runs in the core's own configuration, which has the four locked corners.
 
@@ -93,7 +97,15 @@ The model misses one row. In model bench runs at one corner each (2026-12-26, af
 
 ### Sampled noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient. The sampled noise is therefore an estimate: kT/C of the track network plus `.noise` integrals of the track network and of the hold switch's loop, referred to the input. It is not a measurement of the sampled output.
+ngspice has no periodic noise analysis, and its devices are silent in transient. The sampled noise is therefore an estimate, not a measurement of the sampled output. The noise bench (`tb/noise.sp`) works it out at each corner as follows:
+
+- the gain g is measured in a short transient with an input that alternates every cycle,
+- the hold capacitance Ch is read from an ac run of one side's four capacitor units at the corner, and the top plate's load as Ch(1 - g)/g,
+- kT/C of the hold capacitor and that load, referred to the input, is printed as `ktc_uv`, with the `.noise` integral of the track network beside it (`track_uv`) as its cross-check,
+- the `.noise` integral of the hold switch's loop is printed as `hold_uv`,
+- the estimate is the root sum of squares of `ktc_uv` and `hold_uv`.
+
+For the small-signal analysis the DC solution would leave the boost capacitors nearly empty and the main switches off. Ideal bench sources inside the core therefore hold each boost capacitor at the charge that it carries in track, near 0.84 vdd. The estimate rests on that assumption: those sources also short the boost capacitors for small signals.
 
 ## Plots
 

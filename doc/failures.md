@@ -47,6 +47,73 @@ Each note gives what was seen in simulation, its cause and the fix now in the ci
 - **Rail overshoot in the clock generator and the test sampler.** At ff_hot every switching node overshoots a rail by 20 to 150 mV, through the driver's own gate-drain overlap at 50 ps edges, and the worst own figure read 2.036 V on the test sampler's readout gate. The readout gate's inputs were reordered (the last to move at the output device), the clock input inverter was halved with a 2 um keeper on the track NOR, pfets on floating stack nodes were shrunk and given small gate loads, and the controller's `tclr` and `tsel` got small loads. The worst own figure at ff_hot is about 1.99 V on the reference gate's stack node. Three attempts on that node: a dummy driven from a new inverter (its own node went 166 mV below vss), a small discharge device gated by the clock (worse, 2.12 V), and smaller pfets with a gate load (163 to 102 mV of forward bias). The node floats when the select rises about 200 ps after the clock, and the kick is set by a ratio of capacitances that does not shrink with width.
 - **Clear gate reordered (not kept).** With `tclear` at the vdd end of the clear gate's stack, the bias block's `off` net went 145 mV below vss.
 
+## Own devices under 1.95 V
+
+At ff_hot the stress bench read 1.992, 1.992 and 1.999 V on our own devices (run of 2026-12-25), 30 of them over 1.95 V and 106 over 1.93 V. Two causes were at work. Stack nodes floated at a rail when an input that changes once in 64 cycles moved while the other device of the stack was off, and fast internal edges coupled through the gate-drain overlap of small drivers onto lightly loaded nodes.
+
+The test sampler's reference, inner and outer gates now take the pull-up of their clock pfet from a driven select node (`sel`, `samp`) instead of a series pfet, so those stack nodes no longer exist. The readout gate is a two-input NOR of `sel` and `read_delay`, with `sel` at the vdd end moving only while `read_delay` holds the output-end pfet on. In the clock generator the test gates keep `hold_node`, which toggles every cycle, at the output end and the select at vss with its half-size dummy. The dummies' drivers (`tclr_b`, `tsel_b`) stay within 32 mV of the rails at ff_cold_high_vdd.
+
+With that rework alone the stress bench read 1.9431, 1.9454 and 1.9431 V at ff_hot and 1.9518 V at the ff_cold_high_vdd crossing (2026-12-26). The lead of `trk_e` over `trk` read 176.6 to 179.4 ps at ff_hot, 162.6 ps at ff_cold_high_vdd and 281.3 and 281.7 ps at ss_cold and ss_hot, so the delay path was left alone wherever possible.
+
+We then changed one group at a time in copies of the ff_cold_high_vdd run folder, cut at 340 ns so that they hold the `tclear` and `tsamp` cycles, and read the worst own pair and the worst nodes (2026-12-26). Each step below adds to the one before unless it says otherwise.
+
+| Try | Change | Read |
+|---|---|---|
+| 1 | test gate pfets 1 um (from 0.5) | `clear_b` 53.0 mV under vss (61.8 before), but faster `tclear` and `tsamp` edges lifted the sampler's `sel_b` gate pair to 1.9532 V and `samp_delay` to 60.4 mV over vdd; not kept alone |
+| 2 | instead, a 1/0.5 um gate load on `clear_b` and `sample_b` | 56.9 and 54.7 mV, worst 1.9481 V |
+| 3 | both, the sampler's `sel_b` nfets 1 um, loads on `samp_in_b` and `samp_b` | `read_stack` 61.7 mV over vdd, 1.9504 V, from the 40 ps rise of `sel` |
+| 4 | a load on `clk_b`, `hold_node` pull-down 1 um | `clear_b` 36 mV, `clk_b` under 44 mV (55 before); `read_stack` 60.2 mV |
+| 5 | a 2/0.5 um load on `sel` | `read_stack` 49.7 mV; worst outside the core 1.9427 V, the core's tie gate 1.9480 V |
+| 6 | `tclear` and `tsamp` drivers 1/2 um (from 1.5/3) | 1.9421 V outside the core |
+| 7 | `trk` pull-up 7 um (from 10) | the core's tie gate 55.1 mV (1.9451 V), but the lead fell to 146.2 ps because `trk_b` lost load, and `track_late` reached 55.4 mV; not kept alone |
+| 8 | from 6, a load on `delay_1` and lighter `track_late` loads | `track_late` 59.8 mV under vss, 1.9498 V; not kept |
+| 9 | from 6, `trk` pull-up 7 um with a 3 um gate load on `trk_b` for the load it lost | lead 161.7 ps, core 1.9452 V, outside the core 1.9425 V |
+| 10 | the `track_late` stage 0.9/1.8 um with 1/1 um loads (from 0.75/1.5 and 0.8/1) | `track_late` 46.7 mV, lead 164.7 ps, outside the core 1.9412 V; kept |
+
+Try 10 passed the own rows at every corner, but `track_late` dipped 81.7 mV under vss at ss_cold, where the slow `delay_1` stage and the fall of `trk_b` (through the overlap of `xkp_late`) land on it together. On copies of the ss_cold run folder cut at 200 ns:
+
+| Try | Change | Read |
+|---|---|---|
+| 11 | the `track_late` stage 1.2/2.4 um with 2/1 um loads | dip 59.6 mV, but the lead 309.4 ps, over the 300 ps row; not kept |
+| 12 | `xkn_now` 0.6 um (from 1), so `trk_b` falls more slowly | dip 56.7 mV, lead 276.0 to 278.9 ps |
+| 13 | with 12, the `hold_node` keeper 1 um and heavier loads on the sampler's `clk_delay_b` | `clk_delay_b` under 53 mV, but `hold_node` 60.7 mV under vss through the keeper's own overlap, so the keeper stays at 0.5 um; at ff_cold_high_vdd 1.9448 V |
+
+Kept: try 10 with `xkn_now` at 0.6 um and the heavier `clk_delay_b` loads.
+
+That circuit met every stress and clock row, and the function bench (0.956 mV at tt, 1.066 mV at ff_hot) and the pads bench at ff_hot (reference to sample 235.9 ps, readout to sample 260.6 ps, sample to readout 154.5 ps) still met theirs, but the sfdr bench at ss_cold read 69.78 dBc against 71.00 dBc before. On copies of that sfdr run folder (2026-12-26):
+
+| Copy | sfdr at ss_cold (dBc) |
+|---|---|
+| as run | 69.78 |
+| generator and sampler as on main before this work | 71.00 |
+| generator as before, sampler as now | 70.97 |
+| `xkn_now` 1 um | 69.86 |
+| `xkn_now` 1 um, `trk` pull-up 10 um without the load on `trk_b` | 70.23 |
+| the same without the estimated wiring on `trk_e`, `trk` and `hold` | 70.40 |
+| the same with the `hold_node` pull-down at 1.5 um and no load on `clk_b` | 70.23 |
+| the same with the clock input inverter at 0.75/1.5 um, the track NOR's clock pfet at 6 um and the hold NOR's at 2.5 um | 70.71 |
+| the same with the delay stage and `trk_b` nfets as before (the lead path) | 70.30 |
+| `trk` pull-up 10 um alone, and the track NOR's clock pfet at 4.5 um | 70.24 |
+
+The record at ss_cold loses where the track phase starts later: a slower rise of `trk` cost 0.37 dB and the smaller clock input inverter and track NOR pfet about 0.5 dB, while the wiring estimate costs 0.17 dB. The input inverter and the NOR pfets at their earlier sizes took the stress figure at ff_cold_high_vdd to 1.9545 V (`hold_stack` 61.9 mV and `delay_1` 60.8 mV over vdd), so they stay small. The `trk` pull-up went back to 10 um, which costs the core's tie gate 3 mV (1.9477 V at ff_cold_high_vdd on a copy cut at 340 ns).
+
+The stress bench on the kept circuit, with the `trk` pull-up at 10 um (one run per corner, 2026-12-26):
+
+| Corner | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Forward bias (mV) | `trk_e` lead (ps) | `trk` fall to `hold` rise (ps) | `hold` fall to `trk` rise (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8571 | 1.8571 | 1.8571 | 58.5 | 214.5 to 217.2 | 350.0 | 353.2 |
+| ss_cold | 1.7733 | 1.7733 | 1.8254 | 63.3 | 277.4 to 281.2 | 461.2 | 467.0 |
+| ss_hot | 1.7635 | 1.7635 | 1.7838 | 57.2 | 278.3 to 281.1 | 436.0 | 452.0 |
+| ss_hot_rc_low | 1.7633 | 1.7633 | 1.7633 | 57.5 | 277.8 to 280.4 | 434.4 | 451.0 |
+| ff_hot | 1.9432 | 1.9432 | 1.9432 | 53.9 | 177.9 to 180.6 | 285.1 | 287.8 |
+| ff_cold_high_vdd | 1.9477 | 1.9477 | 1.9477 | 57.8 | 164.7 to 166.8 | 280.9 | 277.3 |
+
+With it the sfdr bench read 70.11 dBc at ss_cold, the function bench 0.952 mV at tt and 1.068 mV at ff_hot, and the pads bench at ff_hot met its rows (reference to sample 236.0 ps, readout to sample 260.8 ps, sample to readout 154.5 ps, pads 0.842 to 1.080 V, settling 0.034 mV).
+
+The worst own figure at every fast corner and the forward bias at every corner now come from the bootstrap switch in the core. Its tie gate, which a 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start, reads 57.7 mV over vdd at ff_cold_high_vdd and 63.3 mV at ss_cold, and `pgate`, pulled up through a 1 um pfet as `trk` falls, reads 53.9 to 58.5 mV and sets the forward bias at the other corners and at ff_cold_high_vdd. Outside the core the stack nodes read at most 47.1 mV past a rail at ff_cold_high_vdd (`read_stack` in the `tsamp` cycle) and 50.9 mV at ss_cold (`hold_stack`, ordinary cycles). At ss_cold several nodes of the generator and the sampler still pass a rail by 51 to 59 mV (`delay_1`, `track_late`, `trk_guard`, `hold_node`, `clear_b`, `sample_b`, `read_b`, `samp_delay`), because slow devices answer fast input edges late. The stress rows hold there by more than 120 mV.
+
+Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, but 1.9515 V at ss_cold_high_vdd, where the core's tie gate reaches 61.5 mV over vdd. That node is set inside the bootstrap switch (the 0.42 um pfet of its tie-gate inverter against the 2 um nfet's overlap), and is open.
+
 ## Test path
 
 - **Pad buffers biased a microsecond late.** With the output sink and the tails at L = 2 um, the 10 uA reference charged about 17 pF of gate on `vbn`, so the buffers came up about 1.3 us after test entry and the first decimated sample never reached the pads. The function bench showed the pads near 0 V until 800 ns. Fix: the mirror on `vbn` uses L = 0.5 um, which leaves about 1 pF of gate load.
@@ -175,3 +242,32 @@ The clean-clone run of 2026-12-25 took 32.6 minutes and 221 CPU minutes on 8 cor
 - **Pads bench at the default tolerance (not kept).** At reltol 1e-3 the pads bench at ss_hot ran in about half the time with the same settling (0.167 mV), but the droop read 0.759 against 0.150 mV over 640 ns. The droop is tens of microvolts in a window, so the bench keeps 1e-4.
 - **Kept.** The function, startup and power benches run at the default tolerance, which moved their figures by at most 14 uV (function 1.175 against 1.161 mV at ss_cold, startup cycles unchanged at tt and ss_cold, power 0.6309 against 0.6303 mW). The function bench took 57 % of its time at tt. The startup bench stops after 12 cycles of the late copy, enough to fit its settled gain over the last 6, and took 47 % of its time at tt. The power average spans 20 cycles instead of 50, which moved it by 0.3 uW, and that run took 49 s at the default tolerance against 80 s at 1e-4. The pads bench stops at 1350 ns, 4 ns after the last clear it reads.
 - **Droop block as long as the transistor record.** With the clock running through the whole hold, the model's droop block took 7.5 minutes at tt in the clean-clone run of 2026-12-25, longer than the record beside it, and the model command took 10 minutes at three corners. Fix: the clock stops high from two cycles after the sample until two cycles before the next clear. On a copy of that run's block the fit's coefficients moved by at most 0.02 %, the droop over 640 ns read 0.151 against 0.149 mV, and the block ran in 39 s alone.
+
+## Park reference and the pads from power-up
+
+The pads used to be parked at `vcm`, so their 20 pF pulled `vcm` down at power-up and a tester pin on a pad in normal mode would have moved the core's common mode. They are now parked at `vpark`, a second divider in `vcm_ref`. Each try below names its run, all of 2026-12-26.
+
+- **Park divider power.** A DC operating point of `vcm_ref` alone read 16.3 uW at tt and 19.92 uW at ff_hot with eighteen units of the common-mode divider's resistor in each leg, inside the 20 uW budget by 0.1 uW. With twenty units it reads 14.68 (tt), 11.97 (ss_cold), 11.37 (ss_hot), 17.93 (ff_hot) and 15.15 uW (ss_hot_rc_low), with `vpark` equal to `vcm` at each corner. Kept.
+- **`vcm` after power-up.** The start-up bench reads `vcm` against half the supply at the end of the second track phase and at its last read, 240 ns into the run. At ss_cold, with the pads parked at `vcm`, it read -61.8 and -59.0 mV at two cycles (the early and late copies) and still -61.0 and -59.0 mV at the end. With `vpark` it reads -5.9 and -26.2 mV at two cycles, where the ties' first charge is still recovering in the late copy, and -1.9 and -2.2 mV at the end.
+- **Start-up criterion referred to the input.** Dividing the held error by the fitted gain (0.725 at ss_cold) moved the early copy from 1 to 2 cycles at ss_cold, on the circuit with the pads on `vcm` and on the one with `vpark` alike. The late copy read 3 cycles either way, so the row's figure stayed at 3. The `x` common-mode error after two cycles read 8.42 mV with the pads on `vcm` and 7.28 mV with `vpark`.
+- **Pads not near vss after power-up.** With test mode entered 17 ns after a 20 ns supply ramp, the pads already sat at 0.577 V (tt) and 0.510 V (ss_cold) at entry. On a copy of the tt run, cut at 45 ns, the drive gate `d2` lagged the supply by up to 0.8 V, because the 1 um disable pfet on it turns on only once `on` has settled low near 12 ns and must then charge the Miller capacitor and the drive's gate. The lvt drive pfet conducts meanwhile. A 4 um disable pfet left the pads at 0.321 V, an lvt one of 1 um at 0.572 V and of 4 um at 0.300 V, and a 100 ns ramp with the present device at 0.489 V. No size of that device keeps the pads near vss through a fast ramp, and a slow ramp parks them at `vpark` anyway, so the pads sit at vss only after a long power-down. The bench therefore holds each pad at vss through a 50 ohm tester pin until 1 ns before entry. The circuit was not changed.
+- **First sample from pads at vss under the pad band at ss_cold and ss_hot.** With the pads held at vss until entry, the pads bench reads a lowest pad of 0.7404 V at tt and 0.6872 V at ss_cold, where the parked entry read 0.781 V (main's bench at tt) and 0.726 V (ss_cold, CI run of 2026-12-25). Settling is met (0.047 and 0.013 mV). The first sample's pads sit 38 mV under `vcm` in common mode at ss_cold, while their difference is within 2 % of the second sample's, and the second sample is unchanged. We cut a copy of the ss_cold run at 610 ns and read the pads 500 ns after the first sample (`padp` / `padn`):
+
+  | Copy of the pads run, ss_cold | `padp` (V) | `padn` (V) | common mode (V) |
+  |---|---|---|---|
+  | as run, pads from vss | 0.947 | 0.687 | 0.817 |
+  | guard inputs of the test sampler held at those pad levels by ideal sources | 0.978 | 0.720 | 0.849 |
+  | both buffers fed from a copy of their plate | 0.976 | 0.697 | 0.837 |
+  | pins holding the pads at 0.855 V (`vcm`) until entry | 0.990 | 0.733 | 0.862 |
+
+  A copy cut at 112 ns, with `vcm` saved, found the larger part. Outside the reference phases the middle node of each reference T-switch follows its pad, so with the pads near vss it sits near vss. Each time the outer reference devices close, at the clear and again a few nanoseconds before the sampling instant, both middle nodes are charged from `vcm`, which then dips by 22 to 25 mV and recovers through the divider's 2.5 kohm. At the sampling instant (100.08 ns) `vcm` read 0.827 V with the pads from vss and 0.859 V with the pins at `vcm`, and the plates were sampled 29 mV low in common mode accordingly. The plates then lose another 8 to 11 mV between 300 and 400 ns, as the pads come within 0.3 V of them and the buffers' input stages leave their unbalanced state. The buffers are enabled about 50 ns before the sample, sink the pads back to vss until about 130 ns, and then slew up at about 3.5 V/us. Two tries on `vcm_ref` in the same copy, read at 600 ns:
+  1. Decoupling capacitor doubled (44 by 44 um): `vcm` 0.822 V at the sampling instant and pads at 0.943 and 0.683 V, worse. Not kept.
+  2. Divider resistance halved (two units in parallel a leg, 0.32 mW more at tt): `vcm` 0.840 V at the sampling instant and pads at 0.959 and 0.700 V, still on the band's edge. Not kept.
+
+  Open: the fix belongs where the middle nodes are charged, in the test sampler (for example by keeping them at `vcm` until the pads are in the band), or in a later first sample after entry. The pad band row misses at ss_cold (0.687 V) and ss_hot (0.688 V) until then.
+- **Droop of the first sample.** From pads at vss the droop over 640 ns reads 0.042 mV at tt, 0.061 mV at ss_cold, 0.147 mV at ff_hot and 0.146 and 0.151 mV at ss_hot and ss_hot_rc_low, where the parked entry read 0.184, 0.060 and 0.089 mV at tt, ss_cold and ff_hot. At tt the buffers' pfet pairs conduct fully while the pads slew up, so their fold nodes are charged before the droop window, where after a parked entry they still charged through subthreshold current. The parked entry's larger droop at tt is no longer in the pads bench. At ff_hot the droop rose instead, which we have not traced. The model's droop block still enters from bias-off with the plates at the pad level (0.151 mV at tt).
+- **Pads bench run time.** The pads bench ran for 423 s at tt from the parked operating point and 415 s from power-up with the pins (`signoff sim`, one corner, beside other runs on the machine), so the 20 ns added in front cost little. From the parked operating point it took 444 s at ss_cold and 407 s at ff_hot. On copies of the tt run, run by ngspice directly:
+  1. Maximum step 200 ps instead of 100 ps: 354 s against 406 s for ngspice in the unchanged run, with every figure as before to the printed digit (settling 0.047 mV, droop 0.0419 mV over 640 ns, band 0.7404 to 1.0352 V, gaps 302.9, 227.4 and 196.4 ps, `vpark` error 0.009 against 0.005 mV, both noise in the average). At ss_cold through `signoff sim` it took 382 s against 399 s, with the lowest pad at 0.68720 against 0.68718 V and the gaps within 0.1 ps. Kept.
+  2. Maximum step 400 ps: 348 s, with the band's ends moved by 0.03 mV and one gap by 0.1 ps. Not kept, because it gained only 2 % more.
+
+  Every saved vector is read by a measurement, so none was dropped. The bench's steps are set by the clock edges of its 137 cycles, so the step limit only thins the quiet parts of each cycle. With the 200 ps step the five corners took 379 (tt), 382 (ss_cold), 410 (ss_hot), 348 (ff_hot) and 345 s (ss_hot_rc_low), 31 minutes in all, and 10 to 14 % less than the parked bench at the three corners run both ways.
