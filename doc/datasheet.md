@@ -93,7 +93,7 @@ The drawn core passes DRC with no violation and LVS with 52 devices and 10 ports
 
 The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions. The rows on our own devices miss at ff_hot by up to 49 mV, on the test sampler's reference-gate stack node and its reference pfet, and every corner shows up to 112 mV of junction forward bias where fast switching nodes overshoot a rail at 50 ps edges. Each of these rows stands in `signoff/pending` with its reason, and the attempts made are recorded in `doc/failures.md`. The figures in the status column are the worst of the run.
 
-The model misses one row. In model bench runs at one corner each (2026-12-26, after the CI run above), its 128-point record agrees with the transistors within 0.27 dB at ss_cold, 0.74 dB at ss_hot, 0.15 dB at ff_hot and 0.44 dB at ss_hot_rc_low, and reads 4.90 dB high at tt. The bench also prints each harmonic of both records with the phase between them. At tt the model's HD2 agrees within 0.7 dB, but its HD3 reads -94.69 against -89.79 dBc and lies 2.03 rad away in phase. The transistors' HD3 there comes from the top plates' common-mode ripple, which each track phase inherits from the hold before it and from vcm and which modulates the early switch, and from the bottom plates' own third harmonic. The model carries neither fully yet. Its HD3 phase is also 1.69 rad off at ss_cold, 2.98 rad at ss_hot and 2.20 rad at ss_hot_rc_low, where the amplitudes agree. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The test-mode row is met at every corner (69.15 dBc at worst, ss_cold, in the same runs).
+The model misses one row. In model bench runs at one corner each (2026-12-26, on the circuits after the CI run above), its 128-point record agrees with the transistors within 0.09 dB at ss_cold, 1.89 dB at ss_hot, 0.32 dB at ff_hot and 1.96 dB at ss_hot_rc_low, and reads 5.25 dB high at tt. The bench also prints each harmonic of both records with the phase between them. At tt the model's HD2 agrees within 0.6 dB, but its HD3 reads -94.69 against -89.44 dBc and lies 2.01 rad away in phase. The transistors' HD3 there comes from the top plates' common-mode ripple, which each track phase inherits from the hold before it and from vcm and which modulates the early switch, and from the bottom plates' own third harmonic. The model carries neither fully yet. Its HD3 phase is also 1.67 rad off at ss_cold, 3.05 rad at ss_hot and 2.24 rad at ss_hot_rc_low, where the amplitudes agree. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The test-mode row is met at every corner in the same runs, with 61.15 dBc at worst (ss_cold).
 
 ### Sampled noise
 

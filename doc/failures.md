@@ -228,6 +228,18 @@ At ss_cold the top plates sit 42 mV under vcm, because the ties cannot restore t
 
 The CPU time is that of the whole `signoff sim` command, which took 435 s at tt and 495 s at ss_cold before these changes. At the slow corners the amplitudes agree while the phase does not, so the staircase's common-mode term there is also not the transistors' mechanism.
 
+With the park reference, the clock generator and the test sampler as they stand after the merge of 2026-12-26, the same bench read (one run a corner, same day):
+
+| Corner | Transistors (dBc) | Model (dBc) | Agreement (dB) | HD3 phase error (rad) | Test-mode SFDR (dBc) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 89.44 | 94.69 | 5.25 | -2.01 | 71.83 | 594 |
+| ss_cold | 70.10 | 70.19 | 0.09 | -1.67 | 61.15 | 544 |
+| ss_hot | 78.08 | 79.97 | 1.89 | 3.05 | 69.07 | 503 |
+| ff_hot | 90.71 | 91.02 | 0.32 | -1.01 | 89.59 | 553 |
+| ss_hot_rc_low | 80.20 | 82.16 | 1.96 | 2.24 | 78.83 | 502 |
+
+ss_hot and ss_hot_rc_low now agree with little margin, and the test-mode record at ss_cold reads 61.15 dBc, where it read 69.15 dBc on the same model before the merge.
+
 Also not kept: vcm's own value at the window start fitted as the top plates' is (HD3 -94.37 dBc at tt, model alone), a ramp block (36 normal cycles, the input ramping through each track phase, tt), which predicts 184 uV of ripple at -2.62 rad at the instant, and a fit against the squared level at ten delays from the ramp block, which was ill-conditioned.
 
 Open at tt: the top plates' common-mode ripple at the instant, which a staircase with the level held or ramped through the track phase does not reproduce, and the bottom plates' HD3. 80 ps before the instant the model's input terminals carry 5.5 uV of HD3 and its bottom plates 5.9 uV, where the transistors' carry 10.0 and 18.2 uV, all in phase. At that point the transistors' sampling edge has begun (1 ns earlier their inputs read 6.7 uV, near the charge block's 5.4 uV). The next steps are a common-mode model that holds at ss_cold as well as at tt (the ties' large-signal current against the top plates' offset from vcm, and vcm's own capacitance), and a copy of the record with the early switch's gate driven from a separate ideal edge, to find what the falling `trk_e` adds to the bottom plates' HD3.
