@@ -114,6 +114,19 @@ The worst own figure at every fast corner and the forward bias at every corner n
 
 Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, but 1.9515 V at ss_cold_high_vdd, where the core's tie gate reaches 61.5 mV over vdd. That node is set inside the bootstrap switch (the 0.42 um pfet of its tie-gate inverter against the 2 um nfet's overlap), and is open.
 
+- **Test-mode SFDR lost with the slower generator (open).** After the changes above the model bench at ss_cold read a test-mode SFDR of 61.15 dBc, against 69.30 dBc with the generator and the test sampler as they were before (model bench, ss_cold, 2026-12-26, one run each on copies of the project). The record's SFDR went from 70.95 to 70.10 dBc in the same runs. One block restored at a time:
+
+  | Copy, model bench at ss_cold | Test-mode SFDR (dBc) | Record SFDR (dBc) |
+  |---|---|---|
+  | both blocks as now | 61.15 | 70.10 |
+  | the test sampler as before, the generator as now | 61.59 | 70.10 |
+  | the generator as before, the test sampler as now | 68.39 | 70.99 |
+  | `tclear` and `tsamp` drivers back at 1.5/3 um | 61.53 | 70.10 |
+  | the hold NOR's clock devices back at 1.5 um (nfet) and 2.5 um (pfet) | 66.35 | 70.52 |
+  | the hold NOR's clock nfet alone back at 1.5 um | 60.70 | 70.12 |
+
+  The faster start of hold from the 2.5 um clock pfet gives back 5.2 dB of it, but with it the stress bench read 1.9485 V at ff_hot and 1.9523 V at ff_cold_high_vdd, over the 1.95 V row at that crossing, so the generator stays as it is. The test-mode row (at least 60 dBc) is met with 1.15 dB in hand at ss_cold. The rest of the loss lies in the other changes of the generator and was not traced further.
+
 ## Test path
 
 - **Pad buffers biased a microsecond late.** With the output sink and the tails at L = 2 um, the 10 uA reference charged about 17 pF of gate on `vbn`, so the buffers came up about 1.3 us after test entry and the first decimated sample never reached the pads. The function bench showed the pads near 0 V until 800 ns. Fix: the mirror on `vbn` uses L = 0.5 um, which leaves about 1 pF of gate load.
