@@ -23,10 +23,27 @@ xref_nb ref sel_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=
 xref_p ref clk sel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefb_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefb_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xreflb_n ref_late_b ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ also drives the vcm dummies
-xreflb_p ref_late_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xreflb_n ref_late_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ also drives the vcm dummies
+xreflb_p ref_late_b window vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefl_n ref_late ref_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrefl_p ref_late ref_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* REFERENCE WINDOW
+* The outer reference devices close with clear, which park also asserts, and
+* open only after the sample has been taken. The middle nodes therefore take
+* their charge from vcm a whole cycle before the sampling instant, which
+* matters when the pads start from vss. release is high once the clock has
+* risen with samp still high, after the reference gate has fallen.
+xrel_na release clk_delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrel_nb release samp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrel_p release clk_delay_b samp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source on the driven samp node, no stack
+xwin_na window release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwin_nb window window_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwin_pa window_stack release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ turns off first, so the stack node never floats at vdd
+xwin_pb window window_b window_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xwinb_na window_b clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwinb_nb window_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwinb_p window_b window clear_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source on the driven clear_b node, no stack
 
 * SAMPLE GATES
 * Closing waits a loaded stage after tsamp rises, behind the readout switch.
@@ -114,12 +131,12 @@ cbottomn sn vss 7f
 * REFERENCE T-SWITCHES
 * Both ends sit at vcm, so nfet_01v8_lvt alone conducts at every corner and
 * its channel charge does not depend on the signal. A half-size dummy on t
-* takes that charge back. While the switch is off its middle node follows the
-* pad, so the device on t sees only the buffer's offset. The held plates sit
-* on the shared middle diffusions to halve their junction leakage. The outer
-* devices close a few nanoseconds before the sampling instant, and the charge
-* that they draw from vcm would lift the pads' common mode, so half-size
-* dummies on vcm return it.
+* takes that charge back. From the sample to the next clear its middle node
+* follows the pad, so the device on t sees only the buffer's offset. The held
+* plates sit on the shared middle diffusions to halve their junction leakage.
+* The outer devices switch at the clear and after the sample, and half-size
+* dummies on vcm return their channel charge, which would otherwise move the
+* pads' common mode.
 xrp1 tp ref midrp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 pd=0.58 as=3.48 ps=13.16
 xrpd tp ref_b tp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
 xrp2 midrp ref_late vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ settles t by the sampling instant at ss_cold
