@@ -199,6 +199,42 @@ The pads used to be parked at `vcm`, so their 20 pF pulled `vcm` down at power-u
   2. Divider resistance halved (two units in parallel a leg, 0.32 mW more at tt): `vcm` 0.840 V at the sampling instant and pads at 0.959 and 0.700 V, still on the band's edge. Not kept.
 
   Open: the fix belongs where the middle nodes are charged, in the test sampler (for example by keeping them at `vcm` until the pads are in the band), or in a later first sample after entry. The pad band row misses at ss_cold (0.687 V) and ss_hot (0.688 V) until then.
+- **Middle nodes of the reference T-switches charged a cycle ahead.** We confirmed the mechanism of the previous entry on copies of the ss_cold pads run of this netlist, cut at 610 ns. Each row reads `vcm` as the reference gate falls at the first sample and both pads 500 ns after it. The full bench on the unchanged netlist read a lowest pad of 0.6854 V and a droop of 0.237 mV at ss_cold.
+
+  | Copy of the pads run, ss_cold | `vcm` at the sampling instant (V) | `padp` (V) | `padn` (V) |
+  |---|---|---|---|
+  | as run | 0.8212 | 0.9415 | 0.6826 |
+  | both middle nodes driven from a copy of `vcm` by ideal sources, guard devices removed | 0.8516 | 0.9684 | 0.7109 |
+  | guard devices removed, so the middle nodes stay at `vcm` after the first clear | 0.8498 | 0.9690 | 0.7128 |
+  | outer devices closed from the clear to the sample (the fix below) | 0.8491 | 0.9684 | 0.7122 |
+
+  The draw at the clear alone costs little, because `vcm` recovers over the 15 ns before the sampling instant. The draw a few nanoseconds before the sample sets the error. Fix: a set-reset latch (`window`) in the test sampler drives the outer reference devices, their `vcm` dummies and the guard in place of the reference gate. `clear` sets it, and `clear` is also high in normal mode. `release`, high while the clock is high and `samp` has not yet fallen, resets it once the reference gate has fallen at the sampling instant. The middle nodes therefore sit at `vcm` from normal mode or the clear until the sample, and follow the pads from the sample to the next clear as before. At ss_cold `release` is high for 427 ps, `window` falls 57 ps after it rises, and `ref_late` falls 472 ps after `ref` (283 ps before).
+
+  The first latch had a two-pfet stack on `window`. The stress bench at ff_hot (2026-12-26) kept our own devices under 1.95 V (1.9462 V gate-source on the stack's output-end pfet) but raised the own rail excursion to 87.2 mV, where a copy of the same run with the unchanged sampler read 50.0 mV on the core. `window_b` went 87.2 mV under vss as `window` fell, and the stack node 53.8 mV over vdd as `release` rose. We read each latch node's largest excursion past a rail on copies of that run cut at 335 ns, one change at a time:
+
+  | Copy of the stress run, ff_hot | `window` over vdd (mV) | `window_b` under vss (mV) | `release_b` over vdd (mV) |
+  |---|---|---|---|
+  | no stack: the 2 um pull-up of `window` takes its source from a new inverter `release_b` | 31.0 | 129.4 | 38.7 |
+  | the same, with `window_b`'s 1 um pull-down at 0.42 um and a 2/0.5 um nfet load on `window_b` | 33.3 | 174.3 | 40.3 |
+  | no stack, with a 1/0.5 um nfet load on `window` and a 2/0.5 um pfet load on `window_b` | 22.2 | 83.7 | 30.1 |
+  | the same loads at twice the size | 17.7 | 60.6 | 30.5 |
+  | 1/0.5 and 2/0.5 um loads, pull-up of `window` at 0.42 um | 20.9 | 41.2 | 49.4 |
+  | the same without the load on `window` | 31.3 | 50.4 | 57.7 |
+  | 1/0.5 and 2/0.5 um loads, 0.42 um pull-up, a 1/0.5 um nfet load on `release_b` | 16.4 | 38.0 | 38.0 |
+
+  While the pull-up of `window` conducts, its gate-channel capacitance couples the fall of `window` and of its source onto `window_b`, so it is the size of that device that sets the dip. An nfet load on a node that sits at vss holds little charge, which is why the second row was worse. We kept the last row. It sets `window` more slowly, which costs nothing because the set comes a cycle before the sample. With it the stress bench at ff_hot reads 1.9398 V gate-source, 1.9399 V gate-drain and 1.9398 V drain-source on our own devices and an own rail excursion of 49.8 mV, all on the core and the clock generator, where the unchanged sampler read 1.9400 V and 50.0 mV.
+
+  With the first latch the pads bench read a lowest pad of 0.7144 V at ss_cold, 0.7147 V at ss_hot and 0.8280 V at ff_hot, with droops of 0.213, 0.186 and 0.152 mV, and the function bench read 0.956 mV at tt and 0.855 mV at ss_cold. With the kept latch (`signoff sim`, 2026-12-26):
+
+  | Corner | lowest pad (V) | highest pad (V) | droop over 640 ns (mV) | settling (mV) | reference to sample (ps) | readout to sample (ps) | sample to readout (ps) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 0.7690 | 1.0313 | 0.042 | 0.055 | 306.3 | 345.1 | 217.2 |
+  | ss_cold | 0.7146 | 0.9863 | 0.213 | 0.011 | 396.2 | 467.2 | 309.0 |
+  | ss_hot | 0.7149 | 0.9912 | 0.186 | 0.050 | 425.3 | 412.6 | 268.8 |
+  | ff_hot | 0.8281 | 1.0754 | 0.152 | 0.052 | 259.2 | 265.9 | 154.1 |
+  | ss_hot_rc_low | 0.7378 | 0.9791 | 0.102 | 0.053 | 425.4 | 413.4 | 269.4 |
+
+  The reference-to-sample gap grew by about 40 ps at ss_cold, because `clk_delay_b` now also drives `release`. The pads bench took 440 to 501 s a corner on a loaded machine, where the unchanged netlist took 477 s at ss_cold beside the same load, so the latch adds no measurable run time. The function bench reads 0.956 mV at tt and 0.855 mV at ss_cold, with the pads' part at 0.452 and 0.773 mV.
 - **Droop of the first sample.** From pads at vss the droop over 640 ns reads 0.042 mV at tt, 0.061 mV at ss_cold, 0.147 mV at ff_hot and 0.146 and 0.151 mV at ss_hot and ss_hot_rc_low, where the parked entry read 0.184, 0.060 and 0.089 mV at tt, ss_cold and ff_hot. At tt the buffers' pfet pairs conduct fully while the pads slew up, so their fold nodes are charged before the droop window, where after a parked entry they still charged through subthreshold current. The parked entry's larger droop at tt is no longer in the pads bench. At ff_hot the droop rose instead, which we have not traced. The model's droop block still enters from bias-off with the plates at the pad level (0.151 mV at tt).
 - **Pads bench run time.** The pads bench ran for 423 s at tt from the parked operating point and 415 s from power-up with the pins (`signoff sim`, one corner, beside other runs on the machine), so the 20 ns added in front cost little. From the parked operating point it took 444 s at ss_cold and 407 s at ff_hot. On copies of the tt run, run by ngspice directly:
   1. Maximum step 200 ps instead of 100 ps: 354 s against 406 s for ngspice in the unchanged run, with every figure as before to the printed digit (settling 0.047 mV, droop 0.0419 mV over 640 ns, band 0.7404 to 1.0352 V, gaps 302.9, 227.4 and 196.4 ps, `vpark` error 0.009 against 0.005 mV, both noise in the average). At ss_cold through `signoff sim` it took 382 s against 399 s, with the lowest pad at 0.68720 against 0.68718 V and the gaps within 0.1 ps. Kept.
