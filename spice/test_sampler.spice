@@ -15,9 +15,10 @@ xsel_cn vss sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.5
 * REFERENCE GATES
 * At ff_hot tsamp falls only about 110 ps before trk_e starts to reset x, so
 * the reference gate falls one stage after the rising clock itself. That edge
-* is the sampling instant. The vcm side and the guard follow. The select
-* changes while the clock pfet is off, so that pfet takes its source from the
-* driven sel node rather than from a series pfet whose stack node would float.
+* is the sampling instant, and the window latch below opens the vcm side and
+* closes the guard after it. The select changes while the clock pfet is off,
+* so that pfet takes its source from the driven sel node rather than from a
+* series pfet whose stack node would float.
 xref_na ref clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xref_nb ref sel_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xref_p ref clk sel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
