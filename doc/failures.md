@@ -222,7 +222,7 @@ The pads used to be parked at `vcm`, so their 20 pF pulled `vcm` down at power-u
   | the same without the load on `window` | 31.3 | 50.4 | 57.7 |
   | 1/0.5 and 2/0.5 um loads, 0.42 um pull-up, a 1/0.5 um nfet load on `release_b` | 16.4 | 38.0 | 38.0 |
 
-  While the pull-up of `window` conducts, its gate-channel capacitance couples the fall of `window` and of its source onto `window_b`, so it is the size of that device that sets the dip. An nfet load on a node that sits at vss holds little charge, which is why the second row was worse. We kept the last row. It sets `window` more slowly, which costs nothing because the set comes a cycle before the sample. With it the stress bench at ff_hot reads 1.9398 V gate-source, 1.9399 V gate-drain and 1.9398 V drain-source on our own devices and an own rail excursion of 49.8 mV, all on the core and the clock generator, where the unchanged sampler read 1.9400 V and 50.0 mV.
+  While the pull-up of `window` conducts, its gate-channel capacitance couples the fall of `window` and of its source onto `window_b`, so it is the size of that device that sets the dip. An nfet load on a node that sits at vss holds little charge, which is why the second row was worse. We kept the last row. It sets `window` more slowly, which costs nothing because the set comes a cycle before the sample. With it the stress bench at ff_hot reads 1.9398 V gate-source, 1.9399 V gate-drain and 1.9398 V drain-source on our own devices and an own rail excursion of 49.8 mV, all on the core and the clock generator, where the unchanged sampler read 1.9400 V and 50.0 mV. At the other corners the largest own figure is 1.8562 V (tt), 1.8156 V (ss_cold), 1.7757 V (ss_hot) and 1.7627 V (ss_hot_rc_low), each on the core.
 
   With the first latch the pads bench read a lowest pad of 0.7144 V at ss_cold, 0.7147 V at ss_hot and 0.8280 V at ff_hot, with droops of 0.213, 0.186 and 0.152 mV, and the function bench read 0.956 mV at tt and 0.855 mV at ss_cold. With the kept latch (`signoff sim`, 2026-12-26):
 
