@@ -234,7 +234,7 @@ The pads used to be parked at `vcm`, so their 20 pF pulled `vcm` down at power-u
   | ff_hot | 0.8281 | 1.0754 | 0.152 | 0.052 | 259.2 | 265.9 | 154.1 |
   | ss_hot_rc_low | 0.7378 | 0.9791 | 0.102 | 0.053 | 425.4 | 413.4 | 269.4 |
 
-  The reference-to-sample gap grew by about 40 ps at ss_cold, because `clk_delay_b` now also drives `release`. The pads bench took 440 to 501 s a corner on a loaded machine, where the unchanged netlist took 477 s at ss_cold beside the same load, so the latch adds no measurable run time. The function bench reads 0.956 mV at tt and 0.855 mV at ss_cold, with the pads' part at 0.452 and 0.773 mV.
+  The reference-to-sample gap grew by about 40 ps at ss_cold, because `clk_delay_b` now also drives `release`. The pads bench took 440 to 501 s a corner on a loaded machine, where the unchanged netlist took 477 s at ss_cold beside the same load, so the latch adds no measurable run time. The function bench reads 0.956 mV at tt and 0.855 mV at ss_cold, with the pads' part at 0.452 and 0.773 mV. In normal mode the latch holds the outer devices closed with the middle nodes at `vcm`, so the sfdr bench was run as well: 69.79 dBc at ss_cold against 69.81 dBc on a copy of the same run with the unchanged sampler, and 89.03 dBc at tt.
 - **Droop of the first sample.** From pads at vss the droop over 640 ns reads 0.042 mV at tt, 0.061 mV at ss_cold, 0.147 mV at ff_hot and 0.146 and 0.151 mV at ss_hot and ss_hot_rc_low, where the parked entry read 0.184, 0.060 and 0.089 mV at tt, ss_cold and ff_hot. At tt the buffers' pfet pairs conduct fully while the pads slew up, so their fold nodes are charged before the droop window, where after a parked entry they still charged through subthreshold current. The parked entry's larger droop at tt is no longer in the pads bench. At ff_hot the droop rose instead, which we have not traced. The model's droop block still enters from bias-off with the plates at the pad level (0.151 mV at tt).
 - **Pads bench run time.** The pads bench ran for 423 s at tt from the parked operating point and 415 s from power-up with the pins (`signoff sim`, one corner, beside other runs on the machine), so the 20 ns added in front cost little. From the parked operating point it took 444 s at ss_cold and 407 s at ff_hot. On copies of the tt run, run by ngspice directly:
   1. Maximum step 200 ps instead of 100 ps: 354 s against 406 s for ngspice in the unchanged run, with every figure as before to the printed digit (settling 0.047 mV, droop 0.0419 mV over 640 ns, band 0.7404 to 1.0352 V, gaps 302.9, 227.4 and 196.4 ps, `vpark` error 0.009 against 0.005 mV, both noise in the average). At ss_cold through `signoff sim` it took 382 s against 399 s, with the lowest pad at 0.68720 against 0.68718 V and the gaps within 0.1 ps. Kept.
