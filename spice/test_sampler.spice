@@ -15,18 +15,40 @@ xsel_cn vss sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.5
 * REFERENCE GATES
 * At ff_hot tsamp falls only about 110 ps before trk_e starts to reset x, so
 * the reference gate falls one stage after the rising clock itself. That edge
-* is the sampling instant. The vcm side and the guard follow. The select
-* changes while the clock pfet is off, so that pfet takes its source from the
-* driven sel node rather than from a series pfet whose stack node would float.
+* is the sampling instant, and the window latch below opens the vcm side and
+* closes the guard after it. The select changes while the clock pfet is off,
+* so that pfet takes its source from the driven sel node rather than from a
+* series pfet whose stack node would float.
 xref_na ref clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xref_nb ref sel_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xref_p ref clk sel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefb_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefb_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xreflb_n ref_late_b ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ also drives the vcm dummies
-xreflb_p ref_late_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xreflb_n ref_late_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ also drives the vcm dummies
+xreflb_p ref_late_b window vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefl_n ref_late ref_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrefl_p ref_late ref_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* REFERENCE WINDOW
+* The outer reference devices close with clear, which park also asserts, and
+* open only after the sample has been taken. The middle nodes therefore take
+* their charge from vcm a whole cycle before the sampling instant, which
+* matters when the pads start from vss. release is high once the clock has
+* risen with samp still high, after the reference gate has fallen.
+xrel_na release clk_delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrel_nb release samp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrel_p release clk_delay_b samp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source on the driven samp node, no stack
+xrelb_n release_b release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrelb_p release_b release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xrelb_cn vss release_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the kick of the rise of release
+xwin_na window release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwin_nb window window_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwin_p window window_b release_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, since its channel couples the fall of window onto window_b
+xwin_cn vss window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ slows the fall of window
+xwinb_na window_b clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwinb_nb window_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwinb_p window_b window clear_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source on the driven clear_b node, no stack
+xwinb_cp vdd window_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds window_b near vss as window falls
 
 * SAMPLE GATES
 * Closing waits a loaded stage after tsamp rises, behind the readout switch.
@@ -114,12 +136,12 @@ cbottomn sn vss 7f
 * REFERENCE T-SWITCHES
 * Both ends sit at vcm, so nfet_01v8_lvt alone conducts at every corner and
 * its channel charge does not depend on the signal. A half-size dummy on t
-* takes that charge back. While the switch is off its middle node follows the
-* pad, so the device on t sees only the buffer's offset. The held plates sit
-* on the shared middle diffusions to halve their junction leakage. The outer
-* devices close a few nanoseconds before the sampling instant, and the charge
-* that they draw from vcm would lift the pads' common mode, so half-size
-* dummies on vcm return it.
+* takes that charge back. From the sample to the next clear its middle node
+* follows the pad, so the device on t sees only the buffer's offset. The held
+* plates sit on the shared middle diffusions to halve their junction leakage.
+* The outer devices switch at the clear and after the sample, and half-size
+* dummies on vcm return their channel charge, which would otherwise move the
+* pads' common mode.
 xrp1 tp ref midrp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 pd=0.58 as=3.48 ps=13.16
 xrpd tp ref_b tp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
 xrp2 midrp ref_late vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ settles t by the sampling instant at ss_cold
