@@ -38,10 +38,11 @@ $(SIGNOFF_RUNS): signoff-%: build/decimator.spice build/layout/th_core.gds
 # RESULTS TABLES
 # Rewrites the README's results and run-time tables and the datasheet's
 # results from the reports and run folders in build/signoff. RUN names the
-# run, for example RUN="the clean-clone CI run of 2026-12-26".
+# run, for example RUN="the clean-clone CI run of 2026-12-26", and
+# CPU_MINUTES, where given, the whole run's measured CPU time.
 results:
 	$(PYTHON) scripts/results_table.py --run "$(RUN)"
-	$(PYTHON) scripts/run_times.py --run "$(RUN)"
+	$(PYTHON) scripts/run_times.py --run "$(RUN)" $(if $(CPU_MINUTES),--cpu-minutes $(CPU_MINUTES))
 
 # CROSSINGS, OUTSIDE CI
 crossings: build/decimator.spice

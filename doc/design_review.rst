@@ -3,7 +3,7 @@ Design review record
 
 The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner with real loads. A second reading of the plan added five cases (C1 to C5). Each finding below has its failing case, its severity, the fix in the circuit or the reason for none, and the bench or run that covers it with its result now.
 
-Results are from the sign-off run of 2026-12-25 (``make test`` on a clean clone, the core extracted from its layout), unless a row names another run. "Not run yet" means that nothing in the project covers the case so far.
+Results in the sections up to "Earlier changes of the plan" are from the sign-off run of 2026-12-25 (``make test`` on a clean clone, the core extracted from its layout), unless a row names another run. The three newest sections give results from the clean-clone CI run of 2026-12-26, and where a row of an earlier section was changed by them it says so. "Not run yet" means that nothing in the project covers the case so far.
 
 Plan review
 -----------
@@ -250,12 +250,12 @@ The plan was changed to park the test capacitors at ``vcm`` in normal mode, to m
      - The first decimated sample after entry starts from a pad at vss, a step of up to 1.1 V, which a Miller buffer of 2 to 4 V/us cannot settle to 1 mV in 500 ns at ss_cold.
      - serious
      - The pads and the test capacitors are parked at ``vcm`` in normal mode, so the first step is a quarter volt at most.
-     - Fixed after the review: the pads and the test capacitors are parked at ``vcm`` in normal mode, and the pads bench, which measures the first sample after entry and the full-scale step to the second, reads 0.07 mV or less at every corner.
+     - Fixed after the review by parking the pads, then changed by Y1: the pads bench now enters test mode with the pads at vss and reads 0.055 mV or less at every corner (CI run of 2026-12-26), the buffers slewing from vss. Met.
    * - F4
      - Five corners and the model's record leave little of the 30 minutes.
      - minor
      - Watched: the whole run is timed in CI.
-     - 171 CPU minutes and 23.4 minutes of wall time for the whole sign-off run of 2026-12-25, with the model, the logic bench, the flow and the four faults (204 and 27.6 in the run before it); within the 30 minutes, over the 160 CPU minute budget, listed as ci_budget.
+     - 200.5 CPU minutes and 26.8 minutes of wall time for the clean-clone CI run of 2026-12-26 (171 and 23.4 on 2026-12-25); within the 30 minutes, over the 160 CPU minute budget, listed as ci_budget (X5).
 
 A second change parked the pads at ``vcm`` too, in place of the pull-down to vss. It was reviewed in the same way, with a small circuit of the divider, the parking devices and the pad loads simulated at four corners, and these cases were found. The parking devices read 31 to 60 kohm rather than the 100 kohm first written, and the comment in the pad buffer was corrected.
 
@@ -271,15 +271,165 @@ A second change parked the pads at ``vcm`` too, in place of the pull-down to vss
    * - P1
      - At power-up the pads' 20 pF, parked through 30 to 60 kohm, pull ``vcm`` about 0.1 V low for several microseconds, so single-ended outputs settle late.
      - minor
-     - Still open and listed (vcm_pad_loading). A separate high-value divider for the pads would remove it.
-     - Simulated in that review with ideal divider parts: 89 to 110 mV low at the end of a 1 us ramp, within 1 mV after 3.8 to 5.0 us. The start-up row reads the differential value and is met.
+     - Fixed by X3: the pads are parked at ``vpark``, a divider of their own.
+     - Start-up bench of the clean-clone CI run of 2026-12-26: common-mode error at most 15.86 mV, and ``vcm`` 2.2 to 3.4 mV under half the supply at the last read (start-up runs of 2026-12-26). Met.
    * - P2
      - A tester driving a pad in normal mode drags ``vcm`` by up to 0.26 V through the parking device.
      - minor
-     - Still open and listed (vcm_pad_loading). The pads are outputs, and the specification loads them with 20 pF only.
-     - Operating points from that review at four corners.
+     - Fixed by X3: a tester pin on a pad now drags only ``vpark``.
+     - ``vpark`` against ``vcm`` in the pads bench, 0.0095 mV at worst (CI run of 2026-12-26). Met.
    * - P3
      - On a fast supply collapse the charged pads forward-bias the output pfet's drain into the well.
      - minor
      - No fix. The stress rows cover power-up, not power-down.
      - Worked by hand, not simulated.
+
+Review after the third landing
+------------------------------
+
+The whole sign-off was run on a clean clone of the landed design with an empty home folder, and the stress bench's waveforms at ff_hot were scanned for every device of our own. Two tones that no bench runs (63 and 53 cycles in 128 at ss_cold, through the extracted core) read 71.13 and 74.62 dBc. Results now are from the clean-clone CI run of 2026-12-26 (``CI=true bash .ci/run`` at commit 3b04808) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - X1
+     - In the decimated cycle the test sampler's reference NOR saw ``sel_b`` rise after ``clk``. The stack node floated at vdd and took the channel charge of the pfet at the vdd end, 102 mV over vdd at ff_hot, so the output-end pfet saw 1.999 V.
+     - serious
+     - The test sampler's reference, inner and outer gates take the source of their clock pfet from a driven select node (``sel``, ``samp``), so no stack node floats. In every gate the input that toggles every cycle sits at the output end, and an input that changes once in 64 cycles sits at the rail end, moving while the other device conducts or beside a half-size dummy.
+     - Stress bench, own devices: 1.9432 V gate-source, gate-drain and drain-source at ff_hot, 1.7635 V or less at the slow corners. The worst own device is now in the core or the generator, none in the test sampler. Met.
+   * - X2
+     - 30 of our own devices exceeded 1.95 V at ff_hot and 106 exceeded 1.93 V. Large drivers with 50 ps edges coupled through their overlap onto lightly loaded nodes of the test sampler, the clock generator and the bias block.
+     - serious
+     - Internal drivers sized near a fanout of four, gate loads on fast lightly loaded nodes, slower ``tclear`` and ``tsamp`` drivers, and a damped clock input in the generator (doc/failures.md, "Own devices under 1.95 V").
+     - Own stress rows met at every CI corner (1.9432 V at worst, ff_hot). At the 1.89 V crossings, one stress run each (2026-12-26): 1.9477 V at ff_cold_high_vdd on the final circuit, 1.9445 V at ss_hot_high_vdd, 1.9432 V at ff_hot_rc_high, and 1.9515 V at ss_cold_high_vdd on the core's tie gate, which is listed in ``signoff/pending``. The slower generator cost the test-mode SFDR 8 dB at ss_cold (61.68 dBc, row met) and the record 0.9 dB (doc/failures.md).
+   * - X3
+     - The pads were parked at ``vcm``. At power-up their 40 pF pulled ``vcm`` about 0.1 V down for microseconds, and a tester pin driving a pad in normal mode moved the core's common mode.
+     - serious
+     - A second divider in ``vcm_ref`` (twenty units of the common-mode divider's resistor a leg) gives ``vpark``, which parks the pads through their park devices. ``vcm`` no longer sees the pads.
+     - ``vpark`` within 0.0095 mV of ``vcm`` and at most 17.93 uW (ff_hot), the start-up bench's common-mode error at most 15.86 mV (ss_hot_rc_low) against 20 mV. In the start-up runs of 2026-12-26 ``vcm`` sat 2.2 to 3.4 mV under half the supply at the last read, against about 60 mV low with the pads on ``vcm``. Met.
+   * - X4
+     - The model read 4.44 dB high at tt and 2.25 dB low at ff_hot, and its HD3 phase at tt was 2.5 rad off the transistors', so its third-harmonic mechanism was not the one that set the record.
+     - serious
+     - The model bench prints HD2, HD3 and HD5 of the model and of the record with the phase between them. The inputs' and bottom plates' capacitances come from a charge block with the boost circuits working, and the held transfer is fitted on normal cycles. A model of the top plates' common-mode ripple brought the HD3 phase at tt within 0.45 rad but moved ss_cold by 4.5 dB and was taken out again (five attempts in doc/failures.md).
+     - Model agreement 6.09 dB at tt, 2.78 dB at ss_hot and 3.72 dB at ss_hot_rc_low, 0.87 dB at ss_cold and 0.25 dB at ff_hot. Open and listed. The HD3 phase still lies about 2 rad off at tt.
+   * - X5
+     - The run took 157 to 171 CPU minutes against 160, before the power-down bench and the other drawn blocks.
+     - serious
+     - The pads bench takes a 200 ps step limit, which moved no figure at tt. CPU minutes per bench are written into the README from each run by ``scripts/run_times.py``.
+     - 26.8 minutes of wall time and 200.5 CPU minutes on 8 cores (GNU time), within the 30 minute budget and over the 160 CPU minute one. The model command grew with its charge block and normal cycles. Open and listed (``ci_budget``).
+   * - X6
+     - The junction rows ask for zero forward bias, but a node held at a rail by a conducting device sits past it by the overlap current times the device's resistance whenever an input edge couples in.
+     - serious, out of reach
+     - The own junction row carries its three recorded attempts as out of reach and stays printed with its figure. Our own nodes keep the 50 mV overshoot budget.
+     - Own junctions 53.9 to 63.1 mV over the corners, down from 95 to 112 mV, on the core's ``pgate`` and tie gate. Printed as out of reach with three records in doc/records/own_junctions/.
+   * - X7
+     - The controller's kit cells reach 2.08 V gate-source and 2.25 V drain-source on their stack nodes at ff_hot.
+     - serious, out of reach
+     - The locked stress rows carry the three attempts. Our own devices are held by their own rows.
+     - Stress bench: the kit cells read 2.08 V at ff_hot. The locked rows' attempts are sentences where signoff reads file paths, so the items cannot be judged as out of reach and stand in ``signoff/pending`` with a ``tool:`` reason.
+   * - X8
+     - Over four fixed-seed mismatch samples at ss_cold the sfdr record read 67.39 to 71.48 dBc, the spread all in HD3.
+     - serious
+     - The devices whose mismatch moves HD3 are to be found one group at a time, and the design changed so that the worst of ten samples reads at least 70 dBc on the extraction.
+     - Not run yet. ``make sfdr-mismatch`` does not exist yet.
+
+Review of the plan for power-down, ``vpark`` and more drawn blocks
+------------------------------------------------------------------
+
+One fresh reader, given only the specification, the changed plan and this record, worked power-down, ``vpark``, the amplitude sweep, the device budgets and the CPU budget by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - Y1
+     - Under 20 uW ``vpark`` has about 40 kohm of source resistance, so after power-up or a long power-down the pads sit near vss, and a first decimated sample soon after entry starts 0.25 to 0.9 V low. A pads bench started from a parked operating point cannot see it.
+     - serious
+     - The pads bench enters test mode right after power-up, with tester pins holding both pads at vss until 1 ns before entry, and meets the pad rows on that first sample. A latch in the test sampler holds the outer reference devices closed from the clear to the sample, so the reference T-switches' middle nodes draw their charge from ``vcm`` a cycle ahead of the sampling instant.
+     - Pads bench at every corner from pads at vss (at most 0.037 V at entry): lowest pad 0.7145 V at ss_cold, highest 1.0755 V at ff_hot, settling at most 0.055 mV, droop at most 0.201 mV (ss_cold). Met. Without the latch the lowest pad read 0.687 V at ss_cold (doc/failures.md).
+   * - Y2
+     - With the clock running in power-down, the test samplers' delay chains and the generator's input inverter toggle at 100 MHz, about 12 uA at tt against 2 uA.
+     - serious
+     - ``clk`` gated by ``pd`` in one input stage that feeds the generator and both test samplers.
+     - Not run yet. Power-down is not built yet and stands in ``signoff/pending``.
+   * - Y3
+     - The run's 157 to 171 CPU minutes, plus a power-down bench and four more drawn blocks, would come to 186 to 219.
+     - serious
+     - The pads bench keeps its length (20 ns more for the supply ramp) and runs with a 200 ps step limit. No bench lost a corner.
+     - As X5.
+   * - Y4
+     - The rule "first-switching input at the rail end" would put ``clk`` at the vdd end of the reference NOR, so the 0.1 V kick of once in 64 cycles would come every cycle.
+     - serious
+     - Stack order set gate by gate as in X1. The stress post script prints each stack node's worst excursion apart for power-up, ordinary cycles and ``tclear`` and ``tsamp`` cycles.
+     - Stack nodes at most 47.1 mV past a rail at ff_cold_high_vdd and 50.9 mV at ss_cold (stress bench runs of 2026-12-26). Own stress rows met.
+   * - Y5
+     - The model is noiseless, so its amplitude sweep would print 110 to 150 dBc at -40 dBFS with SINAD equal to THD.
+     - serious
+     - The sweep adds the corner's noise estimate as fixed-seed samples, labelled as an estimate.
+     - Not run yet. The amplitude sweep is not built yet and stands in ``signoff/pending``.
+   * - Y6
+     - A device whose source is kicked 0.10 V over vdd and whose drain sits 7 mV under vss meets a 50 mV node budget yet reads 2.00 V.
+     - minor
+     - The stress post script names the worst own device with each terminal's excursion past a rail and prints the largest two-terminal sum (``own_rail_sum_mv``).
+     - Largest two-terminal sum 53.9 mV at ff_hot and 57.8 mV at ff_cold_high_vdd, but 63.3 mV at ss_cold on the core's tie gate, over the 60 mV budget (stress bench runs of 2026-12-26). Open, with the crossing in ``signoff/pending``, because the tie gate lies in the drawn core.
+
+A designer's reading of the netlists and benches
+------------------------------------------------
+
+One fresh reader went through every block, bench, post script and document, as at a design review, and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - Z1
+     - No bench printed the clock phases, so the ``trk_e`` to ``trk`` lead and the ``trk`` to ``hold`` non-overlap, on which bottom-plate sampling rests, were never measured.
+     - serious
+     - The stress bench, which runs the whole circuit at every corner, prints the ``trk_e`` to ``trk`` lead and both non-overlaps at the core's inputs over every cycle. Rows of the project's own: lead 150 to 300 ps, each non-overlap at least 150 ps.
+     - Lead 178.1 ps (ff_hot) to 281.3 ps (ss_cold), non-overlap at least 284.9 ps (``trk`` falling to ``hold`` rising) and 287.7 ps (``hold`` falling to ``trk`` rising), both at ff_hot. Met.
+   * - Z2
+     - The sfdr, core, settle and offset decks drove ``trk_e`` without the controller's clock pins and wiring, and the clock generator, the reference and the bias block carried no estimated wiring.
+     - serious
+     - Those decks load ``trk_e`` with 26 fF for the controller's thirteen clock pins (24 to 26 fF of charge per edge, measured with the gate netlist in the settle deck at tt, ss_cold and ff_hot) and 10 fF of route. The clock generator, the reference and the bias block carry estimated wiring on their phase, reference and bias lines.
+     - sfdr 70.12 dBc at ss_cold on the extracted core, core_sfdr 70.12 dBc. The generator's wiring estimate alone cost 0.17 dB there (doc/failures.md). Met.
+   * - Z3
+     - The boost top plate's drop, the charger gate's lift, the buffers' unity-gain bandwidth and the start-up common-mode error were printed but held by no row.
+     - serious
+     - Rows of the project's own at the plan's budgets: ``boost_top_drop`` (50 mV), ``boost_charger_lift`` (0.9 V), ``buffer_ugb_low`` and ``buffer_ugb_high`` (3 to 6 MHz), ``startup_cm_error`` (20 mV).
+     - Boost top plate at most 48.95 mV under vdd (ss_hot_rc_low), charger gate at most 876.5 mV over vdd (ss_cold), buffer bandwidth 3.11 to 4.72 MHz, start-up common-mode error at most 15.86 mV. Met.
+   * - Z4
+     - The start-up bench counted a cycle as settled at 1 mV of the held output, about 1.4 mV at the input.
+     - minor
+     - The held error is divided by the gain fitted in the same run, so the 1 mV criterion applies at the input.
+     - Start-up row 3 cycles at ss_cold, 1 to 3 elsewhere. Met.
+   * - Z5
+     - The noise bench held the boost charge with ideal sources, typed its capacitances and reported the larger of kT/C and the .noise figure.
+     - minor
+     - The gain is measured in a transient with an alternating input, the hold capacitance from an ac run of its four units at the corner, and the top plate's load as Ch(1 - g)/g. kT/C, the track network's .noise integral and the hold loop's are printed, and the estimate is kT/C and the hold loop's root sum of squares. The bench and the datasheet state that bench sources hold the boost charge for the small-signal analysis.
+     - Noise estimate 127.3 to 170.0 uV over the corners (stretch row of 200 uV). Met.
+   * - Z6
+     - The review table, the README and the datasheet disagreed with the run that they named, and a pending reason claimed three attempts where two were recorded.
+     - minor
+     - ``make results RUN=...`` writes the README's results and run-time tables and the datasheet's corner table from the run's reports and run folders (``scripts/results_table.py``, ``scripts/run_times.py``, with unit tests). The review table and the pending reasons were read against the same run.
+     - The README's and the datasheet's tables name the run that made them. The review table and the pending reasons were read against the CI run above.
+   * - Z7
+     - Sizing comments disagreed with their devices, and several comments carried history.
+     - minor
+     - Comments give the reason for each size as drawn, and the history moved to ``doc/failures.md``.
+     - Comments of the core, the bootstrap switch, the benches, the test sampler and the pad buffer read against their devices. Done.

@@ -16,7 +16,8 @@ class InputError(Exception):
 # READING
 # Every simulator run leaves a folder with its deck and its log. The deck is
 # written as the run starts and the log last written as it ends, so the
-# difference of their times is the run's duration. Each run is one thread.
+# difference of their times is the run's duration. Each run is one thread, but
+# while more runs than cores are active a duration is longer than its CPU time.
 
 def runs(build):
     found = {}
@@ -45,13 +46,22 @@ def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
 
-def table(found):
-    lines = ["| Bench | Simulator runs | Longest run (min) | All runs (CPU min) |", "|---|---|---|---|"]
+def table(found, cpu_minutes=None):
+    """Durations per bench. With the whole run's measured CPU minutes, each bench also gets
+    an estimate of its CPU time, the measured total shared in proportion to duration."""
+    total = sum(sum(seconds) for seconds in found.values())
+    scale = cpu_minutes * 60 / total if cpu_minutes else None
+    head = "| Bench | Simulator runs | Longest run (min) | All runs (min) |"
+    rule = "|---|---|---|---|"
+    if scale:
+        head, rule = head + " CPU, estimated (min) |", rule + "---|"
+    lines = [head, rule]
     ordered = sorted(found.items(), key=lambda item: -sum(item[1]))
     for name, seconds in ordered:
-        lines.append(f"| `{name}` | {len(seconds)} | {minutes(max(seconds))} | {minutes(sum(seconds))} |")
-    total = sum(sum(seconds) for seconds in found.values())
-    lines.append(f"| all simulator runs | {sum(len(seconds) for seconds in found.values())} | | {minutes(total)} |")
+        line = f"| `{name}` | {len(seconds)} | {minutes(max(seconds))} | {minutes(sum(seconds))} |"
+        lines.append(line + (f" {minutes(sum(seconds) * scale)} |" if scale else ""))
+    line = f"| all simulator runs | {sum(len(seconds) for seconds in found.values())} | | {minutes(total)} |"
+    lines.append(line + (f" {minutes(total * scale)} |" if scale else ""))
     return lines
 
 
@@ -71,12 +81,16 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the folders, as the table names it")
     parser.add_argument("--build", default="build/signoff")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--cpu-minutes", type=float, help="the whole run's measured CPU time")
     args = parser.parse_args(argv)
     if not args.run.strip():
         print("run_times: name the run with --run", file=sys.stderr)
         return 1
+    if args.cpu_minutes is not None and args.cpu_minutes <= 0:
+        print("run_times: --cpu-minutes must be positive", file=sys.stderr)
+        return 1
     try:
-        replace_between(args.readme, table(runs(args.build)), args.run)
+        replace_between(args.readme, table(runs(args.build), args.cpu_minutes), args.run)
     except (InputError, OSError) as error:
         print(f"run_times: {error}", file=sys.stderr)
         return 1

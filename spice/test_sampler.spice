@@ -130,7 +130,7 @@ xclear_p clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.5
 * Top plate on the held node, bottom plate (metal3) on the switched one
 xctp tp sp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xctn tn sn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-cbottomp sp vss 7f  $ estimated bottom-plate parasitic, 5 %
+cbottomp sp vss 7f  $ estimated bottom-plate parasitic, about 3 % of the 250 fF plate
 cbottomn sn vss 7f
 
 * REFERENCE T-SWITCHES

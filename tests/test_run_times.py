@@ -37,6 +37,19 @@ def test_known_answer(tmp_path):
     assert text.index("`sfdr`") < text.index("`core (th_core)`") < text.index("`model`")
 
 
+def test_cpu_estimate_shares_the_total(tmp_path):
+    build, readme = project(tmp_path)
+    assert run_times.main(["--run", "r", "--build", str(build), "--readme", str(readme), "--cpu-minutes", "7.5"]) == 0
+    text = readme.read_text()
+    assert "| `sfdr` | 2 | 7.0 | 12.0 | 6.0 |" in text
+    assert "| all simulator runs | 4 | | 15.0 | 7.5 |" in text
+
+
+def test_nonpositive_cpu_fails(tmp_path):
+    build, readme = project(tmp_path)
+    assert run_times.main(["--run", "r", "--build", str(build), "--readme", str(readme), "--cpu-minutes", "0"]) == 1
+
+
 def test_log_without_deck_fails(tmp_path):
     build, readme = project(tmp_path)
     (build / "track_hold/spec/sfdr/tt/run.sp").unlink()

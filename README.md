@@ -23,7 +23,7 @@ The sampling core `th_core` (both bootstrap switches, the hold capacitors, the e
 
 ## Results
 
-Figures from the last sign-off run `make test` (`signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`) of 2026-12-25 on a clean clone, unless a row names another run. "Extracted" means the core comes from its layout; the other blocks are schematics. Note that signoff's own table of a models run says "on the schematic" for every row, although the core in those runs is the extraction (the run folders' `cells.spice` holds it as extracted by Magic). Where a figure was taken at several corners, the worst is given with its corner.
+The tables below are written by `make results RUN=...` (`scripts/results_table.py` and `scripts/run_times.py`) from the reports and run folders of one sign-off run, which they name. "Extracted core" means the core comes from its layout and the other blocks are schematics. Note that signoff's own table of a models run says "on the schematic" for every row, although the core in those runs is the extraction (the run folders' `cells.spice` holds it as extracted by Magic). The worst figure is given with its corner.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), as locked, and ss_hot_rc_low (slow transistors with low resistors and capacitors, 1.71 V, 100 C).
 
@@ -60,9 +60,14 @@ Figures from the run named above.
 | Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met |
 <!-- end of results -->
 
-The boost figures come from `signoff sim signoff/track_hold.toml boost` at the five corners on 2026-12-25; the boost bench holds no row and is left out of CI. The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds an item, and the core's own run ends in `SIGNOFF PASS`.
+The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds a failing item, and the core's own run ends in `SIGNOFF PASS`. Two things keep `signoff run signoff/track_hold.toml --release` from passing:
 
-The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. In its last run of 2026-12-25, on the circuit of the CI run below, every block worked at every crossing: sfdr read 86.2 to 92.6 dBc on the extracted core, settling, start-up, loop margins, buffer offset step and gate-to-`a` (1.876 V at ss_cold_high_vdd) were met, and the stress rows missed as at the CI corners (kit cells up to 2.35 V, our own devices up to 2.005 V and 116 mV), which their pending rows give.
+- The locked stress and junction rows on all devices miss on the controller's kit cells, and their three attempts are given in the lock as sentences where signoff reads each entry as the path of a record file, so those items cannot be judged as out of reach (a `tool:` row in `signoff/pending`).
+- The model's agreement with the transistors' record misses at tt (`doc/failures.md`, "Model agreement at tt and ff_hot").
+
+`own_junctions` misses too, and stands as out of reach with its three records in `doc/records/own_junctions/`.
+
+The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. Its last whole run is of 2026-12-25. After the changes of 2026-12-26 only the stress bench was run again at the 1.89 V crossings, one run each: our own devices read 1.9477 V at ff_cold_high_vdd (on the final circuit), 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, and 1.9515 V at ss_cold_high_vdd, 1.5 mV over the 1.95 V budget on the core's tie gate, which is listed in `signoff/pending`.
 
 ## Planted faults
 
@@ -86,6 +91,7 @@ Two commands set up and check the project on a fresh machine with the tools belo
 | `make` | synthesises the controller, draws the core and runs the function bench on the whole circuit at tt (about 5 minutes on one core), then prints its figures and rows as a table; it exits 0 when every row was measured |
 | `make test` | draws the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`, all at once, printing each report when its run ends |
 | `make datasheet-plots` | draws the datasheet's plots in `doc/` from the last sign-off run |
+| `make results RUN="..."` | rewrites the results and run-time tables here and the corner table of the datasheet from the last sign-off run, named by RUN |
 | `make logic`, `make flow` | the controller's Icarus benches, and the stock OpenROAD flow on it |
 
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt` (matplotlib, numpy and pytest, from PyPI) and calls `make test` with an empty home folder.
@@ -94,7 +100,7 @@ The project needs these tools on the path: ngspice, Yosys with `read_slang`, Mag
 
 ## Run time
 
-The table gives each bench's wall time in the last clean-clone CI run of 2026-12-25, from the start and end of each run folder. That run kept all 8 cores busy, with the core's own configuration beside it, so a run took about 1.5 times as long as it does alone. One ngspice run uses one thread, and the model command runs its transistor record beside its blocks.
+Each simulator run is one thread, so its CPU time is the time from its deck to the end of its log, which the table sums per bench. The model command runs its blocks and its transistor record as separate simulator runs, and each is counted. Synthesis, the layout, the flow, the logic bench and the unit tests are not in the table.
 
 <!-- run times: written by scripts/run_times.py -->
 From the run named above.
@@ -117,7 +123,7 @@ From the run named above.
 | `core` (th_core) | 4 corners | 6 min 35 s | 25 min 21 s |
 <!-- end of run times -->
 
-That run (`CI=true bash .ci/run` on a clean clone, both configurations at once, with the model, the logic bench, the flow and the four faults) took 23.4 minutes of wall time and 171 CPU minutes on 8 cores. The run before it, on the same netlists and benches, printed the same figures in 27.6 minutes and 204 CPU minutes, so the machine's speed varies by about 15 % from run to run. Both are within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results), and the records, the pads bench and the function bench take about four fifths of the run time in the table. The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
+@@CITAIL@@
 
 ## Contents
 
@@ -127,10 +133,10 @@ That run (`CI=true bash .ci/run` on a clean clone, both configurations at once, 
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `spice/` | one subcircuit a block: `bootstrap_switch`, `th_core`, `clock_gen`, `vcm_ref`, `test_sampler`, `pad_buffer`, `buffer_bias` and the top `track_hold` |
 | `rtl/` | `decimator.sv`, the test-mode decimation controller |
-| `scripts/` | Yosys script and the writer of the controller's gate netlist (`build/decimator.spice`, generated), the crossings run, the run summary of `make` and the datasheet plots |
+| `scripts/` | Yosys script and the writer of the controller's gate netlist (`build/decimator.spice`, generated), the crossings run, the run summary of `make`, the datasheet plots and the writers of the results and run-time tables |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the controller, and its run script |
 | `tb/` | ngspice benches, one a figure, and the controller's Icarus benches in `tb/logic/` |
 | `analysis/` | spectrum code and the post scripts of the function, sfdr and stress benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review record, design failures, crossings and plots |
+| `doc/` | datasheet, design review record, design failures, crossings, plots, and in `doc/records/` the records of rows that stand as out of reach |

@@ -2,7 +2,7 @@
 
 The IP is the differential track-and-hold at the input of a 100 MS/s ADC on SKY130. Each side samples the input onto a 1.5 pF cap_mim_m3_1 hold capacitor through an nfet_01v8 switch with a classic bootstrap circuit. Sampling is bottom-plate. An early nfet_01v8_lvt switch between the two top plates opens first and sets the sampling instant, and in hold a switch between the two bottom plates presents the held difference at the outputs with a gain g of about 0.70 (0.703 at tt in the function bench). A non-overlapping clock generator derives the track, early-hold and boost phases from the sample clock.
 
-A test mode decimates the held samples by 64. A smaller capacitor pair samples the held value once every 64 hold phases, and two unity-gain two-stage Miller buffers drive it to a pad pair, so that a tester's slow digitizer can measure coherent THD. The buffers and their bias are off in normal mode, and the pads are then parked at the common mode.
+A test mode decimates the held samples by 64. A smaller capacitor pair samples the held value once every 64 hold phases, and two unity-gain two-stage Miller buffers drive it to a pad pair, so that a tester's slow digitizer can measure coherent THD. The buffers and their bias are off in normal mode, and the pads are then parked at `vpark`, a high-value divider of their own at the common mode, so that neither their 20 pF nor a tester pin on a pad moves the core's `vcm`.
 
 The sampling core (`th_core`: both bootstrap switches, the hold capacitors, the early switch, the common-mode ties and the hold switch) is drawn in Magic and extracted. The clock generator, the common-mode reference, the test sampler, the pad buffers and their bias are schematics with estimated junction and wiring loads. The decimation controller is synthesised to sky130_fd_sc_hd cells, simulated at transistor level from the kit's extracted cells.
 
@@ -36,7 +36,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high passives), ss_hot (
 
 ## Results
 
-The figures below come from the last clean-clone CI run of 2026-12-25 (`make test`, which runs `signoff run` on `signoff/th_core.toml` and `signoff/track_hold.toml`). That run ended in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the whole circuit, with every failing item on the pending list. The source column says which netlist set the figure:
+The corner table is written by `make results` from the reports of the sign-off run that it names. That run ended in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the whole circuit, with every failing item on the pending list. The source column says which netlist set the figure:
 
 - extracted core: `th_core` from its layout, the other blocks as schematics,
 - schematic: the pad buffer and its bias alone, from their schematics,
