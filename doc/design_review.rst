@@ -169,7 +169,7 @@ The first whole circuit was run in CI on a clean clone, and its netlists, benche
      - Own devices overstressed: the bootstrap pfet saw 2.22 to 2.30 V drain-source at hold start, the pgate pull-up's drain and the clock generator's test gates forward-biased by 0.15 to 0.17 V, a delay load saw 1.98 V.
      - serious
      - The gate is precharged from vdd at track start and discharges into the bottom plate at hold start, with a bottom-plate tie driven from the discharge node. The dummies driven by opposite phases were removed, because each released node is now held through the gap. A vdd line shields ``trk`` from ``hold`` in the drawn core. In the clock generator and the test sampler, stack order, small gate loads and half-size dummies on the test gates' select nodes. The stress post script prints our own devices and the kit cells apart, with project rows on our own devices and on the gate-to-``a`` voltage (1.9 V).
-     - Stress bench, own devices: the bootstrap pfet no longer sets the figure, and the gate-to-``a`` row reads 1.742 V at worst (met). Own devices still reach 1.99 V at ff_hot and forward-bias by 95 to 112 mV, on the test sampler's reference-gate stack node and nodes that overshoot a rail at 50 ps edges. Open and listed, with three attempts in doc/failures.md.
+     - Stress bench, own devices: the bootstrap pfet no longer sets the figure, and the gate-to-``a`` row reads 1.742 V at worst (met). Own devices then still reached 1.99 V at ff_hot. After X1 and X2 they read 1.9432 V at worst and forward-bias by 53.9 to 63.1 mV (CI run of 2026-12-26): the stress rows are met, and the junction row stands as out of reach with three records.
    * - V6
      - The controller's kit cells forward-biased stack nodes by 0.44 to 0.52 V and saw up to 2.30 V.
      - serious
