@@ -162,6 +162,10 @@ Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1
 - **Pad final value read at the next clear.** The pads bench read the final value 630 ns after the sample, when the next clear had already begun. Fix: it is read 1 ns before `tclear` rises.
 - **Stress scan inside the kit's resistor models.** The device scan walked into the kit's resistor subcircuit and stopped on its body. Fix: every kit primitive other than a MOS is left unexpanded, with a test case.
 
+- **`trk_e` driven lighter in the core decks than in the product.** The sfdr, core, settle and offset decks drove `trk_e` without the controller's flip-flop clock pins and without the route of `track_hold`. With the controller's gate netlist in the settle deck, its pins drew 23.9 fF of charge per `trk_e` edge at ss_cold, 24.8 fF at tt and 26.2 fF at ff_hot (settle bench copies, 2026-12-26), but that deck ran five times slower. Fix: the decks load `trk_e` with 26 fF for the pins and 10 fF for the route. The sfdr bench at ss_cold read 71.00 dBc with the load against 71.16 dBc without (2026-12-26).
+- **Noise estimate from typed capacitances.** The noise bench took 1.5 and 0.55 pF as typed values, while the measured gain implied about 0.63 pF of top-plate load, and printed the larger of kT/C and the `.noise` integral. Fix: it measures the gain in a transient with an alternating input, reads the hold capacitance from an ac run of one side's four units at the corner and the top-plate load as Ch(1 - g)/g, and prints kT/C, the track network's `.noise` integral as its cross-check, the hold loop's integral and their root sum of squares (138.19 uV at tt, 2026-12-26).
+- **Stand-in figures on an unread value.** The settle and offset decks printed 1000 when a measure found nothing, which a row would judge as a figure. Fix: each prints what it could not read and quits with status 1.
+
 ## Model
 
 - **First model missed agreement at ss_cold.** A DC staircase with the input step inside the shared hold, one sampling instant and linear capacitances read 73.58 dBc against the transistors' 71.13 at ss_cold (2.45 dB), and 51.2 dBc of test-mode SFDR, because the plate fit was confounded by the memory of the previous sample. It met at tt (0.70 dB). Fix: the early switch's turn-off is integrated through the `trk_e` fall, every staircase level gets a readout cycle, and the plate fit gets a memory term.
