@@ -100,30 +100,31 @@ The project needs these tools on the path: ngspice, Yosys with `read_slang`, Mag
 
 ## Run time
 
-Each simulator run is one thread, so its CPU time is the time from its deck to the end of its log, which the table sums per bench. The model command runs its blocks and its transistor record as separate simulator runs, and each is counted. Synthesis, the layout, the flow, the logic bench and the unit tests are not in the table.
+The table gives each bench's simulator runs, timed from each run's deck to the end of its log and summed per bench (`scripts/run_times.py`, which `make results` calls). Each run is one thread. The model command runs its blocks and its transistor record as separate simulator runs, and each is counted. Synthesis, the layout, the flow, the logic bench, the planted faults and the unit tests are not in the table.
 
 <!-- run times: written by scripts/run_times.py -->
-From the run named above.
+From the clean-clone CI run of 2026-12-26 (commit 3b04808).
 
-| Bench | Runs | Longest run | All runs |
+| Bench | Simulator runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| `pads` | 5 corners | 11 min 45 s | 54 min 26 s |
-| `sfdr` | 5 corners | 6 min 36 s | 30 min 52 s |
-| `model` | 5 corners | 5 min 54 s | 27 min 1 s of wall time |
-| `function` | 5 corners | 5 min 47 s | 24 min 45 s |
-| `stress` | 5 corners | 2 min 44 s | 12 min 36 s |
-| `startup` | 5 corners | 2 min 7 s | 9 min 40 s |
-| `offset` | 30 samples at tt | 16 s | 6 min 12 s |
-| `buffer_offset` | 30 samples at tt | 10 s | 3 min 44 s |
-| `flow` | once | 1 min 41 s | 1 min 41 s |
-| `loop` | 5 corners | 18 s | 1 min 18 s |
-| `power` | tt | 58 s | 58 s |
-| `settle` | 5 corners | 10 s | 45 s |
-| `noise`, `logic` | 5 corners, once | 2 s | 8 s |
-| `core` (th_core) | 4 corners | 6 min 35 s | 25 min 21 s |
+| `model` | 185 | 7.4 | 65.4 |
+| `pads` | 5 | 11.6 | 55.9 |
+| `sfdr` | 5 | 7.5 | 36.1 |
+| `core (th_core)` | 4 | 7.9 | 27.8 |
+| `function` | 5 | 5.9 | 26.0 |
+| `stress` | 5 | 2.9 | 13.8 |
+| `startup` | 5 | 2.4 | 11.5 |
+| `offset` | 30 | 0.5 | 8.0 |
+| `buffer_offset` | 30 | 0.2 | 4.4 |
+| `boost` | 5 | 0.4 | 1.7 |
+| `loop` | 5 | 0.3 | 1.4 |
+| `settle` | 5 | 0.3 | 1.1 |
+| `power` | 1 | 0.8 | 0.8 |
+| `noise` | 5 | 0.1 | 0.5 |
+| all simulator runs | 295 | | 254.4 |
 <!-- end of run times -->
 
-@@CITAIL@@
+That run (`CI=true bash .ci/run` on a clean clone with an empty home folder, both configurations at once, with the model, the logic bench, the flow and the four faults) took 26.8 minutes of wall time and 200.5 CPU minutes on 8 cores, as GNU time measured it (198.9 minutes of user time and 1.5 of system time). That is within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). The runs' durations add up to 254.4 minutes, more than the CPU time, because at times more runs than cores were active, so each bench's CPU time is roughly 0.79 of its duration in the table: about 52 minutes for the model command, 44 for the pads bench, 28 for the sfdr bench and 22 for the core's record. The model command grew from about 27 minutes with its charge block and its normal cycles. Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results). The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
 
 ## Contents
 
