@@ -42,7 +42,7 @@ $(SIGNOFF_RUNS): signoff-%: build/decimator.spice build/layout/th_core.gds
 # CPU_MINUTES, where given, the whole run's measured CPU time.
 results:
 	$(PYTHON) scripts/results_table.py --run "$(RUN)"
-	$(PYTHON) scripts/run_times.py --run "$(RUN)" $(if $(CPU_MINUTES),--cpu-minutes $(CPU_MINUTES))
+	$(PYTHON) -m scripts.run_times --run "$(RUN)" $(if $(CPU_MINUTES),--cpu-minutes $(CPU_MINUTES))
 
 # CROSSINGS, OUTSIDE CI
 crossings: build/decimator.spice

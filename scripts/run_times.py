@@ -5,12 +5,10 @@ import argparse
 import sys
 from pathlib import Path
 
+from scripts.results_table import InputError, replace_between
+
 MARKS = ("<!-- run times: written by scripts/run_times.py -->", "<!-- end of run times -->")
 STARTS = ("run.sp", "run.log.cmd")
-
-
-class InputError(Exception):
-    pass
 
 
 # READING
@@ -65,17 +63,6 @@ def table(found, cpu_minutes=None):
     return lines
 
 
-def replace_between(path, lines, run):
-    path = Path(path)
-    text = path.read_text()
-    start, end = MARKS
-    if text.count(start) != 1 or text.count(end) != 1:
-        raise InputError(f"{path} needs one {start} and one {end}")
-    head, rest = text.split(start)
-    _, tail = rest.split(end)
-    path.write_text(head + "\n".join([start, f"From {run}.", "", *lines, end]) + tail)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="the run that made the folders, as the table names it")
@@ -90,7 +77,7 @@ def main(argv=None):
         print("run_times: --cpu-minutes must be positive", file=sys.stderr)
         return 1
     try:
-        replace_between(args.readme, table(runs(args.build), args.cpu_minutes), args.run)
+        replace_between(args.readme, MARKS, table(runs(args.build), args.cpu_minutes), args.run)
     except (InputError, OSError) as error:
         print(f"run_times: {error}", file=sys.stderr)
         return 1

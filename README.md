@@ -100,10 +100,10 @@ The project needs these tools on the path: ngspice, Yosys with `read_slang`, Mag
 
 ## Run time
 
-The table gives each bench's simulator runs, timed from each run's deck to the end of its log and summed per bench (`scripts/run_times.py`, which `make results` calls). Each run is one thread. The model command runs its blocks and its transistor record as separate simulator runs, and each is counted. Synthesis, the layout, the flow, the logic bench, the planted faults and the unit tests are not in the table.
+The table gives each bench's simulator runs, timed from each run's deck to the end of its log and summed per bench (`scripts/run_times.py`, which `make results` runs). Each run is one thread. The model command runs its blocks and its transistor record as separate simulator runs, and each is counted. Synthesis, the layout, the flow, the logic bench, the planted faults and the unit tests are not in the table.
 
 <!-- run times: written by scripts/run_times.py -->
-From the clean-clone CI run of 2026-12-26 (commit 3b04808).
+Figures from the clean-clone CI run of 2026-12-26 (commit 3b04808).
 
 | Bench | Simulator runs | Longest run (min) | All runs (min) |
 |---|---|---|---|

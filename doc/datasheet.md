@@ -91,9 +91,9 @@ The drawn core passes DRC with no violation and LVS with 52 devices and 10 ports
 
 ### Unmet rows
 
-The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions. The rows on our own devices miss at ff_hot by up to 49 mV, on the test sampler's reference-gate stack node and its reference pfet, and every corner shows up to 112 mV of junction forward bias where fast switching nodes overshoot a rail at 50 ps edges. Each of these rows stands in `signoff/pending` with its reason, and the attempts made are recorded in `doc/failures.md`. The figures in the status column are the worst of the run.
+The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions (2.08 V at ff_hot). The rows on our own devices are met, with 1.9432 V at worst (ff_hot), and our own junctions forward-bias by 53.9 to 63.1 mV, where a node held at a rail takes an input edge's overlap current. That row stands as out of reach with three records in `doc/records/own_junctions/`. The locked rows on all devices give their attempts in a form that signoff cannot read as records, so they stand in `signoff/pending` with a `tool:` reason.
 
-The model misses one row. In model bench runs at one corner each (2026-12-26, on the circuits after the CI run above), its 128-point record agrees with the transistors within 0.09 dB at ss_cold, 1.89 dB at ss_hot, 0.32 dB at ff_hot and 1.96 dB at ss_hot_rc_low, and reads 5.25 dB high at tt. The bench also prints each harmonic of both records with the phase between them. At tt the model's HD2 agrees within 0.6 dB, but its HD3 reads -94.69 against -89.44 dBc and lies 2.01 rad away in phase. The transistors' HD3 there comes from the top plates' common-mode ripple, which each track phase inherits from the hold before it and from vcm and which modulates the early switch, and from the bottom plates' own third harmonic. The model carries neither fully yet. Its HD3 phase is also 1.67 rad off at ss_cold, 3.05 rad at ss_hot and 2.24 rad at ss_hot_rc_low, where the amplitudes agree. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The test-mode row is met at every corner in the same runs, with 61.15 dBc at worst (ss_cold).
+The model misses one row. Its 128-point record agrees with the transistors within 0.87 dB at ss_cold and 0.25 dB at ff_hot, but reads 6.09 dB high at tt, 2.78 dB at ss_hot and 3.72 dB at ss_hot_rc_low. The model bench prints each harmonic of both records with the phase between them. The transistors' HD3 at tt comes from the top plates' common-mode ripple, which each track phase inherits from the hold before it and from vcm and which modulates the early switch, and from the bottom plates' own third harmonic. The model carries neither fully yet, and its HD3 lies about 2 rad off in phase there. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The test-mode row is met at every corner, with 61.68 dBc at worst (ss_cold). It lost 8 dB at ss_cold when the clock generator was slowed to keep our own devices under 1.95 V (`doc/failures.md`).
 
 ### Sampled noise
 

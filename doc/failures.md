@@ -53,7 +53,7 @@ At ff_hot the stress bench read 1.992, 1.992 and 1.999 V on our own devices (run
 
 The test sampler's reference, inner and outer gates now take the pull-up of their clock pfet from a driven select node (`sel`, `samp`) instead of a series pfet, so those stack nodes no longer exist. The readout gate is a two-input NOR of `sel` and `read_delay`, with `sel` at the vdd end moving only while `read_delay` holds the output-end pfet on. In the clock generator the test gates keep `hold_node`, which toggles every cycle, at the output end and the select at vss with its half-size dummy. The dummies' drivers (`tclr_b`, `tsel_b`) stay within 32 mV of the rails at ff_cold_high_vdd.
 
-With that rework alone the stress bench read 1.9431, 1.9454 and 1.9431 V at ff_hot and 1.9518 V at the ff_cold_high_vdd crossing (2026-12-26). The lead of `trk_e` over `trk` read 176.6 to 179.4 ps at ff_hot, 162.6 ps at ff_cold_high_vdd and 281.3 and 281.7 ps at ss_cold and ss_hot, so the delay path was left alone wherever possible.
+With that rework alone the stress bench read 1.9431, 1.9454 and 1.9431 V at ff_hot and 1.9518 V at the ff_cold_high_vdd crossing (2026-12-26). The `trk_e` lead over `trk` read 176.6 to 179.4 ps at ff_hot, 162.6 ps at ff_cold_high_vdd and 281.3 and 281.7 ps at ss_cold and ss_hot, so the delay path was left alone wherever possible.
 
 We then changed one group at a time in copies of the ff_cold_high_vdd run folder, cut at 340 ns so that they hold the `tclear` and `tsamp` cycles, and read the worst own pair and the worst nodes (2026-12-26). Each step below adds to the one before unless it says otherwise.
 
@@ -65,7 +65,7 @@ We then changed one group at a time in copies of the ff_cold_high_vdd run folder
 | 4 | a load on `clk_b`, `hold_node` pull-down 1 um | `clear_b` 36 mV, `clk_b` under 44 mV (55 before); `read_stack` 60.2 mV |
 | 5 | a 2/0.5 um load on `sel` | `read_stack` 49.7 mV; worst outside the core 1.9427 V, the core's tie gate 1.9480 V |
 | 6 | `tclear` and `tsamp` drivers 1/2 um (from 1.5/3) | 1.9421 V outside the core |
-| 7 | `trk` pull-up 7 um (from 10) | the core's tie gate 55.1 mV (1.9451 V), but the lead fell to 146.2 ps because `trk_b` lost load, and `track_late` reached 55.4 mV; not kept alone |
+| 7 | `trk` pull-up 7 um (from 10) | the core's tie gate 55.1 mV (1.9451 V), but the `trk_e` lead fell to 146.2 ps because `trk_b` lost load, and `track_late` reached 55.4 mV; not kept alone |
 | 8 | from 6, a load on `delay_1` and lighter `track_late` loads | `track_late` 59.8 mV under vss, 1.9498 V; not kept |
 | 9 | from 6, `trk` pull-up 7 um with a 3 um gate load on `trk_b` for the load it lost | lead 161.7 ps, core 1.9452 V, outside the core 1.9425 V |
 | 10 | the `track_late` stage 0.9/1.8 um with 1/1 um loads (from 0.75/1.5 and 0.8/1) | `track_late` 46.7 mV, lead 164.7 ps, outside the core 1.9412 V; kept |
@@ -74,7 +74,7 @@ Try 10 passed the own rows at every corner, but `track_late` dipped 81.7 mV unde
 
 | Try | Change | Read |
 |---|---|---|
-| 11 | the `track_late` stage 1.2/2.4 um with 2/1 um loads | dip 59.6 mV, but the lead 309.4 ps, over the 300 ps row; not kept |
+| 11 | the `track_late` stage 1.2/2.4 um with 2/1 um loads | dip 59.6 mV, but the `trk_e` lead 309.4 ps, over the 300 ps row; not kept |
 | 12 | `xkn_now` 0.6 um (from 1), so `trk_b` falls more slowly | dip 56.7 mV, lead 276.0 to 278.9 ps |
 | 13 | with 12, the `hold_node` keeper 1 um and heavier loads on the sampler's `clk_delay_b` | `clk_delay_b` under 53 mV, but `hold_node` 60.7 mV under vss through the keeper's own overlap, so the keeper stays at 0.5 um; at ff_cold_high_vdd 1.9448 V |
 
@@ -92,7 +92,7 @@ That circuit met every stress and clock row, and the function bench (0.956 mV at
 | the same without the estimated wiring on `trk_e`, `trk` and `hold` | 70.40 |
 | the same with the `hold_node` pull-down at 1.5 um and no load on `clk_b` | 70.23 |
 | the same with the clock input inverter at 0.75/1.5 um, the track NOR's clock pfet at 6 um and the hold NOR's at 2.5 um | 70.71 |
-| the same with the delay stage and `trk_b` nfets as before (the lead path) | 70.30 |
+| the same with the delay stage and `trk_b` nfets as before (the `trk_e` lead path) | 70.30 |
 | `trk` pull-up 10 um alone, and the track NOR's clock pfet at 4.5 um | 70.24 |
 
 The record at ss_cold loses where the track phase starts later: a slower rise of `trk` cost 0.37 dB and the smaller clock input inverter and track NOR pfet about 0.5 dB, while the wiring estimate costs 0.17 dB. The input inverter and the NOR pfets at their earlier sizes took the stress figure at ff_cold_high_vdd to 1.9545 V (`hold_stack` 61.9 mV and `delay_1` 60.8 mV over vdd), so they stay small. The `trk` pull-up went back to 10 um, which costs the core's tie gate 3 mV (1.9477 V at ff_cold_high_vdd on a copy cut at 340 ns).
