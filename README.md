@@ -63,20 +63,20 @@ Figures from the run named above.
 The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds a failing item, and the core's own run ends in `SIGNOFF PASS`. Two things keep `signoff run signoff/track_hold.toml --release` from passing:
 
 - The locked stress and junction rows on all devices miss on the controller's kit cells, and their three attempts are given in the lock as sentences where signoff reads each entry as the path of a record file, so those items cannot be judged as out of reach (a `tool:` row in `signoff/pending`).
-- The model's agreement with the transistors' record misses at tt (`doc/failures.md`, "Model agreement at tt and ff_hot").
+- The model's agreement with the transistors' record misses at tt, ss_hot and ss_hot_rc_low (`doc/failures.md`, "Model agreement at tt and ff_hot").
 
-`own_junctions` misses too, and stands as out of reach with its three records in `doc/records/own_junctions/`.
+`own_junctions` misses too, and stands as out of reach with its three records in `doc/records/own_junctions/`. The whole run's CPU time and one crossing are listed in `signoff/pending` under keys of the project's own.
 
-The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. Its last whole run is of 2026-12-25. After the changes of 2026-12-26 only the stress bench was run again at the 1.89 V crossings, one run each: our own devices read 1.9477 V at ff_cold_high_vdd (on the final circuit), 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, and 1.9515 V at ss_cold_high_vdd, 1.5 mV over the 1.95 V budget on the core's tie gate, which is listed in `signoff/pending`.
+The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. Its last whole run is of 2026-12-25. After the changes of 2026-12-26 only the stress bench was run again at the 1.89 V crossings, one run each: our own devices read 1.9477 V at ff_cold_high_vdd on the circuit of the CI run, and, on the circuit before the test sampler's reference latch, 1.9445 V at ss_hot_high_vdd, 1.9432 V at ff_hot_rc_high and 1.9515 V at ss_cold_high_vdd, 1.5 mV over the 1.95 V budget on the core's tie gate, which is listed in `signoff/pending`.
 
 ## Planted faults
 
-Each fault is a patch under `tests/faults/` that the sign-off run applies to a copy of the project, and each must turn a passing row into a failing one.
+Each fault is a patch under `tests/faults/` that the sign-off run applies to a copy of the project, and each must turn a passing row into a failing one. The figures are from the clean-clone CI run of 2026-12-26, where all four were caught.
 
 | Fault | Slip | Caught by | Figure in the faulted copy |
 |---|---|---|---|
 | `miller_cap_tenth` | the pad buffer's Miller capacitor drawn 3.6 um wide instead of 36 um | `buffer_phase_margin` | 14.9 deg at ff_hot |
-| `vcm_divider_short` | the common-mode divider's resistors drawn 1.06 um long instead of 10.6 um | `power` | 1.918 mW at tt |
+| `vcm_divider_short` | the common-mode divider's resistors drawn 1.06 um long instead of 10.6 um | `power` | 1.940 mW at tt |
 | `vcm_label_on_trk_e` | the core's `vcm` label placed on the `trk_e` line | LVS of `th_core` | `trk_e` and `vcm` shorted |
 | `logic_tvalid_early` | `tvalid` raised 51 cycles after the selected cycle instead of 52 | `logic_bench` | 68 failures |
 
