@@ -141,9 +141,9 @@ def number(value):
 def limit_text(row):
     parts = []
     if "min" in row:
-        parts.append(f"at least {number(row['min'])}")
+        parts.append(f"at least {row['min']:g}")
     if "max" in row:
-        parts.append(f"at most {number(row['max'])}")
+        parts.append(f"at most {row['max']:g}")
     text = " and ".join(parts)
     return f"{text} (stretch)" if row.get("stretch") else text
 
@@ -181,8 +181,8 @@ def collect(configs, build, pending):
                 worst = pick(value for _, value in measured)
             item = items.get(name, {})
             where = ""
-            match = re.search(r" at ([^;]+)", item.get("text", ""))
-            if match:
+            match = re.search(r"\) at ([^;]+)", item.get("text", ""))
+            if match and item.get("status") in ("pass", "fail"):
                 where = match.group(1)
             elif measured:
                 where = max(measured, key=lambda pair: pair[1] if "max" in row else -pair[1])[0]

@@ -80,3 +80,22 @@ def test_missing_marks_fail(project):
 
 def test_unnamed_run_fails(project):
     assert results_table.main(["--run", " ", "--build", "run"]) == 1
+
+
+def test_where_follows_the_limits(project):
+    report = project / "run" / "track_hold" / "report.json"
+    report.write_text(report.read_text().replace("0.996 mV (at most 4) at tt", "0.996 mV (at least -4, at most 4) at tt"))
+    assert run() == 0
+    readme = (project / "README.md").read_text()
+    assert "| 0.996 (tt, 3sigma of 30 samples) |" in readme
+
+
+def test_error_item_takes_where_from_values(project):
+    report = project / "run" / "track_hold" / "report.json"
+    text = report.read_text()
+    start = text.index('{"name": "sfdr"')
+    end = text.index("}", start) + 1
+    report.write_text(text[:start] + '{"name": "sfdr", "status": "error", "text": "no record at ff_hot, 2.08 V"}' + text[end:])
+    assert run() == 0
+    readme = (project / "README.md").read_text()
+    assert "| 71.16 (ss_cold) |" in readme and "2.08 V" not in readme

@@ -28,36 +28,59 @@ The tables below are written by `make results RUN=...` (`scripts/results_table.p
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), as locked, and ss_hot_rc_low (slow transistors with low resistors and capacitors, 1.71 V, 100 C).
 
 <!-- results: written by scripts/results_table.py -->
-Figures from the run named above.
+Figures from the release runs of 2026-12-26 (`signoff run signoff/NAME.toml --release` on the clean clone of commit 3b04808 right after its CI run, whose figures they repeat exactly).
 
-| Row | Limit | Worst (corner) | Typical | Source | Status |
+| Row | Limit | Worst (where) | Typical | Source | Status |
 |---|---|---|---|---|---|
-| SFDR near Nyquist, whole circuit | at least 64 dBc | 71.16 dBc (ss_cold) | 89.18 dBc | extracted core | met |
-| SFDR near Nyquist, core alone (`core_sfdr`) | at least 64 dBc | 71.16 dBc (ss_cold) | 89.18 dBc | extracted core | met |
-| Track settling of a 1 V step | at most 1 mV | 0.064 mV (ss_hot) | 0.047 mV | extracted core | met |
-| Offset, 3 sigma of 30 mismatch samples | within 4 mV | 1.0 mV (tt) | 1.0 mV | extracted core | met |
-| Function, normal and test mode, typical | at most 5 mV | 0.956 mV (tt) | 0.956 mV | extracted core | met |
-| Function, every corner | at most 5 mV | 1.032 mV (ff_hot) | 0.956 mV | extracted core | met |
-| Power in normal mode | at most 1.2 mW | 0.631 mW (tt) | 0.631 mW | extracted core | met |
-| Largest gate-source voltage, all devices | at most 1.95 V | 2.080 V (ff_hot) | 1.966 V | kit cells | pending: kit cells' stack nodes |
-| Largest gate-drain voltage, all devices | at most 1.95 V | 2.081 V (ff_hot) | 1.966 V | kit cells | pending |
-| Largest drain-source voltage, all devices | at most 1.95 V | 2.247 V (ff_hot) | 2.231 V | kit cells | pending |
-| Largest junction forward bias, all devices | at most 0 mV | 462 mV (ss_cold) | 442 mV | kit cells | pending |
-| Own devices: gate-source, gate-drain, drain-source | at most 1.95 V | 1.992, 1.992, 1.999 V (ff_hot) | 1.912, 1.912, 1.914 V | test sampler | pending: rail overshoot at ff_hot |
-| Own devices: junction forward bias | at most 0 mV | 112 mV (tt) | 112 mV | test sampler | pending |
-| Gate-to-`a` voltage at track start | at most 1.9 V | 1.742 V (tt) | 1.742 V | extracted core | met |
-| Cycles to a settled held value after power-up | at most 4 | 3 (ss_cold) | 2 | extracted core | met |
-| Boost top plate under vdd at the end of hold | 50 mV at ss_cold (plan) | 4.6 mV (ss_cold), 48.6 mV (ss_hot_rc_low) | 0 mV | extracted core | met (`signoff sim` run, see below) |
-| Pad settling 500 ns after the test sample | at most 1 mV | 0.165 mV (ss_hot) | 0.036 mV | extracted core | met |
-| Pad band, test capacitor droop, phase gaps | 0.70 to 1.10 V, 0.3 mV, 100 ps | 0.726 V (ss_cold) to 1.082 V (ff_hot), 0.184 mV (tt), 138.8 ps (ff_hot) | 0.78 to 1.04 V, 0.184 mV, 196 ps | extracted core | met |
-| Pad buffer phase and gain margin | 60 deg, 10 dB | 69.9 deg (ff_hot), 43.7 dB (ss_cold) | 75.0 deg, 44.5 dB | schematic | met |
-| Buffer offset step across the pad band, 30 samples | at most 0.26 mV | 0.246 mV (tt, sample 2) | 0.246 mV | schematic | met |
-| Sampled noise, input-referred (stretch, an estimate) | at most 200 uV | 159.6 uV (ss_hot) | 135.2 uV | extracted core | stretch, met |
-| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 | at least 60 dBc | 69.34 dBc (ss_cold) | 71.62 dBc | model | met |
-| Model: agreement with the transistors' 128-point record | at most 2 dB | 4.44 dB (tt), 2.25 dB (ff_hot); 0.15 to 1.14 dB at the slow corners | 4.44 dB | model against extracted core | pending: three attempts recorded |
-| Model: SFDR of a 4096-point record (stretch) | at least 70 dBc | | 86.32 dBc | model | stretch, met |
-| Controller: logic bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | RTL and gate netlist in Icarus | met |
-| Controller: setup and hold slack, routing violations | at least 0 ns, 0 ns, 0 | 2.814 ns (slow), 0.184 ns (fast), 0 | | stock OpenROAD flow, sky130hd | met |
+| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 70.12 (ss_cold) | 89.44 | extracted core | met |
+| Track settling of a 1 V step (mV) | at most 1 | 0.113 (ss_hot_rc_low) | 0.0556 | extracted core | met |
+| Held offset, 3 sigma of 30 mismatch samples (mV) | at least -4 and at most 4 | 0.989 (tt, 3sigma of 30 samples) | 0.989 | extracted core | met |
+| Function, normal and test mode, typical (mV) | at most 5 | 0.95 (tt) | 0.95 | extracted core | met |
+| Function, every corner (mV) | at most 5 | 1.069 (ff_hot) | 0.95 | extracted core | met |
+| Power in normal mode (mW) | at most 1.2 | 0.654 (tt) | 0.654 | extracted core | met |
+| Largest gate-source voltage, all devices (V) | at most 1.95 | 2.080 (ff_hot) | 1.960 | kit cells | not judged, pending |
+| Largest gate-drain voltage, all devices (V) | at most 1.95 | 2.080 (ff_hot) | 1.960 | kit cells | not judged, pending |
+| Largest drain-source voltage, all devices (V) | at most 1.95 | 2.249 (ff_hot) | 2.228 | kit cells | not judged, pending |
+| Largest junction forward bias, all devices (mV) | at most 0 | 448.5 (ss_cold) | 437.9 | kit cells | not judged, pending |
+| Cycles to a settled held value after power-up (cycles) | at most 4 | 3 (ss_cold) | 2 | extracted core | met |
+| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0547 (tt) | 0.0547 | extracted core | met |
+| Pad buffer phase margin (deg) | at least 60 | 69.86 (ff_hot) | 75.04 | schematic | met |
+| Pad buffer gain margin (dB) | at least 10 | 43.65 (ss_cold) | 44.48 | schematic | met |
+| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 (dBc) | at least 60 | 61.68 (ss_cold) | 71.85 | model | met |
+| Model: agreement with the transistors' 128-point record (dB) | at most 2 | 6.090 (tt) | 6.090 | model against extracted core | unmet, pending, 6.090 |
+| Model: SFDR of a 4096-point record (dBc) | at least 70 (stretch) | 86.60 (tt) | 86.60 | model | stretch, met |
+| Sampled noise, input-referred, an estimate (uV) | at most 200 (stretch) | 170.0 (ss_hot_rc_low) | 138.2 | extracted core | stretch, met |
+| Controller: logic bench failures | at most 0 | 0 (tt) | 0 | RTL and gate netlist in Icarus | met |
+| Controller: logic bench checks | at least 128 | 1248 (tt) | 1248 | RTL and gate netlist in Icarus | met |
+| Controller: unknown outputs after reset | at most 0 | 0 (tt) | 0 | gate netlist in Icarus | met |
+| Controller: setup slack (ns) | at least 0 | 2.814 (tt) | 2.814 | stock OpenROAD flow | met |
+| Controller: hold slack (ns) | at least 0 | 0.184 (tt) | 0.184 | stock OpenROAD flow | met |
+| Controller: routing violations | at most 0 | 0 (tt) | 0 | stock OpenROAD flow | met |
+| Buffer offset step across the pad band, 30 samples (mV) | at most 0.26 | 0.239 (tt sample 10) |  | schematic | met |
+| Own devices, gate-source (V) | at most 1.95 | 1.943 (ff_hot) | 1.857 | extracted core | met |
+| Own devices, gate-drain (V) | at most 1.95 | 1.943 (ff_hot) | 1.857 | extracted core | met |
+| Own devices, drain-source (V) | at most 1.95 | 1.943 (ff_hot) | 1.857 | extracted core | met |
+| Own devices, junction forward bias (mV) | at most 0 | 63.06 (ss_cold) | 58.35 | extracted core | unmet, out of reach, 63.06 |
+| Gate-to-`a` voltage at track start (V) | at most 1.9 | 1.739 (tt) | 1.739 | extracted core | met |
+| Boost top plate under vdd at the end of hold (mV) | at most 50 | 48.95 (ss_hot_rc_low) | 0.012 | extracted core | met |
+| Charger gate above vdd (mV) | at most 900 | 876.5 (ss_cold) | 830.5 | extracted core | met |
+| `trk_e` lead over `trk` at the core's inputs, shortest (ps) | at least 150 | 178.1 (ff_hot) | 215 | extracted core | met |
+| `trk_e` lead over `trk` at the core's inputs, longest (ps) | at most 300 | 281.3 (ss_cold) | 217.2 | extracted core | met |
+| Non-overlap from `trk` falling to `hold` rising (ps) | at least 150 | 284.9 (ff_hot) | 350 | extracted core | met |
+| Non-overlap from `hold` falling to `trk` rising (ps) | at least 150 | 287.7 (ff_hot) | 353.3 | extracted core | met |
+| Pad buffer unity-gain bandwidth, lowest (MHz) | at least 3 | 3.111 (ss_hot) | 4.013 | schematic | met |
+| Pad buffer unity-gain bandwidth, highest (MHz) | at most 6 | 4.719 (tt) | 4.719 | schematic | met |
+| Lowest pad while `tvalid` is high (V) | at least 0.7 | 0.715 (ss_cold) | 0.769 | extracted core | met |
+| Highest pad while `tvalid` is high (V) | at most 1.1 | 1.075 (ff_hot) | 1.031 | extracted core | met |
+| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.201 (ss_cold) | 0.0419 | extracted core | met |
+| Reference opening to sample T-switch opening (ps) | at least 100 | 259.2 (ff_hot) | 306.4 | extracted core | met |
+| Readout opening to sample T-switch closing (ps) | at least 100 | 266.4 (ff_hot) | 344.3 | extracted core | met |
+| Sample T-switch opening to readout closing (ps) | at least 100 | 154 (ff_hot) | 217.4 | extracted core | met |
+| Higher pad at test entry in the pads bench (V) | at most 0.1 | 0.037 (ss_hot) | 0.0173 | extracted core | met |
+| `vpark` against `vcm` in steady state (mV) | at most 20 | 0.0095 (ff_hot) | 0.0086 | schematic | met |
+| Park divider power (uW) | at most 20 | 17.93 (ff_hot) | 14.68 | schematic | met |
+| Start-up `x` common mode against `vcm` after two cycles (mV) | at most 20 | 15.86 (ss_hot_rc_low) | 4.519 | extracted core | met |
+| SFDR near Nyquist, core alone (dBc) | at least 64 | 70.12 (ss_cold) | 89.44 | extracted core | met |
 <!-- end of results -->
 
 The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The track-and-hold run ends in `SIGNOFF OPEN` while that list holds a failing item, and the core's own run ends in `SIGNOFF PASS`. Two things keep `signoff run signoff/track_hold.toml --release` from passing:

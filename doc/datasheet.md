@@ -45,44 +45,59 @@ The corner table is written by `make results` from the reports of the sign-off r
 Note that the sign-off tool labels every figure of the whole-circuit configuration "on the schematic", although every bench that holds the core simulates its extraction.
 
 <!-- corner results: written by scripts/results_table.py -->
-Figures from the run named above.
+Figures from the release runs of 2026-12-26 (`signoff run signoff/NAME.toml --release` on the clean clone of commit 3b04808 right after its CI run, whose figures they repeat exactly).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.18 | 71.16 | 78.93 | 90.90 | 81.07 | extracted core | met |
-| SFDR near Nyquist, core alone (dBc) | at least 64 | 89.18 | 71.16 | 78.93 | 90.90 | - | extracted core | met |
-| Track settling of a 1 V step (mV) | at most 1 | 0.0468 | 0.0049 | 0.0639 | 0.0449 | 0.0631 | extracted core | met |
-| Held offset, 3 sigma of 30 samples (mV) | within 4 | 0.996 | | | | | extracted core | met |
-| Function, typical (mV) | at most 5 | 0.956 | | | | | extracted core | met |
-| Function, every corner (mV) | at most 5 | 0.956 | 0.871 | 0.860 | 1.032 | 1.022 | extracted core | met |
-| Power in normal mode (mW) | at most 1.2 | 0.631 | | | | | extracted core | met |
-| Cycles to a settled held value after power-up | at most 4 | 2 | 3 | 2 | 1 | 3 | extracted core | met |
-| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0360 | 0.0155 | 0.1647 | 0.0340 | 0.1479 | extracted core | met |
-| Pad buffer phase margin (deg) | at least 60 | 75.0 | 79.6 | 78.2 | 69.9 | 71.9 | schematic | met |
-| Pad buffer gain margin (dB) | at least 10 | 44.5 | 43.7 | 44.9 | 44.4 | 45.4 | schematic | met |
-| Buffer offset step across the pad band, 30 samples (mV) | at most 0.26 | 0.246 | | | | | schematic | met |
-| Gate-to-`a` voltage at track start (V) | at most 1.9 | 1.742 | 1.702 | 1.650 | 1.730 | 1.649 | extracted core | met |
-| Lowest pad while `tvalid` is high (V) | at least 0.70 | 0.781 | 0.726 | 0.727 | 0.843 | 0.746 | extracted core | met |
-| Highest pad while `tvalid` is high (V) | at most 1.10 | 1.036 | 0.993 | 0.995 | 1.082 | 0.983 | extracted core | met |
-| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.184 | 0.060 | 0.136 | 0.089 | 0.114 | extracted core | met |
-| Reference opening to sample T-switch opening (ps) | at least 100 | 227.4 | 290.1 | 307.8 | 193.4 | 308.0 | extracted core | met |
-| Readout opening to sample T-switch closing (ps) | at least 100 | 303.0 | 413.7 | 373.0 | 230.0 | 373.0 | extracted core | met |
-| Sample T-switch opening to readout closing (ps) | at least 100 | 196.2 | 277.5 | 254.2 | 138.8 | 255.0 | extracted core | met |
-| Largest gate-source voltage, all devices (V) | at most 1.95 | 1.966 | 1.893 | 1.856 | 2.080 | 1.855 | extracted core | unmet, 2.080 V |
-| Largest gate-drain voltage, all devices (V) | at most 1.95 | 1.966 | 1.865 | 1.845 | 2.081 | 1.855 | extracted core | unmet, 2.081 V |
-| Largest drain-source voltage, all devices (V) | at most 1.95 | 2.231 | 2.166 | 2.102 | 2.247 | 2.095 | extracted core | unmet, 2.247 V |
-| Largest junction forward bias, all devices (mV) | at most 0 | 442 | 462 | 401 | 373 | 390 | extracted core | unmet, 462 mV |
-| Own devices, gate-source (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.805 | extracted core | unmet, 1.992 V |
-| Own devices, gate-drain (V) | at most 1.95 | 1.912 | 1.818 | 1.805 | 1.992 | 1.805 | extracted core | unmet, 1.992 V |
-| Own devices, drain-source (V) | at most 1.95 | 1.914 | 1.839 | 1.808 | 1.999 | 1.809 | extracted core | unmet, 1.999 V |
-| Own devices, junction forward bias (mV) | at most 0 | 112 | 108 | 95 | 102 | 95 | extracted core | unmet, 112 mV |
-| Sampled noise, input-referred (uV rms), an estimate | at most 200 (stretch) | 135.2 | 130.7 | 159.6 | 155.2 | 156.9 | extracted core | stretch, met |
-| Model: test-mode SFDR at the pads (dBc) | at least 60 | 71.62 | 69.34 | 81.44 | 89.77 | 73.05 | model | met |
-| Model: agreement with the transistors (dB) | at most 2 | 4.44 | 0.15 | 1.14 | 2.25 | 0.23 | model against extracted core | unmet, 4.44 dB |
-| Model: SFDR, 4096 points (dBc) | at least 70 (stretch) | 86.32 | | | | | model | stretch, met |
-| Model: test capacitor droop over 640 ns, one plate and difference (mV) | none | 0.151, 0.093 | 0.173, 0.089 | 0.069, 0.075 | 0.100, 0.029 | 0.063, 0.087 | model's droop block | for comparison |
-| Controller: bench failures, checks, unknown outputs after reset | 0, at least 128, 0 | 0, 1248, 0 | | | | | RTL and gate netlist in Icarus | met |
-| Controller: setup slack, hold slack (ns), routing violations | at least 0, 0, 0 | 2.814 (slow), 0.184 (fast), 0 | | | | | stock OpenROAD flow | met |
+| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.44 | 70.12 | 78.02 | 90.79 | 80.21 | extracted core | met |
+| Track settling of a 1 V step (mV) | at most 1 | 0.0556 | 0.0095 | 0.0842 | 0.0523 | 0.113 | extracted core | met |
+| Held offset, 3 sigma of 30 mismatch samples (mV) | at least -4 and at most 4 | 0.989 (3sigma of 30 samples) |  |  |  |  | extracted core | met |
+| Function, normal and test mode, typical (mV) | at most 5 | 0.95 |  |  |  |  | extracted core | met |
+| Function, every corner (mV) | at most 5 | 0.95 | 0.856 | 0.83 | 1.069 | 0.988 | extracted core | met |
+| Power in normal mode (mW) | at most 1.2 | 0.654 |  |  |  |  | extracted core | met |
+| Largest gate-source voltage, all devices (V) | at most 1.95 | 1.960 | 1.867 | 1.855 | 2.080 | 1.854 | kit cells | not judged, pending |
+| Largest gate-drain voltage, all devices (V) | at most 1.95 | 1.960 | 1.861 | 1.852 | 2.080 | 1.850 | kit cells | not judged, pending |
+| Largest drain-source voltage, all devices (V) | at most 1.95 | 2.228 | 2.155 | 2.097 | 2.249 | 2.100 | kit cells | not judged, pending |
+| Largest junction forward bias, all devices (mV) | at most 0 | 437.9 | 448.5 | 394.7 | 375.6 | 397.9 | kit cells | not judged, pending |
+| Cycles to a settled held value after power-up (cycles) | at most 4 | 2 | 3 | 2 | 1 | 3 | extracted core | met |
+| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0547 | 0.0113 | 0.0495 | 0.0521 | 0.0532 | extracted core | met |
+| Pad buffer phase margin (deg) | at least 60 | 75.04 | 79.58 | 78.19 | 69.86 | 71.86 | schematic | met |
+| Pad buffer gain margin (dB) | at least 10 | 44.48 | 43.65 | 44.83 | 44.35 | 45.32 | schematic | met |
+| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 (dBc) | at least 60 | 71.85 | 61.68 | 69.96 | 90.11 | 78.36 | model | met |
+| Model: agreement with the transistors' 128-point record (dB) | at most 2 | 6.090 | 0.87 | 2.780 | 0.25 | 3.720 | model against extracted core | unmet, pending, 6.090 |
+| Model: SFDR of a 4096-point record (dBc) | at least 70 (stretch) | 86.60 |  |  |  |  | model | stretch, met |
+| Sampled noise, input-referred, an estimate (uV) | at most 200 (stretch) | 138.2 | 127.3 | 155.9 | 167.7 | 170.0 | extracted core | stretch, met |
+| Controller: logic bench failures | at most 0 | 0 |  |  |  |  | RTL and gate netlist in Icarus | met |
+| Controller: logic bench checks | at least 128 | 1248 |  |  |  |  | RTL and gate netlist in Icarus | met |
+| Controller: unknown outputs after reset | at most 0 | 0 |  |  |  |  | gate netlist in Icarus | met |
+| Controller: setup slack (ns) | at least 0 | 2.814 |  |  |  |  | stock OpenROAD flow | met |
+| Controller: hold slack (ns) | at least 0 | 0.184 |  |  |  |  | stock OpenROAD flow | met |
+| Controller: routing violations | at most 0 | 0 |  |  |  |  | stock OpenROAD flow | met |
+| Buffer offset step across the pad band, 30 samples (mV) | at most 0.26 | 0.0849 (tt sample 1), 0.0824 (tt sample 2), 0.0951 (tt sample 3), 0.0441 (tt sample 4), 0.0585 (tt sample 5), 0.0665 (tt sample 6), 0.128 (tt sample 7), 0.186 (tt sample 8), 0.178 (tt sample 9), 0.239 (tt sample 10), 0.156 (tt sample 11), 0.0746 (tt sample 12), 0.0986 (tt sample 13), 0.124 (tt sample 14), 0.0677 (tt sample 15), 0.0647 (tt sample 16), 0.0557 (tt sample 17), 0.107 (tt sample 18), 0.113 (tt sample 19), 0.145 (tt sample 20), 0.0223 (tt sample 21), 0.103 (tt sample 22), 0.107 (tt sample 23), 0.144 (tt sample 24), 0.114 (tt sample 25), 0.0696 (tt sample 26), 0.173 (tt sample 27), 0.0792 (tt sample 28), 0.0505 (tt sample 29), 0.139 (tt sample 30) |  |  |  |  | schematic | met |
+| Own devices, gate-source (V) | at most 1.95 | 1.857 | 1.773 | 1.764 | 1.943 | 1.764 | extracted core | met |
+| Own devices, gate-drain (V) | at most 1.95 | 1.857 | 1.773 | 1.764 | 1.943 | 1.764 | extracted core | met |
+| Own devices, drain-source (V) | at most 1.95 | 1.857 | 1.823 | 1.784 | 1.943 | 1.764 | extracted core | met |
+| Own devices, junction forward bias (mV) | at most 0 | 58.35 | 63.06 | 57.30 | 53.88 | 57.46 | extracted core | unmet, out of reach, 63.06 |
+| Gate-to-`a` voltage at track start (V) | at most 1.9 | 1.739 | 1.696 | 1.647 | 1.728 | 1.647 | extracted core | met |
+| Boost top plate under vdd at the end of hold (mV) | at most 50 | 0.012 | 4.826 | 1.566 | -0.118 | 48.95 | extracted core | met |
+| Charger gate above vdd (mV) | at most 900 | 830.5 | 876.5 | 853.2 | 759.5 | 733.5 | extracted core | met |
+| `trk_e` lead over `trk` at the core's inputs, shortest (ps) | at least 150 | 215 | 278.1 | 278.5 | 178.1 | 278.1 | extracted core | met |
+| `trk_e` lead over `trk` at the core's inputs, longest (ps) | at most 300 | 217.2 | 281.3 | 281.1 | 180.6 | 280.4 | extracted core | met |
+| Non-overlap from `trk` falling to `hold` rising (ps) | at least 150 | 350 | 461.5 | 436 | 284.9 | 434.4 | extracted core | met |
+| Non-overlap from `hold` falling to `trk` rising (ps) | at least 150 | 353.3 | 466.9 | 451.9 | 287.7 | 450.9 | extracted core | met |
+| Pad buffer unity-gain bandwidth, lowest (MHz) | at least 3 | 4.013 | 3.312 | 3.111 | 4.171 | 3.834 | schematic | met |
+| Pad buffer unity-gain bandwidth, highest (MHz) | at most 6 | 4.719 | 4.417 | 3.708 | 4.646 | 4.546 | schematic | met |
+| Lowest pad while `tvalid` is high (V) | at least 0.7 | 0.769 | 0.715 | 0.715 | 0.828 | 0.738 | extracted core | met |
+| Highest pad while `tvalid` is high (V) | at most 1.1 | 1.031 | 0.986 | 0.991 | 1.075 | 0.979 | extracted core | met |
+| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.0419 | 0.201 | 0.188 | 0.157 | 0.194 | extracted core | met |
+| Reference opening to sample T-switch opening (ps) | at least 100 | 306.4 | 396 | 425.2 | 259.2 | 425.3 | extracted core | met |
+| Readout opening to sample T-switch closing (ps) | at least 100 | 344.3 | 467.1 | 413.3 | 266.4 | 413.2 | extracted core | met |
+| Sample T-switch opening to readout closing (ps) | at least 100 | 217.4 | 309 | 269.1 | 154 | 269.8 | extracted core | met |
+| Higher pad at test entry in the pads bench (V) | at most 0.1 | 0.0173 | 0.0279 | 0.037 | 0.0185 | 0.0184 | extracted core | met |
+| `vpark` against `vcm` in steady state (mV) | at most 20 | 0.0086 | 0.0012 | 0.0015 | 0.0095 | 0.0013 | schematic | met |
+| Park divider power (uW) | at most 20 | 14.68 | 11.97 | 11.37 | 17.93 | 15.15 | schematic | met |
+| Start-up `x` common mode against `vcm` after two cycles (mV) | at most 20 | 4.519 | 9.567 | 6.154 | 4.601 | 15.86 | extracted core | met |
+| SFDR near Nyquist, core alone (dBc) | at least 64 | 89.44 | 70.12 | 78.02 | 90.79 |  | extracted core | met |
 <!-- end of corner results -->
 
 The offset, function-typical, power and buffer offset-step rows are taken at tt alone, as the specification bounds them. The core-alone row runs in the core's own configuration, which has the four locked corners.
@@ -109,19 +124,19 @@ For the small-signal analysis the DC solution would leave the boost capacitors n
 
 ## Plots
 
-The held spectrum at the worst sfdr corner, from the CI run above (ss_cold, 71.2 dBc). The grey markers are a linear network run through the same deck, which shows the numerical floor.
+The held spectrum at the worst sfdr corner, from the release run above (ss_cold, 70.1 dBc). The grey markers are a linear network run through the same deck, which shows the numerical floor.
 
 ![Held spectrum at ss_cold](held_spectrum.png)
 
-The track settling of a 1 V differential step at the five corners, from the CI run above.
+The track settling of a 1 V differential step at the five corners, from the release run above.
 
 ![Track settling](track_settling.png)
 
-The pads at tt in test mode, from the test-mode entry through the first decimated sample and a full-scale step to the second, from the CI run above. Note that both pads dip to about 0.30 V at 122 ns, after test-mode entry at 17 ns, and are back above 0.70 V by 230 ns. This is long before `tvalid` is asserted (592 ns), so the pad band rows do not see it. A copy of the previous CI run's pads deck at tt, run to 250 ns with the bias nodes saved, shows the cause. After entry `vbn` reaches 0.7 V by 70 ns and turns on each output sink (300 uA), while the drive gate `d2` still sits at vdd, where the disable device held it. The first stage moves `d2` down only as fast as it can charge the Miller capacitor, so the drive stays off until about 120 ns and the sink pulls each 20 pF pad down at about 15 mV/ns. The loop then slews the pad back. A tester sees nothing of this, because the first pad value it may read comes 500 ns later.
+The pads at tt in test mode, from the release run above. The supply ramps in 20 ns, tester pins hold both pads at vss until 1 ns before test entry at 37 ns, as after a long power-down, and the plot runs through the first decimated sample and a full-scale step to the second. During the ramp the output stages conduct while their drive gates lag the supply, and the pins keep that to a 0.09 V bump. After entry the output sinks come on before the drive gate `d2` has left vdd, because the first stage moves `d2` only as fast as it can charge the Miller capacitor, so the pads stay near vss until about 120 ns. The buffers then slew both pads up, and both are above 0.70 V by 316 ns, long before `tvalid` is asserted at 612 ns. A tester reads nothing of this, because the first pad value it may read comes 500 ns after the sample.
 
 ![Pad settling at tt](pad_settling.png)
 
-The test-mode spectrum at the pads at the worst corner, from the model's record of 8192 samples holding 3903 cycles, decimated by 64, in the CI run above (ss_cold, 69.3 dBc).
+The test-mode spectrum at the pads at the worst corner, from the model's record of 8192 samples holding 3903 cycles, decimated by 64, in the release run above (ss_cold, 61.7 dBc).
 
 ![Test-mode spectrum at the pads](test_spectrum.png)
 
