@@ -14,7 +14,7 @@ xdecouple vcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * PARK DIVIDER
 * Twenty units of the common-mode divider's resistor in each leg keep it under
 * 20 uW at every corner (17.9 uW at ff_hot, pads bench, 2026-12-26). The pads
-* see about 55 kohm through it, and only the park devices load vpark.
+* see about 50 kohm through it at tt, and only the park devices load vpark.
 xpark_upper1 vdd park_upper1 vss sky130_fd_pr__res_high_po w=0.69 l=10.6
 xpark_upper2 park_upper1 park_upper2 vss sky130_fd_pr__res_high_po w=0.69 l=10.6
 xpark_upper3 park_upper2 park_upper3 vss sky130_fd_pr__res_high_po w=0.69 l=10.6

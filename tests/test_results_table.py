@@ -18,6 +18,18 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
+def edit_report(project, old, new):
+    report = project / "run" / "track_hold" / "report.json"
+    text = report.read_text()
+    assert old in text
+    report.write_text(text.replace(old, new))
+
+
+def readme_after_run(project):
+    assert run() == 0
+    return (project / "README.md").read_text()
+
+
 def run(extra=()):
     return results_table.main(["--run", "the test run", "--build", "run", "--readme", "README.md",
                                "--datasheet", "datasheet.md", *extra])
@@ -54,16 +66,13 @@ def test_missing_values_fail(project):
 def test_row_without_figure_fails(project):
     values = project / "run" / "track_hold" / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("sfdr")) + "\n")
-    report = project / "run" / "track_hold" / "report.json"
-    report.write_text(report.read_text().replace('"spec.sfdr": {"value": 71.16}, ', ""))
+    edit_report(project, '"spec.sfdr": {"value": 71.16}, ', "")
     assert run() == 1
 
 
 def test_unjudged_row_takes_worst_value(project):
-    report = project / "run" / "track_hold" / "report.json"
-    report.write_text(report.read_text().replace('"spec.sfdr": {"value": 71.16}, ', ""))
-    assert run() == 0
-    readme = (project / "README.md").read_text()
+    edit_report(project, '"spec.sfdr": {"value": 71.16}, ', "")
+    readme = readme_after_run(project)
     assert "| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 71.16 (ss_cold) |" in readme
 
 
@@ -83,11 +92,8 @@ def test_unnamed_run_fails(project):
 
 
 def test_where_follows_the_limits(project):
-    report = project / "run" / "track_hold" / "report.json"
-    report.write_text(report.read_text().replace("0.996 mV (at most 4) at tt", "0.996 mV (at least -4, at most 4) at tt"))
-    assert run() == 0
-    readme = (project / "README.md").read_text()
-    assert "| 0.996 (tt, 3sigma of 30 samples) |" in readme
+    edit_report(project, "0.996 mV (at most 4) at tt", "0.996 mV (at least -4, at most 4) at tt")
+    assert "| 0.996 (tt, 3sigma of 30 samples) |" in readme_after_run(project)
 
 
 def test_error_item_takes_where_from_values(project):
@@ -96,6 +102,5 @@ def test_error_item_takes_where_from_values(project):
     start = text.index('{"name": "sfdr"')
     end = text.index("}", start) + 1
     report.write_text(text[:start] + '{"name": "sfdr", "status": "error", "text": "no record at ff_hot, 2.08 V"}' + text[end:])
-    assert run() == 0
-    readme = (project / "README.md").read_text()
+    readme = readme_after_run(project)
     assert "| 71.16 (ss_cold) |" in readme and "2.08 V" not in readme
