@@ -147,7 +147,7 @@ Figures from the clean-clone CI run of 2026-12-26 (commit 3b04808).
 | all simulator runs | 295 | | 254.4 |
 <!-- end of run times -->
 
-That run (`CI=true bash .ci/run` on a clean clone with an empty home folder, both configurations at once, with the model, the logic bench, the flow and the four faults) took 26.8 minutes of wall time and 200.5 CPU minutes on 8 cores, as GNU time measured it (198.9 minutes of user time and 1.5 of system time). That is within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). The runs' durations add up to 254.4 minutes, more than the CPU time, because at times more runs than cores were active, so each bench's CPU time is roughly 0.79 of its duration in the table: about 52 minutes for the model command, 44 for the pads bench, 28 for the sfdr bench and 22 for the core's record. The model command grew from about 27 minutes with its charge block and its normal cycles. Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results). The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
+That run (`CI=true bash .ci/run` on a clean clone with an empty home folder, both configurations at once, with the model, the logic bench, the flow and the four faults) took 26.8 minutes of wall time and 200.5 CPU minutes on 8 cores, as GNU time measured it (198.9 minutes of user time and 1.5 of system time). A second clean-clone CI run at commit 625e325, after changes to documents, comments and the results scripts only, printed the same figures in 27.7 minutes and 208.8 CPU minutes. Both are within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). The runs' durations add up to 254.4 minutes, more than the CPU time, because at times more runs than cores were active, so each bench's CPU time is roughly 0.79 of its duration in the table: about 52 minutes for the model command, 44 for the pads bench, 28 for the sfdr bench and 22 for the core's record. The model command grew from about 27 minutes with its charge block and its normal cycles. Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results). The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
 
 ## Contents
 
