@@ -90,7 +90,7 @@ The rows that are not met, and the parts that are not built yet, are listed with
 
 `own_junctions` misses too, and stands as out of reach with its three records in `doc/records/own_junctions/`. The whole run's CPU time and one crossing are listed in `signoff/pending` under keys of the project's own.
 
-The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. Its last whole run is of 2026-12-25. After the changes of 2026-12-26 only the stress bench was run again at the 1.89 V crossings, one run each: our own devices read 1.9477 V at ff_cold_high_vdd on the circuit of the CI run, and, on the circuit before the test sampler's reference latch, 1.9445 V at ss_hot_high_vdd, 1.9432 V at ff_hot_rc_high and 1.9515 V at ss_cold_high_vdd, 1.5 mV over the 1.95 V budget on the core's tie gate, which is listed in `signoff/pending`.
+The crossings (fast cold, fast hot at 1.71 V, slow at 1.89 V at both ends, fast with high passives, typical at 0 and 100 C, typical at 1.89 V and 0 C) run outside CI with `make crossings`, which writes `doc/crossings.md`. Its last whole run is of 2026-12-25. After the changes of 2026-12-26 only the stress bench was run again at the 1.89 V crossings, one run each: our own devices read 1.9477 V at ff_cold_high_vdd on the circuit of the CI run, and, on the circuit before the test sampler's reference latch, 1.9445 V at ss_hot_high_vdd, 1.9432 V at ff_hot_rc_high and 1.9515 V at ss_cold_high_vdd, 1.5 mV over the 1.95 V budget on the core's tie gate. The same gate reads 1.9495 V at tt_cold_high_vdd (typical transistors, 1.89 V, 0 C), a crossing added and run once on the circuit of the CI run. Our own devices therefore miss their rows at 1.89 V and 0 C with slow transistors and come within 0.5 mV of them with typical ones, which is listed in `signoff/pending`.
 
 ## Planted faults
 

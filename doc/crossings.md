@@ -133,5 +133,8 @@ The other crossings at 1.89 V were run the same way, once each, on the same circ
 | ss_cold_high_vdd | 1.9515 | the bootstrap switch's tie gate, 61.5 mV over vdd | 61.6 | 231.7 to 234.7 | 376.2 | 383.2 |
 | ss_hot_high_vdd | 1.9445 | the bootstrap switch's tie gate, 54.5 mV over vdd | 59.2 | 239.6 to 242.5 | 369.6 | 385.6 |
 | ff_hot_rc_high | 1.9432 | the bootstrap switch's tie gate, 53.2 mV over vdd | 53.7 | 178.2 to 181.2 | 286.2 | 288.2 |
+| tt_cold_high_vdd | 1.9495 | the bootstrap switch's tie gate, 59.5 mV over vdd | 60.1 | 197.2 to 199.4 | 323.3 | 325.3 |
+
+The tt_cold_high_vdd crossing (tt, 1.89 V, 0 C) was added to the configuration after the run of 2026-12-25 and has been run only with the stress bench, on the circuit of the CI run of 2026-12-26 (`signoff sim crossings/track_hold.toml stress --corner tt_cold_high_vdd`). The kit cells read 2.0629, 2.0629 and 2.3399 V and 461.6 mV there, and `gate_to_a` 1.8597 V.
 
 At ss_cold_high_vdd the own stress rows miss by 1.5 mV on the core's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start. A slower `trk` rise from the generator lowers that node by about 3 mV but costs 0.37 dB of sfdr at ss_cold (doc/failures.md), so the mend belongs in the bootstrap switch.

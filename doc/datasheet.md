@@ -14,7 +14,7 @@ The sampling core (`th_core`: both bootstrap switches, the hold capacitors, the 
 | `inp`, `inn` | input | 1.0 Vpp differential at 0.9 V common mode |
 | `outp`, `outn` | output | held output to the ADC, valid in the hold phase |
 | `clk` | input | 100 MHz sample clock, high is track |
-| `rst_n` | input | controller reset, active low, asynchronous assert |
+| `rst_n` | input | controller reset, active low, asynchronous assert; hold it low from power-up until `clk` runs |
 | `test_en` | input | test mode, quasi-static |
 | `iref` | input | 10 uA bias current sourced into the pin |
 | `padp`, `padn` | output | test outputs, decimated by 64 |
@@ -31,6 +31,9 @@ The sampling core (`th_core`: both bootstrap switches, the hold capacitors, the 
 | Output load | 0.5 pF per side (ADC) |
 | Pad load | 20 pF per pad |
 | Bias current | 10 uA into `iref` in test mode |
+| Clock source | between vss and vdd, as the testbenches drive it (50 ohm, 50 ps edges) |
+
+The device-voltage figures hold for a clock that stays within the supply. A driver that overshoots vdd by more than 60 mV at 1.89 V, as a kit clock buffer driving the pin alone does, takes the clock input devices past 1.95 V.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high passives), ss_hot (1.71 V, 100 C, high passives), ff_hot (1.89 V, 100 C, low passives) and ss_hot_rc_low (slow transistors with low passives, 1.71 V, 100 C). The last one is the project's own crossing, kept in CI because it gives the weakest boosted drive and the buffers' weakest loop. The other crossings are run outside CI (`doc/crossings.md`).
 
@@ -100,13 +103,15 @@ Figures from the release runs of 2026-12-26 (`signoff run signoff/NAME.toml --re
 | SFDR near Nyquist, core alone (dBc) | at least 64 | 89.44 | 70.12 | 78.02 | 90.79 |  | extracted core | met |
 <!-- end of corner results -->
 
+The start-up row is taken with the controller reset, `rst_n` low through the supply ramp. An unreset controller can start with the test sampler selected, after which the held value at ss_cold takes far longer than 4 cycles to settle.
+
 The offset, function-typical, power and buffer offset-step rows are taken at tt alone, as the specification bounds them. The core-alone row runs in the core's own configuration, which has the four locked corners.
 
 The drawn core passes DRC with no violation and LVS with 52 devices and 10 ports matched. Its area is 21,427 um2, and the extraction adds 748 fF of wiring capacitance (same run).
 
 ### Unmet rows
 
-The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions (2.08 V at ff_hot). The rows on our own devices are met, with 1.9432 V at worst (ff_hot), and our own junctions forward-bias by 53.9 to 63.1 mV, where a node held at a rail takes an input edge's overlap current. That row stands as out of reach with three records in `doc/records/own_junctions/`. The locked rows on all devices give their attempts in a form that signoff cannot read as records, so they stand in `signoff/pending` with a `tool:` reason.
+The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions (2.08 V at ff_hot). Our own devices meet their rows at the CI corners, with 1.9432 V at worst (ff_hot), and miss them at 1.89 V and 0 C with slow transistors, where the core's tie gate reaches 1.9515 V (1.9495 V with typical transistors). That crossing is listed in `signoff/pending`. Our own junctions forward-bias by 53.9 to 63.1 mV, where a node held at a rail takes an input edge's overlap current. That row stands as out of reach with three records in `doc/records/own_junctions/`. The locked rows on all devices give their attempts in a form that signoff cannot read as records, so they stand in `signoff/pending` with a `tool:` reason.
 
 The model misses one row. Its 128-point record agrees with the transistors within 0.87 dB at ss_cold and 0.25 dB at ff_hot, but reads 6.09 dB high at tt, 2.78 dB at ss_hot and 3.72 dB at ss_hot_rc_low. The model bench prints each harmonic of both records with the phase between them. The transistors' HD3 at tt comes from the top plates' common-mode ripple, which each track phase inherits from the hold before it and from vcm and which modulates the early switch, and from the bottom plates' own third harmonic. The model carries neither fully yet, and its HD3 lies about 2 rad off in phase there. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The test-mode row is met at every corner, with 61.68 dBc at worst (ss_cold). It lost 8 dB at ss_cold when the clock generator was slowed to keep our own devices under 1.95 V (`doc/failures.md`).
 
