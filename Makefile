@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all test crossings logic flow model datasheet-plots results clean $(SIGNOFF_RUNS)
+.PHONY: all test crossings test-record logic flow model datasheet-plots results clean $(SIGNOFF_RUNS)
 
 # WHOLE CIRCUIT AT TYPICAL
 # signoff sim also exits non-zero when a row misses. The summary sets the exit
@@ -47,6 +47,21 @@ results:
 # CROSSINGS, OUTSIDE CI
 crossings: build/decimator.spice
 	$(PYTHON) scripts/crossings.py
+
+# TEST-MODE RECORD, OUTSIDE CI
+# The whole circuit on transistors at ss_cold, eight runs of about an hour,
+# TEST_RECORD_JOBS of them at once. signoff sim exits non-zero when the row
+# misses, so the writer of doc/test_record.md sets the exit code instead, 0
+# for a run that judged the row, met or not.
+TEST_RECORD_JOBS ?= 8
+TEST_RECORD_COMMAND := signoff sim records/track_hold.toml test_record --corner ss_cold --out build/test_record
+
+test-record: build/decimator.spice build/layout/th_core.gds
+	@echo "make: $(TEST_RECORD_COMMAND)"
+	@echo "make: $(TEST_RECORD_JOBS) runs at once; it prints nothing until it ends"
+	@status=0; TEST_RECORD_JOBS=$(TEST_RECORD_JOBS) $(TEST_RECORD_COMMAND) >build/test_record.log 2>&1 || status=$$?; \
+		$(PYTHON) -m scripts.test_record_doc --log build/test_record.log --exit-code $$status \
+			--command "$(TEST_RECORD_COMMAND)"
 
 build:
 	mkdir -p build
