@@ -11,6 +11,7 @@ import time
 
 import numpy as np
 
+from analysis import tone_fit
 from analysis.spectrum import bin_power, folded_bin, metrics
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -47,14 +48,6 @@ def tone_angle(instant, phase):
     return 2 * math.pi * FREQUENCY * np.asarray(instant, dtype=float) + math.radians(phase)
 
 
-def design(angles, places):
-    columns = []
-    for order in ORDERS:
-        columns += [np.cos(order * angles), np.sin(order * angles)]
-    columns += [(places == place).astype(float) for place in PLACES]
-    return np.column_stack(columns)
-
-
 def fit(angles, places, values):
     """Harmonics {order: (cos, sin)}, offset of each place and largest residual of a least-squares fit."""
     angles = np.asarray(angles, dtype=float)
@@ -62,31 +55,25 @@ def fit(angles, places, values):
     values = np.asarray(values, dtype=float)
     if angles.ndim != 1 or angles.shape != places.shape or angles.shape != values.shape:
         raise ValueError("angles, places and values must be one-dimensional and of one length")
-    if not (np.all(np.isfinite(angles)) and np.all(np.isfinite(values))):
-        raise ValueError("a sample or its angle is not finite")
     unknown = sorted(set(places.tolist()) - set(PLACES))
     if unknown:
         raise ValueError(f"places {unknown} are not among {list(PLACES)}")
 
-    matrix = design(angles, places)
-    if values.size <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError(f"{values.size} samples do not fix {matrix.shape[1]} unknowns")
-    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
-    residual = float(np.max(np.abs(values - matrix @ solution)))
-
-    harmonics = {order: (solution[2 * index], solution[2 * index + 1]) for index, order in enumerate(ORDERS)}
-    offsets = dict(zip(PLACES, solution[2 * len(ORDERS):]))
+    # The first place's offset is the fit's constant, the others lie against it
+    others = np.column_stack([(places == place).astype(float) for place in PLACES[1:]])
+    constant, amplitudes, steps, residual = tone_fit.fit(angles, values, max(ORDERS), extra=others)
+    harmonics = {order: (amplitudes[order].real, -amplitudes[order].imag) for order in ORDERS}
+    offsets = {PLACES[0]: constant}
+    offsets.update({place: constant + step for place, step in zip(PLACES[1:], steps)})
     return harmonics, offsets, residual
 
 
 def rebuild(harmonics):
     """The decimated record of 128 points, 64 clock periods apart, from fitted harmonics."""
-    instants = np.arange(RECORD_POINTS) * DECIMATION / SAMPLE_RATE
-    angles = tone_angle(instants, 0.0)
-    record = np.zeros(RECORD_POINTS)
+    amplitudes = np.zeros(max(harmonics) + 1, dtype=complex)
     for order, (cosine, sine) in harmonics.items():
-        record += cosine * np.cos(order * angles) + sine * np.sin(order * angles)
-    return record
+        amplitudes[order] = complex(cosine, -sine)
+    return tone_fit.record(amplitudes, RECORD_POINTS, CYCLES)
 
 
 def figures(record):

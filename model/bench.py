@@ -55,18 +55,23 @@ def run_blocks(folder, header, netlist):
                  for name in ("vdd", "vcm", "xcm", "held_common", "boost0", "boost1", "boost2")}
     shared = {"replica.spice": replica, "operating.spice": blocks.operating_text(operating)}
 
-    # The droop block is a transient of five test paths, so it runs beside the others
+    # The droop block and the plate block are transients, so they run beside the others
     circuit, control = blocks.droop_text()
     droop = blocks.start(template("droop_block.sp"), os.path.join(blocks_folder, "droop"), header, netlist,
                          {"operating.spice": shared["operating.spice"], "droop.spice": circuit,
                           "droop.control": control})
+    schedule, stop = blocks.plate_schedule_text()
+    plate = blocks.start(template("core_block.sp"), os.path.join(blocks_folder, "plate"), header, netlist,
+                         {"schedule.spice": schedule, "stop.spice": stop})
     try:
         run_static_blocks(blocks_folder, header, netlist, operating, shared)
         blocks.finish(droop, ["droop.raw"])
+        blocks.finish(plate, ["core.raw"])
     finally:
-        if droop.poll() is None:
-            droop.kill()
-            droop.wait()
+        for process in (droop, plate):
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     return blocks_folder
 
 
@@ -201,6 +206,12 @@ def main():
     # FITTED BLOCK FIGURES
     print(f"held_gain = {fitted['held1']:.5f}")
     print(f"test_share = {fitted['share']:.5f}")
+
+    # TRANSISTORS' TEST PLATES
+    # The plate block's decimated record, rebuilt from the plates' harmonics
+    print(f"plate_sfdr_dbc = {fitted['plate_sfdr']:.2f}")
+    for order in (2, 3, 5):
+        print(f"plate_hd{order}_dbc = {fitted[f'plate_hd{order}']:.2f}")
     print(f"buffer_tau_ns = {1e9 * fitted['buffer_tau']:.2f}")
     print(f"droop_640ns_mv = {1e3 * fitted['droop_640ns']:.4f}")
     print(f"droop_difference_640ns_mv = {1e3 * fitted['droop_difference_640ns']:.4f}")

@@ -84,14 +84,56 @@ def schedule_text():
             change = cycle * PERIOD + LEVEL_CHANGE
             points += [(change, points[-1][1]), (change + EDGE, f"{COMMON + sign * level / 2:.6f}")]
         sources.append(f"vsource{side} src{side} 0 pwl({_pwl(points)})")
-    for name, cycle in (("tclr", clear_cycle), ("tsel", sample_cycle)):
-        points = [(0.0, 0)]
-        for index in range(len(LEVELS)):
-            rise = cycle(index) * PERIOD + SELECT_DELAY
-            fall = rise + PERIOD
-            points += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
-        sources.append(f"v{name} {name} 0 pwl({_pwl(points)})")
+    sources += _selects([clear_cycle(index) for index in range(len(LEVELS))])
     stop = f"tran 5p {core_stop() * 1e9:.3f}n 0 10p"
+    return "\n".join(sources) + "\n", stop + "\n"
+
+
+def _select(cycles):
+    """A select line high for each given cycle, changing early in track as the controller's do."""
+    points = [(0.0, 0)]
+    for cycle in cycles:
+        rise = cycle * PERIOD + SELECT_DELAY
+        points += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + PERIOD, "{vdd}"), (rise + PERIOD + EDGE, 0)]
+    return _pwl(points)
+
+
+def _selects(clears):
+    """tclr in each given cycle and tsel in the cycle after it."""
+    return [f"vtclr tclr 0 pwl({_select(clears)})",
+            f"vtsel tsel 0 pwl({_select([cycle + 1 for cycle in clears])})"]
+
+
+# PLATE BLOCK
+# The core block's circuit driven by the test record's own tone, with a clear,
+# a sample, a readout and an ordinary cycle in turn. The held value then
+# alternates from one cycle to the next as it does in the record, which a
+# staircase of DC levels never does, and the shared hold settles differently.
+# The clear and ordinary cycles follow a plain hold, as the sample cycle does.
+TONE_CYCLES = 3903
+TONE_POINTS = 8192
+TONE_FREQUENCY = TONE_CYCLES / (TONE_POINTS * PERIOD)
+TONE_AMPLITUDE = 0.25          # each side, V
+PLATE_START_CYCLES = 4
+PLATE_GROUP = 4                # clear, sample, readout and ordinary cycle
+PLATE_SAMPLES = 24
+PLATE_SKIP = 2                 # first samples, left out of the fits
+
+
+def plate_clear_cycle(index):
+    return PLATE_START_CYCLES + PLATE_GROUP * index
+
+
+def plate_stop():
+    return (plate_clear_cycle(PLATE_SAMPLES - 1) + 3) * PERIOD + HELD_READ + 0.5e-9
+
+
+def plate_schedule_text():
+    """Tone, select lines and the transient's stop time of the plate block."""
+    sources = [f"vsource{side} src{side} 0 sin({COMMON} {sign * TONE_AMPLITUDE:g} {TONE_FREQUENCY:.12g} 0 0 0)"
+               for side, sign in (("p", 1), ("n", -1))]
+    sources += _selects([plate_clear_cycle(index) for index in range(PLATE_SAMPLES)])
+    stop = f"tran 5p {plate_stop() * 1e9:.3f}n 0 10p"
     return "\n".join(sources) + "\n", stop + "\n"
 
 
@@ -303,13 +345,6 @@ def charge_text():
 
 def droop_text():
     """Test path copies of the droop block, their select lines and the transient."""
-    def select(cycles):
-        points = [(0.0, 0)]
-        for cycle in cycles:
-            rise = cycle * PERIOD + SELECT_DELAY
-            points += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + PERIOD, "{vdd}"), (rise + PERIOD + EDGE, 0)]
-        return _pwl(points)
-
     def clock(cycles):
         points = [(0.0, "{vdd}")]
         for cycle in range(cycles):
@@ -322,8 +357,8 @@ def droop_text():
 
     entry = DROOP_ENTRY * PERIOD + SELECT_DELAY
     circuit = [f"vclock clksrc 0 pwl({clock(DROOP_NEXT_CLEAR + 1)})",
-               f"vtclr tclr 0 pwl({select([DROOP_SAMPLE - 1, DROOP_NEXT_CLEAR])})",
-               f"vtsel tsel 0 pwl({select([DROOP_SAMPLE])})",
+               f"vtclr tclr 0 pwl({_select([DROOP_SAMPLE - 1, DROOP_NEXT_CLEAR])})",
+               f"vtsel tsel 0 pwl({_select([DROOP_SAMPLE])})",
                f"venable enable 0 pwl({_pwl([(0.0, 0), (entry, 0), (entry + EDGE, '{vdd}')])})"]
     saves = ["v(tsamp)", "v(tclear)"]
     for number, level in enumerate(DROOP_LEVELS):

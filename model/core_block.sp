@@ -1,4 +1,4 @@
-model block: held transfer, boost level and test sampler transfer against DC levels
+model block: sampling core and test sampler, driven by a staircase of DC levels or by a tone
 
 * SAMPLING CORE AND TEST SAMPLER
 * As in track_hold, with the decimation controller's select lines driven by
@@ -30,7 +30,7 @@ copenn openn 0 1p
 venable enable 0 {vdd}
 iref 0 iref 10u
 
-* INPUT LEVELS AND SELECTS
+* INPUT AND SELECTS
 .include schedule.spice
 rsourcep srcp inp 50
 rsourcen srcn inn 50

@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 from analysis.rawfile import read_raw
+from analysis import tone_fit
 from model import blocks
 
 GAIN_RANGE = (0.5, 1.0)
@@ -24,6 +25,15 @@ BOOST_RESIDUAL_LIMIT = 3e-3         # V
 BEFORE_SAMPLING = 100e-12           # clear of the kick that the falling trk_e gives the top plates
 DROOP_LIMIT = 5e-3                  # V over the decimated hold
 CHARGE_RESIDUAL = 0.05              # of the largest current, 3.5 % at ss_cold
+HELD_ORDERS = 7                     # harmonics of the plate block's held tone
+HELD_TONE_RESIDUAL = 200e-6         # V
+TONE_HELD_RANGE = (0.2, 0.5)        # peak held difference of the tone, V
+PLATE_ORDERS = 5
+PLATE_DEGREE = 5
+SWING_COVERED = 0.9                 # of the peak, reached by the sample cycles either way
+PLATE_RESIDUAL = 1e-3               # V
+TEST_POINTS = 128                   # decimated record
+SLOPE_STEP = 20e-12                 # s, either side of the sampling instant
 
 
 class ExtractError(ValueError):
@@ -75,7 +85,7 @@ def _fit(x, y, degree):
 # CORE BLOCK
 
 def core(vectors, vdd):
-    """Held transfer, boosted gate, sampling instant and test plate transfer."""
+    """Held transfer, boosted gate, sampling instant and the clear's memory of the last decimated sample."""
     period = blocks.PERIOD
     levels = np.array(blocks.LEVELS)
     count = len(levels)
@@ -95,14 +105,9 @@ def core(vectors, vdd):
     closing = np.arange(blocks.NORMAL_SKIP, len(blocks.NORMAL_LEVELS))
     cycles = np.array([blocks.normal_cycle(index) for index in closing]) * period
     held_fit, held_residual = _fit(np.array(blocks.NORMAL_LEVELS)[closing], held(cycles + blocks.HELD_READ), 3)
-    normal = held(clear + blocks.HELD_READ)
-    shared = held(sample + blocks.HELD_READ)
     gain = held_fit[1]
     if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
         raise ExtractError(f"held gain {gain:.4f} outside {GAIN_RANGE}")
-    share = float(np.dot(shared, normal) / np.dot(normal, normal))
-    if not 0.5 < share < 1.0:
-        raise ExtractError(f"share factor {share:.4f} out of range")
 
     # SAMPLING INSTANT
     # trk_e crosses half the supply. The top plates' common mode just before
@@ -163,21 +168,17 @@ def core(vectors, vdd):
     parameters = {"boost0": boost[0], "boost1": boost[1], "boost2": boost[2],
                   "boost_memory": boost[3], "boost_residual": boost_residual}
 
-    # TEST PLATES
-    # Read after the readout switch has joined the pair, against the held
-    # difference that the level gives in a normal cycle. The plates' common
-    # mode moves with the level, so it is fitted apart from their difference.
-    plate_p = _at(vectors, "testp", readout + blocks.PLATE_READ)
-    plate_n = _at(vectors, "testn", readout + blocks.PLATE_READ)
-    # The clear leaves a little of the last sample on the plates, so the fit
-    # has a term in the previous level's held difference.
+    # CLEAR MEMORY
+    # The clear leaves a little of the last decimated sample on the plates.
+    # The staircase alternates in sign from one sample to the next, so it
+    # separates that term from the transfer, which the plate block fits.
+    normal = held(clear + blocks.HELD_READ)
+    plates = _at(vectors, "testp", readout + blocks.PLATE_READ) - _at(vectors, "testn", readout + blocks.PLATE_READ)
     previous = np.concatenate([normal[:1], normal[:-1]])
     basis = np.column_stack([normal ** order for order in range(4)] + [previous])
-    plate_fit, *_ = np.linalg.lstsq(basis, plate_p - plate_n, rcond=None)
-    plate_residual = float(np.max(np.abs(plate_p - plate_n - basis @ plate_fit)))
-    if not PLATE_GAIN_RANGE[0] <= plate_fit[1] <= PLATE_GAIN_RANGE[1]:
-        raise ExtractError(f"test plate gain {plate_fit[1]:.4f} out of range")
-    plate_common, _ = _fit(normal, 0.5 * (plate_p + plate_n), 2)
+    memory_fit, *_ = np.linalg.lstsq(basis, plates, rcond=None)
+    parameters["plate_memory"] = memory_fit[4]
+    parameters["plate_staircase_residual"] = float(np.max(np.abs(plates - basis @ memory_fit)))
 
     parameters.update({
         "vdd": vdd,
@@ -188,23 +189,115 @@ def core(vectors, vdd):
         "fall_start": float(offsets[0]), "fall_step": float(offsets[1] - offsets[0]),
         "fall_gate": list(fall_gate),
         "held_common": float(np.mean(held_common)),
-        "share": share,
         "held_residual": held_residual,
     })
     for order, value in enumerate(held_fit):
         parameters[f"held{order}"] = value
-    for order, value in enumerate(plate_fit[:4]):
-        parameters[f"plate{order}"] = value
-    parameters["plate_memory"] = plate_fit[4]
-    for order, value in enumerate(plate_common):
-        parameters[f"plate_common{order}"] = value
-    parameters["plate_residual"] = plate_residual
     return parameters
 
 
 def core_block(path):
     vectors = read_raw(path)
     return core(vectors, float(np.max(_vector(vectors, "vdd"))))
+
+
+# PLATE BLOCK
+
+def plate_block(path, memory):
+    return plate(read_raw(path), memory)
+
+
+def plate(vectors, memory):
+    """Test plate transfer, share factor and the transistors' test-mode figures, from the tone."""
+    period = blocks.PERIOD
+    time = _vector(vectors, "time")
+    vdd = float(np.max(_vector(vectors, "vdd")))
+    clears = np.array([blocks.plate_clear_cycle(index) for index in range(blocks.PLATE_SAMPLES)])
+    samples, readouts, ordinary = clears + 1, clears + 2, clears + 3
+    kept = slice(blocks.PLATE_SKIP, None)
+
+    def held(cycles):
+        return _at(vectors, "outp", cycles * period + blocks.HELD_READ) - \
+            _at(vectors, "outn", cycles * period + blocks.HELD_READ)
+
+    def phase(cycles):
+        return 2.0 * math.pi * blocks.TONE_FREQUENCY * period * cycles
+
+    # HELD VALUE WITHOUT SHARING
+    # The clear and ordinary cycles follow a plain hold, as the sample cycles
+    # do, so a harmonic fit over them gives the sample cycles' own.
+    plain = np.concatenate([clears[kept], ordinary[kept]])
+    try:
+        dc, tone, _, held_residual = tone_fit.fit(phase(plain), held(plain), HELD_ORDERS)
+    except ValueError as error:
+        raise ExtractError(f"held tone: {error}") from error
+    if held_residual > HELD_TONE_RESIDUAL:
+        raise ExtractError(f"held values miss their harmonic fit by {held_residual * 1e6:.0f} uV")
+    level = tone_fit.evaluate(dc, tone, phase(samples))
+    if not TONE_HELD_RANGE[0] < np.max(np.abs(level)) < TONE_HELD_RANGE[1]:
+        raise ExtractError(f"held tone of {np.max(np.abs(level)):.3f} V out of range")
+    if min(np.max(level[kept]), -np.min(level[kept])) < SWING_COVERED * np.max(np.abs(level)):
+        raise ExtractError("the sample cycles do not reach both ends of the held swing")
+
+    # INPUT SLOPE AT THE SAMPLING INSTANT
+    # The early switch carries the sampling current, so the top plates enter
+    # the shared hold from a state that follows the input's slope.
+    instants = np.array([_falling(time, _vector(vectors, "trk_e"), vdd / 2, start + SAMPLING_WINDOW[0],
+                                  start + SAMPLING_WINDOW[1]) for start in samples * period])
+
+    def source(when):
+        return _at(vectors, "srcp", when) - _at(vectors, "srcn", when)
+
+    slope = 1e-9 * (source(instants + SLOPE_STEP) - source(instants - SLOPE_STEP)) / (2.0 * SLOPE_STEP)
+
+    # PLATE TRANSFER
+    # A quintic in the held value, and, through the shared hold's settling,
+    # the slope times an even quartic in it, once the clear's memory of the
+    # last sample is taken off.
+    plate_p = _at(vectors, "testp", readouts * period + blocks.PLATE_READ)
+    plate_n = _at(vectors, "testn", readouts * period + blocks.PLATE_READ)
+    last = np.concatenate([level[:1], level[:-1]])
+    difference = (plate_p - plate_n - memory * last)[kept]
+    basis = np.column_stack([level ** order for order in range(PLATE_DEGREE + 1)]
+                            + [slope * level ** order for order in range(0, PLATE_DEGREE, 2)])[kept]
+    if difference.size < 2 * basis.shape[1] or np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise ExtractError(f"{difference.size} plate samples cannot fit {basis.shape[1]} terms")
+    plate_fit, *_ = np.linalg.lstsq(basis, difference, rcond=None)
+    plate_residual = float(np.max(np.abs(difference - basis @ plate_fit)))
+    if not PLATE_GAIN_RANGE[0] <= plate_fit[1] <= PLATE_GAIN_RANGE[1]:
+        raise ExtractError(f"test plate gain {plate_fit[1]:.4f} out of range")
+    if plate_residual > PLATE_RESIDUAL:
+        raise ExtractError(f"test plates miss their fit by {plate_residual * 1e6:.0f} uV")
+    plate_common, _ = _fit(level[kept], 0.5 * (plate_p + plate_n)[kept], 2)
+    shared = held(samples)[kept]
+    share = float(np.dot(shared, level[kept]) / np.dot(level[kept], level[kept]))
+    if not 0.5 < share < 1.0:
+        raise ExtractError(f"share factor {share:.4f} out of range")
+
+    # TRANSISTORS' TEST RECORD
+    # The plates' harmonics against the tone's phase give the decimated
+    # record that the transistors would read at the pads, less the buffers.
+    try:
+        _, plate_tone, _, tone_residual = tone_fit.fit(phase(samples[kept]), (plate_p - plate_n)[kept],
+                                                       PLATE_ORDERS)
+    except ValueError as error:
+        raise ExtractError(f"plate tone: {error}") from error
+    spurs = tone_fit.levels_dbc(plate_tone)
+    parameters = {
+        "share": share,
+        "plate_residual": plate_residual,
+        "plate_tone_residual": tone_residual,
+        "plate_sfdr": tone_fit.record_sfdr(plate_tone, TEST_POINTS, blocks.TONE_CYCLES),
+        "plate_hd2": spurs[2], "plate_hd3": spurs[3], "plate_hd5": spurs[5],
+        "held_tone_residual": held_residual,
+    }
+    for order in range(PLATE_DEGREE + 1):
+        parameters[f"plate{order}"] = plate_fit[order]
+    for index, value in enumerate(plate_fit[PLATE_DEGREE + 1:]):
+        parameters[f"plate_slope{index}"] = value
+    for order, value in enumerate(plate_common):
+        parameters[f"plate_common{order}"] = value
+    return parameters
 
 
 # TRACK BLOCK
@@ -500,6 +593,7 @@ def parameters(folder):
         return os.path.join(folder, *parts)
 
     result = core_block(path("core", "core.raw"))
+    result.update(plate_block(path("plate", "core.raw"), result["plate_memory"]))
     result["source_ohm"] = source_resistance(path("core", "run.sp"))
     result["common"] = blocks.COMMON
     result["drop_limit"] = max(abs(limit) for limit in blocks.DROP_SWEEP[:2])
@@ -524,7 +618,7 @@ MODEL_SCALARS = ("vcm", "source_ohm", "sample_delay", "common", "drop_limit", "x
                  "tie", "early_common", "fall_start", "fall_step", "plate_memory", "buffer_start", "buffer_step",
                  "buffer_tau")
 MODEL_TABLES = ("early_gates", "early_off1", "early_off3", "early_off5", "fall_gate", "buffer_p", "buffer_n")
-MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 4),
+MODEL_LISTS = (("held", 4), ("main_p", 9), ("main_n", 9), ("early", 5), ("plate", 6), ("plate_slope", 3),
                ("plate_common", 3), ("droop_p", 4), ("droop_n", 4), ("input_p", 3), ("input_n", 3),
                ("bottom_p", 3), ("bottom_n", 3), ("top_common", 3))
 MODEL_LIST_START = {"early": 1}

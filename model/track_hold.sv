@@ -16,6 +16,7 @@ module track_hold (
 
   localparam real Unset = 1.0e300;
   localparam int TableSize = 64;
+  localparam real SlopeStep = 0.05;   // ns either side of the sampling instant, inside the turn-off window
 
   // PARAMETERS
   // Read from the file named by +params= at time zero. Every one must be
@@ -39,7 +40,8 @@ module track_hold (
   real early_gates[TableSize];       // gate levels of the turn-off tables
   real early_off1[TableSize], early_off3[TableSize], early_off5[TableSize];
   int fall_points = 0, gate_points = 0;
-  real plate[4], plate_common[3];    // test plates against the held difference
+  real plate[6], plate_common[3];    // test plates against the held difference
+  real plate_slope[3];               // and against the input's slope at the sampling instant
   real plate_memory = Unset;         // share of the last sample that the clear leaves
   real droop_p[4], droop_n[4];       // plate drift in V/s against plate level
   real buffer_start = Unset, buffer_step = Unset, buffer_tau = Unset;
@@ -61,6 +63,7 @@ module track_hold (
   real track_length = 0.0;          // of the previous track phase, ns
   real window;                      // integrated end of each track phase, ns
   real held_now = 0.0;
+  real input_slope = 0.0;            // differential source slope at the sampling instant, V/ns
   real last_selected = 0.0;          // held difference of the last decimated sample
   real last_difference = 0.0;        // bottom-plate difference at the last sampling instant
   real plate_target_p, plate_target_n, plate_time;
@@ -88,7 +91,7 @@ module track_hold (
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "track_hold: cannot open %s", path);
     for (int i = 0; i < 4; i++) begin
-      held[i] = Unset; plate[i] = Unset; droop_p[i] = Unset; droop_n[i] = Unset;
+      held[i] = Unset; droop_p[i] = Unset; droop_n[i] = Unset;
     end
     for (int i = 0; i < 3; i++) begin
       plate_common[i] = Unset; input_p[i] = Unset;
@@ -96,6 +99,8 @@ module track_hold (
     end
     for (int i = 0; i < 9; i++) begin main_p[i] = Unset; main_n[i] = Unset; end
     for (int i = 0; i < 5; i++) early[i] = Unset;
+    for (int i = 0; i < 3; i++) plate_slope[i] = Unset;
+    for (int i = 0; i < 6; i++) plate[i] = Unset;
     while ($fscanf(fd, "%s", name) == 1) begin
       code = 1;
       if (name == "held") begin
@@ -107,7 +112,9 @@ module track_hold (
       end else if (name == "early") begin
         `READ_LIST(early, 5)
       end else if (name == "plate") begin
-        `READ_LIST(plate, 4)
+        `READ_LIST(plate, 6)
+      end else if (name == "plate_slope") begin
+        `READ_LIST(plate_slope, 3)
       end else if (name == "plate_common") begin
         `READ_LIST(plate_common, 3)
       end else if (name == "droop_p") begin
@@ -198,7 +205,7 @@ module track_hold (
     check(buffer_start, "buffer_start"); check(buffer_step, "buffer_step");
     check(buffer_tau, "buffer_tau");
     for (int i = 0; i < 4; i++) begin
-      check(held[i], "held"); check(plate[i], "plate"); check(droop_p[i], "droop_p"); check(droop_n[i], "droop_n");
+      check(held[i], "held"); check(droop_p[i], "droop_p"); check(droop_n[i], "droop_n");
     end
     for (int i = 0; i < 3; i++) begin
       check(plate_common[i], "plate_common"); check(input_p[i], "input_p"); check(input_n[i], "input_n"); check(bottom_cap_p[i], "bottom_p");
@@ -206,6 +213,8 @@ module track_hold (
     end
     for (int i = 0; i < 9; i++) begin check(main_p[i], "main_p"); check(main_n[i], "main_n"); end
     for (int i = 0; i < 5; i++) check(early[i], "early");
+    for (int i = 0; i < 3; i++) check(plate_slope[i], "plate_slope");
+    for (int i = 0; i < 6; i++) check(plate[i], "plate");
     if (buffer_points == 0) $fatal(1, "track_hold: buffer tables missing");
     if (fall_points == 0 || gate_points == 0) $fatal(1, "track_hold: turn-off tables missing");
     if (step <= 0.0) $fatal(1, "track_hold: step must be positive");
@@ -406,6 +415,10 @@ module track_hold (
     last = fall_time + 1.0e9 * (fall_start + (fall_points - 1) * fall_step);
     when = fall_time + 1.0e9 * fall_start;
     if (last_time < when) advance_to(when);
+    source_at(fall_time + SlopeStep, source_p, source_n);
+    input_slope = source_p - source_n;
+    source_at(fall_time - SlopeStep, source_p, source_n);
+    input_slope = (input_slope - source_p + source_n) / (2.0 * SlopeStep);
     level = bottom_p - bottom_n;
     top = top_common[0] + top_common[1] * level * level + top_common[2] * last_difference * last_difference;
     scale = 1.0 + early_common * (top - xcm);
@@ -511,7 +524,9 @@ module track_hold (
     end
     if (test_on && tsel) begin
       level = held_now;
-      difference = plate[0] + level * (plate[1] + level * (plate[2] + level * plate[3]))
+      difference = plate[0] + level * (plate[1] + level * (plate[2] + level * (plate[3] + level * (plate[4]
+                   + level * plate[5]))))
+                   + input_slope * (plate_slope[0] + level * level * (plate_slope[1] + level * level * plate_slope[2]))
                    + plate_memory * last_selected;
       plate_target_p = plate_common[0] + level * (plate_common[1] + level * plate_common[2]) + 0.5 * difference;
       plate_target_n = plate_common[0] + level * (plate_common[1] + level * plate_common[2]) - 0.5 * difference;

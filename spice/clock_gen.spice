@@ -68,8 +68,8 @@ xsel_cn vss tsel vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58
 xsel_cp vdd tsel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * TEST CLEAR GATE
-* Gated from hold_node, which leads hold, so tclear and tsamp drop before
-* trk_e rises. hold_node toggles every cycle and sits at the output end. The
+* Gated from hold_node, which leads hold, so tclear drops before trk_e rises.
+* hold_node toggles every cycle and sits at the output end. The
 * select device switches once in 64 cycles and sits at vss. It turns off during
 * track with the stack node floating, so a half-size dummy on the inverted
 * select takes its channel charge back.
@@ -85,14 +85,18 @@ xc_n tclear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xc_p tclear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
 
 * TEST SAMPLE GATE
+* Gated from clk_b, so tsamp rises with the end of track and the test
+* capacitors share the whole hold phase with the top plates. Started from
+* hold, the sharing was still settling when hold ended at ss_cold. The T
+* switches close two stages later, as the top plates start to float.
 xsn_sel sample_stack tsel vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.78 pd=3.78 $ twice its dummy
 xsn_dummy sample_stack tsel_b sample_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ takes back the select device's charge
 xsel_b_n tsel_b tsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 xsel_b_p tsel_b tsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum
-xsn_hold sample_b hold_node sample_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair
+xsn_clock sample_b clk_b sample_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair
 xsp_sel sample_b tsel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg
-xsp_hold sample_b hold_node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg, lifts sample_b against the fall of hold_node
-xsb_cn vss sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ absorbs the channel charge of xsn_hold as it turns off
+xsp_clock sample_b clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parallel leg, lifts sample_b against the fall of clk_b
+xsb_cn vss sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ absorbs the channel charge of xsn_clock as it turns off
 xs_n tsamp sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 35 fF with the line, slow edges for the sampler's gates
 xs_p tsamp sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
 

@@ -48,20 +48,14 @@ xwin_cn vss window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=
 xwinb_na window_b clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xwinb_nb window_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xwinb_p window_b window clear_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source on the driven clear_b node, no stack
-xwinb_cp vdd window_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds window_b near vss as window falls
+xwinb_cp vdd window_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ holds window_b near vss as window falls
 
 * SAMPLE GATES
-* Closing waits a loaded stage after tsamp rises, behind the readout switch.
-xsampi_n samp_in_b tsamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsampi_p samp_in_b tsamp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsampi_cn vss samp_in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fanout near 4
-xsampd_n samp_delay samp_in_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsampd_p samp_delay samp_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xsampd_cn vss samp_delay vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsampd_cp vdd samp_delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsampb_n samp_b samp_delay vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsampb_p samp_b samp_delay vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xsampb_cn vss samp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fanout near 4
+* Closing waits two stages after tsamp rises, behind the readout switch, and
+* no longer, because the sharing must settle within the hold phase.
+xsampb_n samp_b tsamp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xsampb_p samp_b tsamp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xsampb_cn vss samp_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps the T-switches 100 ps behind the readout switch at fast corners
 xsamp_n samp samp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsamp_p samp samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ supplies the inner and outer pull-ups
 xsamp_cn vss samp vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ samp drives only diffusion otherwise
@@ -159,20 +153,23 @@ xrn3_p guardn ref_late midrn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 
 * Whatever the inner devices leave on s after the sampling instant moves the
 * pad common mode, since the floating pair then carries it to t. The dummies
 * on s take most of it back. Their widths were set on the whole circuit at tt
-* and ff_hot, where the pads then sit within 10 mV of vcm.
-xsp1_n xp outer midsp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* and ff_hot, where the pads then sit within 10 mV of vcm. The nfets are kept
+* well under the pfets, because wider ones left the sharing with the top plates
+* still settling at the end of hold at ss_cold, by an amount that depends on
+* the level.
+xsp1_n xp outer midsp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xsp1_p xp outer_b midsp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xsp2_n sp inner midsp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 pd=0.58 as=4.64 ps=17.16
+xsp2_n sp inner midsp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 pd=0.58 as=2.32 ps=9.16
 xsp2_p sp inner_b midsp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 pd=0.58 as=5.8 ps=21.16
-xspd_n sp inner_b sp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
+xspd_n sp inner_b sp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 pd=0.58 as=0.87 ps=3.58
 xspd_p sp inner sp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 pd=0.58 as=2.9 ps=11.16
 xsp3_n vcm outer_b midsp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsp3_p vcm outer midsp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsn1_n xn outer midsn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xsn1_n xn outer midsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xsn1_p xn outer_b midsn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xsn2_n sn inner midsn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 pd=0.58 as=4.64 ps=17.16
+xsn2_n sn inner midsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 pd=0.58 as=2.32 ps=9.16
 xsn2_p sn inner_b midsn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 pd=0.58 as=5.8 ps=21.16
-xsnd_n sn inner_b sn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=0.58 as=1.74 ps=7.16
+xsnd_n sn inner_b sn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 pd=0.58 as=0.87 ps=3.58
 xsnd_p sn inner sn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 pd=0.58 as=2.9 ps=11.16
 xsn3_n vcm outer_b midsn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsn3_p vcm outer midsn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -39,7 +39,8 @@ PLATE_CUBIC = 0.007
 PLATE_MEMORY = 0.006
 
 
-def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scatter=0.0, normal_quadratic=0.0):
+def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scatter=0.0, normal_quadratic=0.0,
+              plate_memory=PLATE_MEMORY):
     period = blocks.PERIOD
     count = len(blocks.LEVELS)
     cycles = blocks.normal_cycle(len(blocks.NORMAL_LEVELS) - 1) + 1
@@ -80,7 +81,7 @@ def staircase(gain=GAIN, plate_gain=PLATE_GAIN, boost_slope=BOOST[1], boost_scat
     for index in range(count):
         h = held[blocks.sample_cycle(index)]
         last = held[blocks.sample_cycle(max(index - 1, 0))]
-        plate[time >= blocks.readout_cycle(index) * period] = plate_gain * h + PLATE_CUBIC * h ** 3 + PLATE_MEMORY * last
+        plate[time >= blocks.readout_cycle(index) * period] = plate_gain * h + PLATE_CUBIC * h ** 3 + plate_memory * last
     trk_e = np.where(track, 1.8, 0.0)
     return {"time": time, "outp": outp, "outn": outn, "inp": inputs["p"], "inn": inputs["n"],
             "xcore.xswitchp_gate": gates["p"], "xcore.xswitchn_gate": gates["n"],
@@ -92,17 +93,13 @@ def test_core_known_answer():
     result = extract.core(staircase(), 1.8)
     assert result["held1"] == pytest.approx(GAIN, abs=1e-6)
     assert result["held3"] == pytest.approx(CUBIC, abs=1e-5)
-    assert result["share"] == pytest.approx(SHARE, abs=1e-6)
     assert result["sample_delay"] == pytest.approx(DELAY, abs=15e-12)
     assert result["xcm"] == pytest.approx(XCM, abs=1e-9)
     assert result["boost0"] == pytest.approx(BOOST[0], abs=1e-6)
     assert result["boost1"] == pytest.approx(BOOST[1], abs=1e-6)
     assert result["boost2"] == pytest.approx(BOOST[2], abs=1e-5)
     assert result["boost_memory"] == pytest.approx(MEMORY, abs=1e-6)
-    assert result["plate1"] == pytest.approx(PLATE_GAIN, abs=1e-6)
-    assert result["plate3"] == pytest.approx(PLATE_CUBIC, abs=1e-5)
     assert result["plate_memory"] == pytest.approx(PLATE_MEMORY, abs=1e-6)
-    assert result["plate_common0"] == pytest.approx(0.903, abs=1e-9)
 
 
 def test_core_held_transfer_from_normal_cycles():
@@ -116,9 +113,9 @@ def test_core_gain_doubled_fails():
         extract.core(staircase(gain=2 * GAIN), 1.8)
 
 
-def test_core_plate_sign_swapped_fails():
-    with pytest.raises(extract.ExtractError, match="test plate gain"):
-        extract.core(staircase(plate_gain=-PLATE_GAIN), 1.8)
+def test_core_memory_sign_swapped_reads_negative():
+    result = extract.core(staircase(plate_memory=-PLATE_MEMORY), 1.8)
+    assert result["plate_memory"] == pytest.approx(-PLATE_MEMORY, abs=1e-6)
 
 
 def test_core_boost_sign_swapped_fails():
@@ -143,6 +140,105 @@ def test_core_cut_short_fails():
     keep = vectors["time"] < 100e-9
     with pytest.raises(extract.ExtractError):
         extract.core({name: values[keep] for name, values in vectors.items()}, 1.8)
+
+
+# PLATE BLOCK
+# The tone as the plate block would record it, with a known plate transfer
+# against the held value and the input slope, and a known share factor.
+TONE_GAIN = 0.72
+SLOPE_TERM = -0.004           # V of plate per V/ns of input slope
+SLOPE_CUBIC = -0.02           # V of plate per V/ns times the held value squared
+PLATE_CLEAR_MEMORY = 0.001
+
+
+def tone_block(plate_gain=PLATE_GAIN, slope_term=SLOPE_TERM, held_tone=TONE_GAIN):
+    period = blocks.PERIOD
+    cycles = blocks.plate_clear_cycle(blocks.PLATE_SAMPLES - 1) + 4
+    time = np.arange(0.0, cycles * period, 10e-12)
+    omega = 2 * math.pi * blocks.TONE_FREQUENCY
+    difference = 2 * blocks.TONE_AMPLITUDE * np.sin(omega * time)
+    cycle = np.minimum(np.floor(time / period).astype(int), cycles - 1)
+    track = time - cycle * period < period / 2 + DELAY
+    instants = np.arange(cycles) * period + period / 2 + DELAY
+    sampled = 2 * blocks.TONE_AMPLITUDE * np.sin(omega * instants)
+    slope = 1e-9 * 2 * blocks.TONE_AMPLITUDE * omega * np.cos(omega * instants)
+    held = held_tone * sampled + CUBIC * sampled ** 3
+
+    clears = [blocks.plate_clear_cycle(index) for index in range(blocks.PLATE_SAMPLES)]
+    samples = set(clear + 1 for clear in clears)
+    held_now = np.array([held[k] * (SHARE if k in samples else 1.0) for k in range(cycles)])[cycle]
+    outp = np.where(track, XCM, 0.86 + held_now / 2)
+    outn = np.where(track, XCM, 0.86 - held_now / 2)
+
+    plate = np.zeros_like(time)
+    last = held[clears[0] + 1]
+    for clear in clears:
+        h = held[clear + 1]
+        value = (plate_gain * h + PLATE_CUBIC * h ** 3 + slope[clear + 1] * (slope_term + SLOPE_CUBIC * h * h)
+                 + PLATE_CLEAR_MEMORY * last)
+        plate[time >= (clear + 2) * period] = value
+        last = h
+    return {"time": time, "outp": outp, "outn": outn, "srcp": blocks.COMMON + difference / 2,
+            "srcn": blocks.COMMON - difference / 2, "testp": 0.903 + plate / 2, "testn": 0.903 - plate / 2,
+            "trk_e": np.where(track, 1.8, 0.0), "vdd": np.full_like(time, 1.8)}
+
+
+def test_plate_known_answer():
+    result = extract.plate(tone_block(), PLATE_CLEAR_MEMORY)
+    level = TONE_GAIN / PLATE_GAIN
+    assert result["plate1"] == pytest.approx(PLATE_GAIN, abs=1e-4)
+    assert result["plate3"] == pytest.approx(PLATE_CUBIC, abs=2e-3)
+    assert result["plate_slope0"] == pytest.approx(SLOPE_TERM, abs=1e-4)
+    assert result["plate_slope1"] == pytest.approx(SLOPE_CUBIC, abs=2e-3)
+    assert result["plate5"] == pytest.approx(0.0, abs=0.05)
+    assert result["share"] == pytest.approx(SHARE, abs=1e-4)
+    assert result["plate_common0"] == pytest.approx(0.903, abs=1e-9)
+    assert result["plate_residual"] < 5e-5
+    assert level > 1.0
+
+
+def test_plate_reads_the_slope_term_with_its_sign():
+    result = extract.plate(tone_block(slope_term=-SLOPE_TERM), PLATE_CLEAR_MEMORY)
+    assert result["plate_slope0"] == pytest.approx(-SLOPE_TERM, abs=1e-4)
+
+
+def test_plate_record_of_a_known_third_harmonic():
+    # The plates alone carry the held tone's cubic and their own, so the
+    # decimated record's third harmonic is known from the coefficients
+    result = extract.plate(tone_block(slope_term=0.0), PLATE_CLEAR_MEMORY)
+    assert result["plate_sfdr"] == pytest.approx(-result["plate_hd3"], abs=0.5)
+    assert 40 < result["plate_sfdr"] < 90
+
+
+def test_plate_sign_swapped_fails():
+    with pytest.raises(extract.ExtractError, match="test plate gain"):
+        extract.plate(tone_block(plate_gain=-PLATE_GAIN), PLATE_CLEAR_MEMORY)
+
+
+def test_plate_held_tone_halved_fails():
+    with pytest.raises(extract.ExtractError, match="held tone"):
+        extract.plate(tone_block(held_tone=TONE_GAIN / 4), PLATE_CLEAR_MEMORY)
+
+
+def test_plate_missing_source_fails():
+    vectors = tone_block()
+    del vectors["srcn"]
+    with pytest.raises(extract.ExtractError, match="srcn"):
+        extract.plate(vectors, PLATE_CLEAR_MEMORY)
+
+
+def test_plate_too_few_samples_fail(monkeypatch):
+    # Five samples, all on one side of the swing, as a block cut to a quarter would give
+    monkeypatch.setattr(blocks, "PLATE_SAMPLES", 7)
+    with pytest.raises(extract.ExtractError, match="both ends|cannot fit"):
+        extract.plate(tone_block(), PLATE_CLEAR_MEMORY)
+
+
+def test_plate_cut_short_fails():
+    vectors = tone_block()
+    keep = vectors["time"] < 500e-9
+    with pytest.raises(extract.ExtractError, match="outside the simulated time"):
+        extract.plate({name: values[keep] for name, values in vectors.items()}, PLATE_CLEAR_MEMORY)
 
 
 # MAIN SWITCH
@@ -476,7 +572,7 @@ def parameter_file(path, drop=None, changes=None):
         "buffer_start": 0.65, "buffer_step": 0.01, "buffer_tau": 21e-9,
         "held": [0.0, 0.70, 0.0, 0.0], "main_p": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0],
         "main_n": [0.0145, -0.003, 0, 0, 0, 0, 0, 0, 0], "early": [0.02, 0, 0.2, 0, 0],
-        "plate": [0, 0.70, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0, 0],
+        "plate": [0, 0.70, 0, 0, 0, 0], "plate_slope": [0, 0, 0], "plate_common": [0.903, 0, 0], "droop_p": [0, 0, 0, 0],
         "droop_n": [0, 0, 0, 0], "input_p": [0.08e-12, 0, 0], "input_n": [0.08e-12, 0, 0],
         "bottom_p": [1.65e-12, 0, 0], "bottom_n": [1.65e-12, 0, 0], "top_common": [0.902, 0, 0],
     }

@@ -114,7 +114,7 @@ The worst own figure at every fast corner and the forward bias at every corner n
 
 Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1.9445 V at ss_hot_high_vdd and 1.9432 V at ff_hot_rc_high, but 1.9515 V at ss_cold_high_vdd, where the core's tie gate reaches 61.5 mV over vdd. That node is set inside the bootstrap switch (the 0.42 um pfet of its tie-gate inverter against the 2 um nfet's overlap), and is open.
 
-- **Test-mode SFDR lost with the slower generator (open).** After the changes above the model bench at ss_cold read a test-mode SFDR of 61.15 dBc, against 69.30 dBc with the generator and the test sampler as they were before (model bench, ss_cold, 2026-12-26, one run each on copies of the project). The record's SFDR went from 70.95 to 70.10 dBc in the same runs. One block restored at a time:
+- **Test-mode SFDR lost with the slower generator.** After the changes above the model bench at ss_cold read a test-mode SFDR of 61.15 dBc, against 69.30 dBc with the generator and the test sampler as they were before (model bench, ss_cold, 2026-12-26, one run each on copies of the project). The record's SFDR went from 70.95 to 70.10 dBc in the same runs. One block restored at a time:
 
   | Copy, model bench at ss_cold | Test-mode SFDR (dBc) | Record SFDR (dBc) |
   |---|---|---|
@@ -125,7 +125,7 @@ Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1
   | the hold NOR's clock devices back at 1.5 um (nfet) and 2.5 um (pfet) | 66.35 | 70.52 |
   | the hold NOR's clock nfet alone back at 1.5 um | 60.70 | 70.12 |
 
-  The faster start of hold from the 2.5 um clock pfet gives back 5.2 dB of it, but with it the stress bench read 1.9485 V at ff_hot and 1.9523 V at ff_cold_high_vdd, over the 1.95 V row at that crossing, so the generator stays as it is. The test-mode row (at least 60 dBc) is met with 1.15 dB in hand at ss_cold. The rest of the loss lies in the other changes of the generator and was not traced further.
+  The faster start of hold from the 2.5 um clock pfet gives back 5.2 dB of it, but with it the stress bench read 1.9485 V at ff_hot and 1.9523 V at ff_cold_high_vdd, over the 1.95 V row at that crossing, so the generator stays as it is. The test-mode row (at least 60 dBc) was then met with 1.15 dB in hand at ss_cold. The test sampler's sharing waited for that later start of hold. It no longer does, since `tsamp` is gated from the clock ("Test-mode SFDR on transistors 56.2 dBc at ss_cold", under Test path).
 
 ## Test path
 
@@ -148,6 +148,24 @@ Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1
 
   The own drain-source figure at ff_hot is 1.9989 V on `xref_pb` (1.9906 V before). The reference gate's stack node peaks at 1.9917 V as before, but `ref_late`, now loaded with twice the gate, falls about 90 ps later and pulls `ref` 7 mV below vss through the overlap of `xrp1` at that peak. Before, the same dip (11 mV) came 95 ps earlier. This is open. At tt the model bench reads 70.83 dBc on the test record (71.20 dBc before), 4.44 dB of agreement (4.80 dB before) and 86.32 dBc on the stretch record (90.52 dBc before), with the transistors' record at 89.18 dBc.
 - **Pad buffer memory of the previous sample.** At the sampling instant the buffer is unbalanced (input at `vcm`, output at the old pad), so its input pair's gate charge depends on the old pad and redistributes onto `t` as the loop settles. Each pad sample read -7.3 % of the previous pad difference, 4.0 mV of function error at tt. Fix: a smaller nfet pair (0.9/0.6 um, four a side) and a 3 fF MIM from the input to the mirror node, whose swing takes back the rest. The memory is -0.24 % and the function error 0.24 mV at tt. On the way, 1/0.25 um pairs failed the buffer's offset-step row (2 of 30 samples over 0.26 mV), and 1/0.5 um pairs gave loop results that differed between two identical buffers at ff_hot, which sits on a model bin edge.
+- **Test-mode SFDR on transistors 56.2 dBc at ss_cold, where the model read 61.7 dBc.** The whole-circuit test record at ss_cold (`make test-record`, 2026-12-26) read 56.17 dBc, set by HD3, against the 60 dBc row. The model took its plate transfer from a staircase of DC levels held through the clear and sample cycles, and no transistor bench ran the test path with the record's tone. A block of the core, the generator and the test sampler driven by that tone, with a clear, sample, readout and ordinary cycle in turn, read the same (plates -56.3 dBc HD3). There the held value at the end of the shared hold read -59.5 dBc HD3 against -70.2 dBc in the hold before it, and the top plates and `s` were both still settling when the clock rose. The same block with the tone's levels held as DC through each cycle read -61.6 dBc on the plates, and with those levels alternating and changed at the start of track -61.1 dBc, so it is the input's slope that matters, not the alternation. The early switch carries the sampling current, so the top plates enter the shared hold from a state that follows the slope, and a sharing that began four gates after `tsamp`, 0.8 ns into hold, did not finish. One change at a time in copies of that block at ss_cold (one run each, HD3 of the held value 0.1 ns before the clock edge and of the plates after the readout):
+
+  | Copy of the tone block, ss_cold | Held value (dBc) | Plates (dBc) |
+  |---|---|---|
+  | as built | -59.5 | -56.3 |
+  | hold switch doubled | -67.6 | -60.7 |
+  | reference T-switches doubled | -58.2 | -56.3 |
+  | sample T-switches doubled | -50.2 | -49.1 |
+  | sample T-switches halved | -62.3 | -48.0 |
+  | sample T-switch nfets doubled | -51.0 | -50.7 |
+  | `tsamp` gated from `clk_b` instead of `hold_node` | -66.1 | -62.9 |
+  | `tsamp` gated from `trk_e_b` | -65.2 | -61.9 |
+  | the same, with the T-switches closing two gates after `tsamp` | -66.6 | -63.3 |
+  | the same, with the T-switch nfets halved | -69.8 | -67.8 |
+  | the same, with the nfets at a quarter | -70.1 | -56.6 |
+  | the same, with the nfets halved and the pfets at three quarters | -68.8 | -62.2 |
+
+  The hold switch belongs to the drawn core, and a wider T-switch nfet adds a charge that depends on the level, so the mend lies in the sampler's timing and its nfets. Gated from `trk_e_b`, `tsamp` also fell a gate after `trk_e` rose, and the readout gate's output then dipped 67.6 mV under vss at ff_hot (1.9576 V on `xread_cp`). Gated from `clk_b` it falls with the clock edge as before, and the stress bench read 1.9448 V at ff_hot. With the nfets halved, 6 um nfet dummies on `s` lifted the pads' common mode by 25 to 30 mV (highest pad 1.103 V at ff_hot). At ss_cold `window_b` dipped 65.3 mV under vss as `window` fell (59.0 mV before the change, stress bench, one run each), which made it the worst own forward bias. A slower rise of `samp_b` (its pfet at 0.84 and 0.42 um) left it at 64.9 and 65.0 mV, and a 3/0.5 um pfet load on `window_b` in place of 2/0.5 um took it under the core's 63.3 mV. Fix: `tsamp` is gated from `clk_b`, the T-switches close two gates after it, the T-switch nfets are 8 um, the nfet dummies on `s` 3 um, a 2/0.5 um load on `samp_b` keeps the T-switches 137.5 ps behind the readout switch at ff_hot (124.1 ps without it), and `window_b` has the larger load. The tone block then read -68.3 dBc at ss_cold and -70.2 dBc at tt (one run each). With `tsamp` no longer waiting for `hold`, the loss of the slower generator (above) no longer reaches the test path.
 - **Loop bench break numerically unsound.** In the sign-off run the n-side loop at 1.15 V at ss_hot read 1.08 MHz with no -180 deg crossing, while its identical p-side twin read 80 deg and 37 dB, so the margin rows printed -1000. Cause, found on a copy of the run folder: the bench broke each loop with a 1 GH inductor and fed it through a 1 F capacitor, and under the sign-off's ngspice start-up file (`ngbehavior=hsa`) the ac solution of that network was numerical noise above about 1 kHz; the two identical loops differed by up to 81 dB. Run by hand without that file, the same deck gave equal loops and 78.6 deg. A 1 mF capacitor still left 41 dB between them. Fix: a replica buffer in unity gain with its own bias block sets the operating point, a controlled source copies its output to the broken input, and a series source injects the signal; the two loops then agree to 1e-9 dB, and ss_hot reads 78.2 deg and 44.9 dB, ss_hot_rc_low 71.9 deg and 45.4 dB (`signoff sim signoff/track_hold.toml loop`, one corner each). The earlier splits between identical buffers at ss_hot_rc_low and ff_hot were the same artefact.
 
 ## Benches
@@ -171,6 +189,15 @@ Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1
 - **First model missed agreement at ss_cold.** A DC staircase with the input step inside the shared hold, one sampling instant and linear capacitances read 73.58 dBc against the transistors' 71.13 at ss_cold (2.45 dB), and 51.2 dBc of test-mode SFDR, because the plate fit was confounded by the memory of the previous sample. It met at tt (0.70 dB). Fix: the early switch's turn-off is integrated through the `trk_e` fall, every staircase level gets a readout cycle, and the plate fit gets a memory term.
 - **Turn-off with the whole bottom-plate integration.** Integrating the bottom plates through the turn-off window read 0.44 dB at ss_cold but 84.8 against 89.0 dBc at tt, and the Icarus runs became 15 times slower. Fix: the turn-off integrates the top-plate charge alone, with the bottom plates from the track integration.
 - **Agreement still missed at four corners (open).** With the charge formulation ss_cold agrees within 0.28 dB, but tt, ss_hot, ff_hot and ss_hot_rc_low read 2.2 to 4.4 dB above the transistors. A 420 ns sfdr run at tt with node saves splits the transistors' held third harmonic (11.8 uV) into 16.9 uV from the bottom plates, where the 50 ohm drop itself carries 3.6 uV a side, less 8.2 uV from the top plates, where the early switch is modulated by the top plates' common mode following a 0.37 mV ripple at twice the signal frequency on `vcm`. The model gets 7.2 and 4.5 uV, because its common-mode term comes from the staircase (0.26 mV where the record shows 0.43 mV) and its capacitances are small-signal values. A ripple term on `vcm` and large-signal capacitances are the next mechanisms to add.
+- **Test plates fitted on DC levels.** The staircase held each level through the clear and the sample cycle, so the plate fit never saw the input move while the shared hold settled, and the model read 61.68 dBc at ss_cold where the transistors' record read 56.17 dBc. Fix: a plate block runs the core block's circuit with the record's own tone and a decimated sample every fourth cycle, and the plate difference is fitted against the held value that a harmonic fit over the plain cycles gives for each sample cycle and against the input's slope at the sampling instant. The clear's memory of the last decimated sample still comes from the staircase. On the plate block of the mended circuit at ss_cold (one run), the plates' own harmonics read HD3 -68.6 and HD5 -71.7 dBc, and the fits read:
+
+  | Fit of the plate difference | Largest residual (uV) | HD3 of the fit (dBc) | HD5 of the fit (dBc) |
+  |---|---|---|---|
+  | cubic in the held value | 214 | -74.9 | -93.5 |
+  | the same, plus the slope times 1 and the held value squared | 82 | -68.6 | -93.6 |
+  | quintic in the held value, plus the slope times 1, its square and its fourth power | 28 | -68.6 | -71.7 |
+
+  The last is kept. A fit against the held value of the cycle before, which alternates with the slope in the record, matched as closely on the circuit as built, but it would read a staircase, which holds still, as moving. The transfer holds for the record's tone and amplitude.
 - **Thirty buffer pairs in one deck.** The pairs went into gmin stepping at every sweep point and took over 3 minutes. Fix: one deck for each seed, 0.9 s each.
 - **Six core copies in one capacitance deck.** The operating point took 24 s. Fix: one copy and six ac runs with `alter`, 1.4 s.
 - **Main switch fit outside its range.** The polynomial went negative at the start of track, where the drop is 0.3 V. Fix: the drop terms are clamped at the fit's edge.
