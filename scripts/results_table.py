@@ -47,6 +47,7 @@ LABELS = {
     "pad_band_low": ("Lowest pad while `tvalid` is high", "V", "extracted core"),
     "pad_band_high": ("Highest pad while `tvalid` is high", "V", "extracted core"),
     "test_droop": ("Test capacitor droop over 640 ns", "mV", "extracted core"),
+    "test_plate_sfdr": ("Test-mode SFDR of the test plates, tone block, 128 decimated points", "dBc", "extracted core"),
     "test_phase_gap": ("Reference opening to sample T-switch opening", "ps", "extracted core"),
     "test_phase_gap_close": ("Readout opening to sample T-switch closing", "ps", "extracted core"),
     "test_phase_gap_readout": ("Sample T-switch opening to readout closing", "ps", "extracted core"),

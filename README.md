@@ -115,6 +115,7 @@ Two commands set up and check the project on a fresh machine with the tools belo
 | `make test` | draws the core, runs the unit tests, then `signoff run` on each configuration in `signoff/`, all at once, printing each report when its run ends |
 | `make datasheet-plots` | draws the datasheet's plots in `doc/` from the last sign-off run |
 | `make results RUN="..."` | rewrites the results and run-time tables here and the corner table of the datasheet from the last sign-off run, named by RUN |
+| `make test-record` | the test-mode record on the whole circuit at ss_cold, outside CI (eight runs of about 30 CPU minutes), which writes `doc/test_record.md` |
 | `make logic`, `make flow` | the controller's Icarus benches, and the stock OpenROAD flow on it |
 
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt` (matplotlib, numpy and pytest, from PyPI) and calls `make test` with an empty home folder.
@@ -155,12 +156,13 @@ That run (`CI=true bash .ci/run` on a clean clone with an empty home folder, bot
 |---|---|
 | `layout/` | `th_core.tcl`, the Magic script that draws the sampling core |
 | `crossings/` | the configuration of the crossings run, outside CI |
+| `records/` | the configuration of the test-mode record on the whole circuit, outside CI |
 | `spice/` | one subcircuit a block: `bootstrap_switch`, `th_core`, `clock_gen`, `vcm_ref`, `test_sampler`, `pad_buffer`, `buffer_bias` and the top `track_hold` |
 | `rtl/` | `decimator.sv`, the test-mode decimation controller |
-| `scripts/` | Yosys script and the writer of the controller's gate netlist (`build/decimator.spice`, generated), the crossings run, the run summary of `make`, the datasheet plots and the writers of the results and run-time tables |
+| `scripts/` | Yosys script and the writer of the controller's gate netlist (`build/decimator.spice`, generated), the crossings run, the run summary of `make`, the datasheet plots, the writers of the results and run-time tables and the writer of `doc/test_record.md` |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the controller, and its run script |
 | `tb/` | ngspice benches, one a figure, and the controller's Icarus benches in `tb/logic/` |
-| `analysis/` | spectrum code and the post scripts of the function, sfdr and stress benches |
+| `analysis/` | spectrum code, the harmonic fit of a tone read at scattered phases, the test-mode record's runner and the post scripts of the function, sfdr and stress benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review record, design failures, crossings, plots, and in `doc/records/` the records of rows that stand as out of reach |
+| `doc/` | datasheet, design review record, design failures, crossings, the test-mode record on transistors, plots, and in `doc/records/` the records of rows that stand as out of reach |

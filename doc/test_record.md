@@ -7,28 +7,28 @@ The record holds the whole `track_hold` on transistors at ss_cold, with the core
 | Run | Value |
 |---|---|
 | Command | `signoff sim records/track_hold.toml test_record --corner ss_cold --out build/test_record` |
-| Exit code | 1 |
+| Exit code | 0 |
 | Date | 2026-12-26 |
-| Commit | 28b6827 with uncommitted changes |
+| Commit | cba5dc5 with uncommitted changes |
 
 ## Figures
 
 | Figure | Value |
 |---|---|
-| `sfdr_dbc` | 56.17 |
-| `hd2_dbc` | -85.07 |
-| `hd3_dbc` | -56.17 |
-| `hd5_dbc` | -65.16 |
-| `fit_residual_uv` | 24.6 |
+| `sfdr_dbc` | 65.67 |
+| `hd2_dbc` | -91.89 |
+| `hd3_dbc` | -65.67 |
+| `hd5_dbc` | -71.54 |
+| `fit_residual_uv` | 36.9 |
 | `samples` | 32 |
 
 ## Row
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| `test_record_sfdr` | at least 60 dBc | 56.17 dBc | ss_cold | missed |
+| `test_record_sfdr` | at least 60 dBc | 65.67 dBc | ss_cold | met |
 
-The row is missed. The test-mode SFDR at the pads reads 56.17 dBc at ss_cold, set by HD3, where the limit is at least 60 dBc. The command exited with code 1, as signoff sim does when a row misses.
+The row is met. The test-mode SFDR at the pads reads 65.67 dBc at ss_cold, set by HD3, against a limit of at least 60 dBc.
 
 Note that signoff labels the row "on the schematic", although the core is simulated from its extraction and the controller's cells from the kit's layout.
 
@@ -38,11 +38,11 @@ Each run is one ngspice process on one thread.
 
 | Phase (deg) | Wall time (min) | CPU time (min) |
 |---|---|---|
-| 0 | 26.9 | 26.9 |
-| 22.5 | 27.6 | 27.5 |
-| 45 | 30.0 | 29.9 |
-| 67.5 | 28.2 | 28.1 |
-| 90 | 32.6 | 31.7 |
-| 112.5 | 32.7 | 31.9 |
-| 135 | 32.3 | 31.5 |
-| 157.5 | 32.9 | 32.2 |
+| 0 | 35.6 | 35.5 |
+| 22.5 | 36.6 | 36.5 |
+| 45 | 36.5 | 36.1 |
+| 67.5 | 36.4 | 36.3 |
+| 90 | 36.2 | 36.1 |
+| 112.5 | 35.4 | 35.3 |
+| 135 | 36.5 | 36.4 |
+| 157.5 | 36.4 | 36.3 |
