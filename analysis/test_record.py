@@ -13,6 +13,8 @@ import numpy as np
 
 from analysis import tone_fit
 from analysis.spectrum import bin_power, folded_bin, metrics
+from model.bench import environment
+from model.blocks import check_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "tb", "test_record.sp")
@@ -126,18 +128,6 @@ def collect(runs):
 
 # SIMULATOR RUNS
 
-ERROR = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
-                   r"singular matrix|no such vector|could not find", re.IGNORECASE | re.MULTILINE)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
-
-
 def decimator_text(path=DECIMATOR):
     """The controller's subcircuit alone, without the copies of the kit cells that follow it."""
     with open(path) as handle:
@@ -190,15 +180,7 @@ class Run:
             self.log.close()
 
     def check(self, code):
-        with open(os.path.join(self.folder, "run.log"), encoding="latin-1") as handle:
-            log = handle.read()
-        problem = ERROR.search(log)
-        if code != 0 or problem:
-            detail = problem.group(0).strip() if problem else f"exit code {code}"
-            raise BenchError(f"{self.folder}: {detail}")
-        path = os.path.join(self.folder, SAMPLES_FILE)
-        if not os.path.isfile(path) or os.path.getsize(path) == 0:
-            raise BenchError(f"{self.folder}: {SAMPLES_FILE} was not written")
+        check_run(self.folder, code, [SAMPLES_FILE])
 
 
 def prepare(folder, header, netlist):

@@ -3,7 +3,7 @@ Design review record
 
 The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner with real loads. A second reading of the plan added five cases (C1 to C5). Each finding below has its failing case, its severity, the fix in the circuit or the reason for none, and the bench or run that covers it with its result now.
 
-Results in the sections up to "Earlier changes of the plan" are from the sign-off run of 2026-12-25 (``make test`` on a clean clone, the core extracted from its layout), unless a row names another run. The three newest sections give results from the clean-clone CI run of 2026-12-26, and where a row of an earlier section was changed by them it says so. "Not run yet" means that nothing in the project covers the case so far.
+Results in the sections up to "Earlier changes of the plan" are from the sign-off run of 2026-12-25 (``make test`` on a clean clone, the core extracted from its layout), unless a row names another run. The newest section gives results from the clean-clone CI run of 2026-12-26 at commit c5e0084 and from ``make test-record`` on commit cba5dc5, and the three before it from the clean-clone CI run of 2026-12-26 at commit 3b04808. Where a row of an earlier section was changed by a later one it says so. "Not run yet" means that nothing in the project covers the case so far.
 
 Plan review
 -----------
@@ -221,46 +221,6 @@ One fresh reader, given only the specification and the changed plan, worked the 
      - The start-up budget is stated on the held difference and on ``x`` within 20 mV of ``vcm`` after two cycles.
      - Start-up bench prints the common-mode error after two cycles (8.4 mV at ss_cold).
 
-Review of the test path's sample timing
----------------------------------------
-
-The test sampler's T-switches now close two gates after ``tsamp``, which rises two gates after the clock falls, where they waited for ``hold`` before, and their nfets are 8 um. One fresh reader, given only the specification and the changed plan, worked the timing, the charge on the plates, the model's fit and the records through, with small decks of its own. T1 is the fault that led to the change.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 26 30
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run, and result now
-   * - T1
-     - Transistors' test-mode record at ss_cold 56.17 dBc: the shared hold still settling at the clock edge.
-     - serious
-     - ``tsamp`` gated from ``clk_b``, T-switches two gates later, 8 um nfets.
-     - ``test_plate_sfdr``: @PLATE@. ``make test-record``: @RECORD@.
-   * - T2
-     - Readout opening and T-switch closing both two gates after ``tsamp``, which can overlap and short ``xp`` to ``xn`` through both switches.
-     - serious, checked
-     - Both paths are three gates deep, and the T-switches' follows ``samp``, which carries an 8/1 um load, so the readout opens first. A 2/0.5 um load on ``samp_b`` widens the gap at fast corners.
-     - ``test_phase_gap_close`` at every corner: @GAP@. At the crossings (pads bench, one run each, 2026-12-26): 153.9 ps at ff_cold_high_vdd, 153.7 ps at ff_hot_low_vdd, 202.6 ps at ss_cold_high_vdd. Met.
-   * - T3
-     - Read as 24 cycles, the plate block would give five samples, all on one side of the swing, for nine coefficients.
-     - serious, checked
-     - The block runs 24 sample cycles (96 cycles), 22 of them fitted. The fit now fails with fewer than twice as many samples as terms, with a rank deficit, or with samples that miss either end of the swing.
-     - Unit tests on a synthetic tone block, one of which cuts it to seven samples and must fail. Met.
-   * - T4
-     - The plate transfer is fitted on one tone, and the clear's memory would be counted twice.
-     - minor
-     - The memory from the staircase, which CI runs at each corner, is taken off the plates before the fit. The transfer is stated to hold for the record's tone and amplitude (``doc/failures.md``).
-     - ``test_extract.py`` recovers a known memory, slope term and transfer. Done.
-   * - T5
-     - Nothing compares the model with transistors in test mode, and the CI row sees neither the buffers nor the whole circuit.
-     - minor
-     - ``make test-record`` runs the whole circuit. Its figure is set beside the model's and the plate block's at ss_cold in the datasheet. No gated agreement, because the model takes the buffers' worst mismatch draw.
-     - @COMPARE@
-
 Earlier changes of the plan
 ---------------------------
 
@@ -473,3 +433,43 @@ One fresh reader went through every block, bench, post script and document, as a
      - minor
      - Comments give the reason for each size as drawn, and the history moved to ``doc/failures.md``.
      - Comments of the core, the bootstrap switch, the benches, the test sampler and the pad buffer read against their devices. Done.
+
+Review of the test path's sample timing
+---------------------------------------
+
+The test sampler's T-switches now close two gates after ``tsamp``, which rises two gates after the clock falls, where they waited for ``hold`` before, and their nfets are 8 um. One fresh reader, given only the specification and the changed plan, worked the timing, the charge on the plates, the model's fit and the records through, with small decks of its own. T1 is the fault that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - T1
+     - Transistors' test-mode record at ss_cold 56.17 dBc: the shared hold still settling at the clock edge.
+     - serious
+     - ``tsamp`` gated from ``clk_b``, T-switches two gates later, 8 um nfets.
+     - ``test_plate_sfdr``: 68.18 dBc at ss_cold to 96.25 dBc at ff_hot. ``make test-record``: 65.67 dBc at ss_cold (56.17 dBc before). Met.
+   * - T2
+     - Readout opening and T-switch closing both two gates after ``tsamp``, which can overlap and short ``xp`` to ``xn`` through both switches.
+     - serious, checked
+     - Both paths are three gates deep, and the T-switches' follows ``samp``, which carries an 8/1 um load, so the readout opens first. A 2/0.5 um load on ``samp_b`` widens the gap at fast corners.
+     - ``test_phase_gap_close`` at every corner: 137.5 ps at worst (ff_hot). At the crossings (pads bench, one run each on commit c5e0084): 153.6 ps at ff_cold_high_vdd and at ff_hot_low_vdd, 202.6 ps at ss_cold_high_vdd. Met.
+   * - T3
+     - Read as 24 cycles, the plate block would give five samples, all on one side of the swing, for nine coefficients.
+     - serious, checked
+     - The block runs 24 sample cycles (96 cycles), 22 of them fitted. The fit now fails with fewer than twice as many samples as terms, with a rank deficit, or with samples that miss either end of the swing.
+     - Unit tests on a synthetic tone block, one of which cuts it to seven samples and must fail. Met.
+   * - T4
+     - The plate transfer is fitted on one tone, and the clear's memory would be counted twice.
+     - minor
+     - The memory from the staircase, which CI runs at each corner, is taken off the plates before the fit. The transfer is stated to hold for the record's tone and amplitude (``doc/failures.md``).
+     - ``test_extract.py`` recovers a known memory from a staircase, and a known transfer and slope term from a tone block with that memory taken off. Done.
+   * - T5
+     - Nothing compares the model with transistors in test mode, and the CI row sees neither the buffers nor the whole circuit.
+     - minor
+     - ``make test-record`` runs the whole circuit. Its figure is set beside the model's and the plate block's at ss_cold in the datasheet. No gated agreement, because the model takes the buffers' worst mismatch draw.
+     - At ss_cold the whole circuit's record reads 65.67 dBc, the plate block 68.18 dBc and the model 64.82 dBc (datasheet, "Test mode"). Done.

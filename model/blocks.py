@@ -421,13 +421,18 @@ def finish(process, outputs):
     """Wait for a block and check its log and output files."""
     code = process.wait()
     process.log.close()
-    with open(os.path.join(process.folder, "run.log"), encoding="latin-1") as handle:
+    check_run(process.folder, code, outputs)
+
+
+def check_run(folder, code, outputs):
+    """A finished run's exit code, its log and the files that it must have written."""
+    with open(os.path.join(folder, "run.log"), encoding="latin-1") as handle:
         log = handle.read()
     problem = ERROR.search(log)
     if code != 0 or problem:
         detail = problem.group(0).strip() if problem else f"exit code {code}"
-        raise SimulationError(f"{process.folder}: {detail}")
+        raise SimulationError(f"{folder}: {detail}")
     for name in outputs:
-        path = os.path.join(process.folder, name)
+        path = os.path.join(folder, name)
         if not os.path.isfile(path) or os.path.getsize(path) == 0:
-            raise SimulationError(f"{process.folder}: {name} was not written")
+            raise SimulationError(f"{folder}: {name} was not written")

@@ -163,6 +163,35 @@ def test_samples_that_are_not_finite_fail():
         test_record.fit(angles, places, values)
 
 
+def finished_run(folder, log, samples=True):
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    if samples:
+        (folder / test_record.SAMPLES_FILE).write_text("place instant difference\n")
+    return test_record.Run(0.0, str(folder))
+
+
+def test_finished_run_passes(tmp_path):
+    finished_run(tmp_path / "run", "Note: Simulation executed from .control section\n").check(0)
+
+
+def test_run_with_an_error_in_its_log_fails(tmp_path):
+    run = finished_run(tmp_path / "run", "Error: no such vector padp\n")
+    with pytest.raises(RuntimeError, match="run: Error"):
+        run.check(0)
+
+
+def test_run_that_exits_non_zero_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="exit code 1"):
+        finished_run(tmp_path / "run", "").check(1)
+
+
+def test_run_without_its_samples_fails(tmp_path):
+    run = finished_run(tmp_path / "run", "", samples=False)
+    with pytest.raises(RuntimeError, match="was not written"):
+        run.check(0)
+
+
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)

@@ -137,4 +137,6 @@ The other crossings at 1.89 V were run the same way, once each, on the same circ
 
 The tt_cold_high_vdd crossing (tt, 1.89 V, 0 C) was added to the configuration after the run of 2026-12-25 and has been run only with the stress bench, on the circuit of the CI run of 2026-12-26 (`signoff sim crossings/track_hold.toml stress --corner tt_cold_high_vdd`). The kit cells read 2.0629, 2.0629 and 2.3399 V and 461.6 mV there, and `gate_to_a` 1.8597 V.
 
-At ss_cold_high_vdd the own stress rows miss by 1.5 mV on the core's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start. A slower `trk` rise from the generator lowers that node by about 3 mV but costs 0.37 dB of sfdr at ss_cold (doc/failures.md), so the mend belongs in the bootstrap switch.
+On the circuit with the test sampler's new sample timing (commit c5e0084) the stress bench was run once more at three crossings. Our own devices read 1.9477 V at ff_cold_high_vdd, 1.9496 V at tt_cold_high_vdd and 1.9510 V at ss_cold_high_vdd, each on the bootstrap switch's tie gate, with own forward bias of 57.7, 60.0 and 62.0 mV. The pads bench, run once at ff_cold_high_vdd, ff_hot_low_vdd and ss_cold_high_vdd on the same circuit, met every pad row: pads 0.730 to 1.079 V while `tvalid` is high, settling at most 0.059 mV, droop at most 0.144 mV over 640 ns, and at least 153.6 ps between the readout switch opening and a sample T-switch closing.
+
+At ss_cold_high_vdd the own stress rows miss by 1.0 to 1.5 mV on the core's tie gate, which its 0.42 um pfet holds at vdd while the precharge lifts the discharge node at track start. A slower `trk` rise from the generator lowers that node by about 3 mV but costs 0.37 dB of sfdr at ss_cold (doc/failures.md), so the mend belongs in the bootstrap switch.

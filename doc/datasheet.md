@@ -48,28 +48,28 @@ The corner table is written by `make results` from the reports of the sign-off r
 Note that the sign-off tool labels every figure of the whole-circuit configuration "on the schematic", although every bench that holds the core simulates its extraction.
 
 <!-- corner results: written by scripts/results_table.py -->
-Figures from the release runs of 2026-12-26 (`signoff run signoff/NAME.toml --release` on the clean clone of commit 3b04808 right after its CI run, whose figures they repeat exactly).
+Figures from the clean-clone CI run of 2026-12-26 (commit c5e0084).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.44 | 70.12 | 78.02 | 90.79 | 80.21 | extracted core | met |
-| Track settling of a 1 V step (mV) | at most 1 | 0.0556 | 0.0095 | 0.0842 | 0.0523 | 0.113 | extracted core | met |
-| Held offset, 3 sigma of 30 mismatch samples (mV) | at least -4 and at most 4 | 0.989 (3sigma of 30 samples) |  |  |  |  | extracted core | met |
-| Function, normal and test mode, typical (mV) | at most 5 | 0.95 |  |  |  |  | extracted core | met |
-| Function, every corner (mV) | at most 5 | 0.95 | 0.856 | 0.83 | 1.069 | 0.988 | extracted core | met |
+| SFDR near Nyquist, whole circuit (dBc) | at least 64 | 89.49 | 70.35 | 78.11 | 90.84 | 80.16 | extracted core | met |
+| Track settling of a 1 V step (mV) | at most 1 | 0.0554 | 0.0097 | 0.0826 | 0.0547 | 0.106 | extracted core | met |
+| Held offset, 3 sigma of 30 mismatch samples (mV) | at least -4 and at most 4 | 0.988 (3sigma of 30 samples) |  |  |  |  | extracted core | met |
+| Function, normal and test mode, typical (mV) | at most 5 | 0.955 |  |  |  |  | extracted core | met |
+| Function, every corner (mV) | at most 5 | 0.955 | 0.872 | 0.847 | 1.058 | 1.007 | extracted core | met |
 | Power in normal mode (mW) | at most 1.2 | 0.654 |  |  |  |  | extracted core | met |
-| Largest gate-source voltage, all devices (V) | at most 1.95 | 1.960 | 1.867 | 1.855 | 2.080 | 1.854 | kit cells | not judged, pending |
-| Largest gate-drain voltage, all devices (V) | at most 1.95 | 1.960 | 1.861 | 1.852 | 2.080 | 1.850 | kit cells | not judged, pending |
-| Largest drain-source voltage, all devices (V) | at most 1.95 | 2.228 | 2.155 | 2.097 | 2.249 | 2.100 | kit cells | not judged, pending |
-| Largest junction forward bias, all devices (mV) | at most 0 | 437.9 | 448.5 | 394.7 | 375.6 | 397.9 | kit cells | not judged, pending |
+| Largest gate-source voltage, all devices (V) | at most 1.95 | 1.963 | 1.868 | 1.852 | 2.080 | 1.854 | kit cells | not judged, pending |
+| Largest gate-drain voltage, all devices (V) | at most 1.95 | 1.963 | 1.863 | 1.852 | 2.080 | 1.850 | kit cells | not judged, pending |
+| Largest drain-source voltage, all devices (V) | at most 1.95 | 2.229 | 2.155 | 2.097 | 2.248 | 2.100 | kit cells | not judged, pending |
+| Largest junction forward bias, all devices (mV) | at most 0 | 438.6 | 448.8 | 394.7 | 373.6 | 397.7 | kit cells | not judged, pending |
 | Cycles to a settled held value after power-up (cycles) | at most 4 | 2 | 3 | 2 | 1 | 3 | extracted core | met |
-| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0547 | 0.0113 | 0.0495 | 0.0521 | 0.0532 | extracted core | met |
+| Pad settling 500 ns after the test sample (mV) | at most 1 | 0.0625 | 0.0119 | 0.0413 | 0.0502 | 0.0518 | extracted core | met |
 | Pad buffer phase margin (deg) | at least 60 | 75.04 | 79.58 | 78.19 | 69.86 | 71.86 | schematic | met |
 | Pad buffer gain margin (dB) | at least 10 | 44.48 | 43.65 | 44.83 | 44.35 | 45.32 | schematic | met |
-| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 (dBc) | at least 60 | 71.85 | 61.68 | 69.96 | 90.11 | 78.36 | model | met |
-| Model: agreement with the transistors' 128-point record (dB) | at most 2 | 6.090 | 0.87 | 2.780 | 0.25 | 3.720 | model against extracted core | unmet, pending, 6.090 |
-| Model: SFDR of a 4096-point record (dBc) | at least 70 (stretch) | 86.60 |  |  |  |  | model | stretch, met |
-| Sampled noise, input-referred, an estimate (uV) | at most 200 (stretch) | 138.2 | 127.3 | 155.9 | 167.7 | 170.0 | extracted core | stretch, met |
+| Model: test-mode SFDR at the pads, 8192 samples decimated by 64 (dBc) | at least 60 | 69.77 | 64.82 | 66.21 | 91.57 | 66 | model | met |
+| Model: agreement with the transistors' 128-point record (dB) | at most 2 | 6.400 | 0.46 | 5.620 | 0.27 | 3.720 | model against extracted core | unmet, pending, 6.400 |
+| Model: SFDR of a 4096-point record (dBc) | at least 70 (stretch) | 90.01 |  |  |  |  | model | stretch, met |
+| Sampled noise, input-referred, an estimate (uV) | at most 200 (stretch) | 138.4 | 127.3 | 155.9 | 167.7 | 170.0 | extracted core | stretch, met |
 | Controller: logic bench failures | at most 0 | 0 |  |  |  |  | RTL and gate netlist in Icarus | met |
 | Controller: logic bench checks | at least 128 | 1248 |  |  |  |  | RTL and gate netlist in Icarus | met |
 | Controller: unknown outputs after reset | at most 0 | 0 |  |  |  |  | gate netlist in Icarus | met |
@@ -77,30 +77,31 @@ Figures from the release runs of 2026-12-26 (`signoff run signoff/NAME.toml --re
 | Controller: hold slack (ns) | at least 0 | 0.184 |  |  |  |  | stock OpenROAD flow | met |
 | Controller: routing violations | at most 0 | 0 |  |  |  |  | stock OpenROAD flow | met |
 | Buffer offset step across the pad band, 30 samples (mV) | at most 0.26 | 0.0849 (tt sample 1), 0.0824 (tt sample 2), 0.0951 (tt sample 3), 0.0441 (tt sample 4), 0.0585 (tt sample 5), 0.0665 (tt sample 6), 0.128 (tt sample 7), 0.186 (tt sample 8), 0.178 (tt sample 9), 0.239 (tt sample 10), 0.156 (tt sample 11), 0.0746 (tt sample 12), 0.0986 (tt sample 13), 0.124 (tt sample 14), 0.0677 (tt sample 15), 0.0647 (tt sample 16), 0.0557 (tt sample 17), 0.107 (tt sample 18), 0.113 (tt sample 19), 0.145 (tt sample 20), 0.0223 (tt sample 21), 0.103 (tt sample 22), 0.107 (tt sample 23), 0.144 (tt sample 24), 0.114 (tt sample 25), 0.0696 (tt sample 26), 0.173 (tt sample 27), 0.0792 (tt sample 28), 0.0505 (tt sample 29), 0.139 (tt sample 30) |  |  |  |  | schematic | met |
-| Own devices, gate-source (V) | at most 1.95 | 1.857 | 1.773 | 1.764 | 1.943 | 1.764 | extracted core | met |
+| Own devices, gate-source (V) | at most 1.95 | 1.857 | 1.773 | 1.764 | 1.944 | 1.764 | extracted core | met |
 | Own devices, gate-drain (V) | at most 1.95 | 1.857 | 1.773 | 1.764 | 1.943 | 1.764 | extracted core | met |
-| Own devices, drain-source (V) | at most 1.95 | 1.857 | 1.823 | 1.784 | 1.943 | 1.764 | extracted core | met |
-| Own devices, junction forward bias (mV) | at most 0 | 58.35 | 63.06 | 57.30 | 53.88 | 57.46 | extracted core | unmet, out of reach, 63.06 |
-| Gate-to-`a` voltage at track start (V) | at most 1.9 | 1.739 | 1.696 | 1.647 | 1.728 | 1.647 | extracted core | met |
-| Boost top plate under vdd at the end of hold (mV) | at most 50 | 0.012 | 4.826 | 1.566 | -0.118 | 48.95 | extracted core | met |
-| Charger gate above vdd (mV) | at most 900 | 830.5 | 876.5 | 853.2 | 759.5 | 733.5 | extracted core | met |
-| `trk_e` lead over `trk` at the core's inputs, shortest (ps) | at least 150 | 215 | 278.1 | 278.5 | 178.1 | 278.1 | extracted core | met |
-| `trk_e` lead over `trk` at the core's inputs, longest (ps) | at most 300 | 217.2 | 281.3 | 281.1 | 180.6 | 280.4 | extracted core | met |
-| Non-overlap from `trk` falling to `hold` rising (ps) | at least 150 | 350 | 461.5 | 436 | 284.9 | 434.4 | extracted core | met |
-| Non-overlap from `hold` falling to `trk` rising (ps) | at least 150 | 353.3 | 466.9 | 451.9 | 287.7 | 450.9 | extracted core | met |
+| Own devices, drain-source (V) | at most 1.95 | 1.857 | 1.827 | 1.785 | 1.943 | 1.764 | extracted core | met |
+| Own devices, junction forward bias (mV) | at most 0 | 59.49 | 63.29 | 57.47 | 53.81 | 57.41 | extracted core | unmet, out of reach, 63.29 |
+| Gate-to-`a` voltage at track start (V) | at most 1.9 | 1.738 | 1.697 | 1.643 | 1.727 | 1.643 | extracted core | met |
+| Boost top plate under vdd at the end of hold (mV) | at most 50 | 0.019 | 4.858 | 1.610 | -0.117 | 49.18 | extracted core | met |
+| Charger gate above vdd (mV) | at most 900 | 829.9 | 876.1 | 853.5 | 759.8 | 733.7 | extracted core | met |
+| `trk_e` lead over `trk` at the core's inputs, shortest (ps) | at least 150 | 215 | 277.9 | 278.5 | 178.3 | 278 | extracted core | met |
+| `trk_e` lead over `trk` at the core's inputs, longest (ps) | at most 300 | 217.2 | 281.4 | 281 | 180.7 | 280.3 | extracted core | met |
+| Non-overlap from `trk` falling to `hold` rising (ps) | at least 150 | 334.9 | 440.7 | 418.1 | 273.5 | 416.4 | extracted core | met |
+| Non-overlap from `hold` falling to `trk` rising (ps) | at least 150 | 353.5 | 467.1 | 453 | 288 | 452.1 | extracted core | met |
+| Test-mode SFDR of the test plates, tone block, 128 decimated points (dBc) | at least 60 | 71.17 | 68.18 | 72.63 | 96.25 | 75.10 | extracted core | met |
 | Pad buffer unity-gain bandwidth, lowest (MHz) | at least 3 | 4.013 | 3.312 | 3.111 | 4.171 | 3.834 | schematic | met |
 | Pad buffer unity-gain bandwidth, highest (MHz) | at most 6 | 4.719 | 4.417 | 3.708 | 4.646 | 4.546 | schematic | met |
-| Lowest pad while `tvalid` is high (V) | at least 0.7 | 0.769 | 0.715 | 0.715 | 0.828 | 0.738 | extracted core | met |
-| Highest pad while `tvalid` is high (V) | at most 1.1 | 1.031 | 0.986 | 0.991 | 1.075 | 0.979 | extracted core | met |
-| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.0419 | 0.201 | 0.188 | 0.157 | 0.194 | extracted core | met |
-| Reference opening to sample T-switch opening (ps) | at least 100 | 306.4 | 396 | 425.2 | 259.2 | 425.3 | extracted core | met |
-| Readout opening to sample T-switch closing (ps) | at least 100 | 344.3 | 467.1 | 413.3 | 266.4 | 413.2 | extracted core | met |
-| Sample T-switch opening to readout closing (ps) | at least 100 | 217.4 | 309 | 269.1 | 154 | 269.8 | extracted core | met |
+| Lowest pad while `tvalid` is high (V) | at least 0.7 | 0.761 | 0.709 | 0.706 | 0.819 | 0.729 | extracted core | met |
+| Highest pad while `tvalid` is high (V) | at most 1.1 | 1.027 | 0.99 | 0.988 | 1.070 | 0.975 | extracted core | met |
+| Test capacitor droop over 640 ns (mV) | at most 0.3 | 0.0472 | 0.187 | 0.227 | 0.142 | 0.212 | extracted core | met |
+| Reference opening to sample T-switch opening (ps) | at least 100 | 273.6 | 360.7 | 381.4 | 226.4 | 381.4 | extracted core | met |
+| Readout opening to sample T-switch closing (ps) | at least 100 | 183.8 | 248.9 | 206.2 | 137.5 | 206.1 | extracted core | met |
+| Sample T-switch opening to readout closing (ps) | at least 100 | 219 | 309.7 | 270.5 | 156.7 | 271.2 | extracted core | met |
 | Higher pad at test entry in the pads bench (V) | at most 0.1 | 0.0173 | 0.0279 | 0.037 | 0.0185 | 0.0184 | extracted core | met |
-| `vpark` against `vcm` in steady state (mV) | at most 20 | 0.0086 | 0.0012 | 0.0015 | 0.0095 | 0.0013 | schematic | met |
+| `vpark` against `vcm` in steady state (mV) | at most 20 | 0.0047 | 0.0013 | 0.0011 | 0.0107 | 0.0012 | schematic | met |
 | Park divider power (uW) | at most 20 | 14.68 | 11.97 | 11.37 | 17.93 | 15.15 | schematic | met |
-| Start-up `x` common mode against `vcm` after two cycles (mV) | at most 20 | 4.519 | 9.567 | 6.154 | 4.601 | 15.86 | extracted core | met |
-| SFDR near Nyquist, core alone (dBc) | at least 64 | 89.44 | 70.12 | 78.02 | 90.79 |  | extracted core | met |
+| Start-up `x` common mode against `vcm` after two cycles (mV) | at most 20 | 4.503 | 9.458 | 6.110 | 4.593 | 16.02 | extracted core | met |
+| SFDR near Nyquist, core alone (dBc) | at least 64 | 89.49 | 70.35 | 78.11 | 90.84 |  | extracted core | met |
 <!-- end of corner results -->
 
 The start-up row is taken with the controller reset, `rst_n` low through the supply ramp. An unreset controller can start with the test sampler selected, after which the held value at ss_cold takes far longer than 4 cycles to settle.
@@ -111,9 +112,13 @@ The drawn core passes DRC with no violation and LVS with 52 devices and 10 ports
 
 ### Unmet rows
 
-The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions (2.08 V at ff_hot). Our own devices meet their rows at the CI corners, with 1.9432 V at worst (ff_hot), and miss them at 1.89 V and 0 C with slow transistors, where the core's tie gate reaches 1.9515 V (1.9495 V with typical transistors). That crossing is listed in `signoff/pending`. Our own junctions forward-bias by 53.9 to 63.1 mV, where a node held at a rail takes an input edge's overlap current. That row stands as out of reach with three records in `doc/records/own_junctions/`. The locked rows on all devices give their attempts in a form that signoff cannot read as records, so they stand in `signoff/pending` with a `tool:` reason.
+The four stress rows over all devices miss on the controller's kit cells, whose internal stack nodes are pushed above vdd and forward-bias their junctions (2.08 V at ff_hot). Our own devices meet their rows at the CI corners, with 1.944 V at worst (ff_hot), and miss them at 1.89 V and 0 C with slow transistors, where the core's tie gate reaches 1.9510 V (1.9496 V with typical transistors, stress bench, one run each on commit c5e0084). That crossing is listed in `signoff/pending`. Our own junctions forward-bias by 53.8 to 63.3 mV, where a node held at a rail takes an input edge's overlap current. That row stands as out of reach with three records in `doc/records/own_junctions/`. The locked rows on all devices give their attempts in a form that signoff cannot read as records, so they stand in `signoff/pending` with a `tool:` reason.
 
-The model misses one row. Its 128-point record agrees with the transistors within 0.87 dB at ss_cold and 0.25 dB at ff_hot, but reads 6.09 dB high at tt, 2.78 dB at ss_hot and 3.72 dB at ss_hot_rc_low. The model bench prints each harmonic of both records with the phase between them. The transistors' HD3 at tt comes from the top plates' common-mode ripple, which each track phase inherits from the hold before it and from vcm and which modulates the early switch, and from the bottom plates' own third harmonic. The model carries neither fully yet, and its HD3 lies about 2 rad off in phase there. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The test-mode row is met at every corner, with 61.68 dBc at worst (ss_cold). It lost 8 dB at ss_cold when the clock generator was slowed to keep our own devices under 1.95 V (`doc/failures.md`).
+The model misses one row. Its 128-point record agrees with the transistors within 0.46 dB at ss_cold and 0.27 dB at ff_hot, but reads 6.40 dB high at tt, 5.62 dB at ss_hot and 3.72 dB at ss_hot_rc_low. The model bench prints each harmonic of both records with the phase between them. The transistors' HD3 at tt comes from the top plates' common-mode ripple, which each track phase inherits from the hold before it and from vcm and which modulates the early switch, and from the bottom plates' own third harmonic. The model carries neither fully yet, and its HD3 lies 1.8 rad off in phase there. The row stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`.
+
+### Test mode
+
+The test-mode row is met on transistors and by the model. At ss_cold, the worst corner, the whole circuit's test-mode record reads 65.67 dBc (`make test-record`, `doc/test_record.md`, on commit cba5dc5), the plate block of the CI run 68.18 dBc and the model 64.82 dBc. The model lies under the transistors because it takes the pad buffers' worst mismatch draw of 30 samples, where the transistor records have none. The plate block runs at every corner in CI and reads 68.18 to 96.25 dBc. The test capacitors join the top plates as track ends, two gates after `tsamp`, so their sharing settles within the hold phase at ss_cold.
 
 ### Sampled noise
 
@@ -129,19 +134,19 @@ For the small-signal analysis the DC solution would leave the boost capacitors n
 
 ## Plots
 
-The held spectrum at the worst sfdr corner, from the release run above (ss_cold, 70.1 dBc). The grey markers are a linear network run through the same deck, which shows the numerical floor.
+The held spectrum at the worst sfdr corner, from the CI run above (ss_cold, 70.35 dBc). The grey markers are a linear network run through the same deck, which shows the numerical floor.
 
 ![Held spectrum at ss_cold](held_spectrum.png)
 
-The track settling of a 1 V differential step at the five corners, from the release run above.
+The track settling of a 1 V differential step at the five corners, from the CI run above.
 
 ![Track settling](track_settling.png)
 
-The pads at tt in test mode, from the release run above. The supply ramps in 20 ns, tester pins hold both pads at vss until 1 ns before test entry at 37 ns, as after a long power-down, and the plot runs through the first decimated sample and a full-scale step to the second. During the ramp the output stages conduct while their drive gates lag the supply, and the pins keep that to a 0.09 V bump. After entry the output sinks come on before the drive gate `d2` has left vdd, because the first stage moves `d2` only as fast as it can charge the Miller capacitor, so the pads stay near vss until about 120 ns. The buffers then slew both pads up, and both are above 0.70 V by 316 ns, long before `tvalid` is asserted at 612 ns. A tester reads nothing of this, because the first pad value it may read comes 500 ns after the sample.
+The pads at tt in test mode, from the CI run above. The supply ramps in 20 ns, tester pins hold both pads at vss until 1 ns before test entry at 37 ns, as after a long power-down, and the plot runs through the first decimated sample and a full-scale step to the second. During the ramp the output stages conduct while their drive gates lag the supply, and the pins keep that to a 0.09 V bump. After entry the output sinks come on before the drive gate `d2` has left vdd, because the first stage moves `d2` only as fast as it can charge the Miller capacitor, so the pads stay near vss until about 150 ns. The buffers then slew both pads up, and both are above 0.70 V by 318 ns, long before `tvalid` is asserted at 612 ns. A tester reads nothing of this, because the first pad value it may read comes 500 ns after the sample.
 
 ![Pad settling at tt](pad_settling.png)
 
-The test-mode spectrum at the pads at the worst corner, from the model's record of 8192 samples holding 3903 cycles, decimated by 64, in the release run above (ss_cold, 61.7 dBc).
+The test-mode spectrum at the pads at the worst corner, from the model's record of 8192 samples holding 3903 cycles, decimated by 64, in the CI run above (ss_cold, 64.82 dBc).
 
 ![Test-mode spectrum at the pads](test_spectrum.png)
 

@@ -165,7 +165,7 @@ Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1
   | the same, with the nfets at a quarter | -70.1 | -56.6 |
   | the same, with the nfets halved and the pfets at three quarters | -68.8 | -62.2 |
 
-  The hold switch belongs to the drawn core, and a wider T-switch nfet adds a charge that depends on the level, so the mend lies in the sampler's timing and its nfets. Gated from `trk_e_b`, `tsamp` also fell a gate after `trk_e` rose, and the readout gate's output then dipped 67.6 mV under vss at ff_hot (1.9576 V on `xread_cp`). Gated from `clk_b` it falls with the clock edge as before, and the stress bench read 1.9448 V at ff_hot. With the nfets halved, 6 um nfet dummies on `s` lifted the pads' common mode by 25 to 30 mV (highest pad 1.103 V at ff_hot). At ss_cold `window_b` dipped 65.3 mV under vss as `window` fell (59.0 mV before the change, stress bench, one run each), which made it the worst own forward bias. A slower rise of `samp_b` (its pfet at 0.84 and 0.42 um) left it at 64.9 and 65.0 mV, and a 3/0.5 um pfet load on `window_b` in place of 2/0.5 um took it under the core's 63.3 mV. Fix: `tsamp` is gated from `clk_b`, the T-switches close two gates after it, the T-switch nfets are 8 um, the nfet dummies on `s` 3 um, a 2/0.5 um load on `samp_b` keeps the T-switches 137.5 ps behind the readout switch at ff_hot (124.1 ps without it), and `window_b` has the larger load. The tone block then read -68.3 dBc at ss_cold and -70.2 dBc at tt (one run each). With `tsamp` no longer waiting for `hold`, the loss of the slower generator (above) no longer reaches the test path.
+  The hold switch belongs to the drawn core, and a wider T-switch nfet adds a charge that depends on the level, so the mend lies in the sampler's timing and its nfets. Gated from `trk_e_b`, `tsamp` also fell a gate after `trk_e` rose, and the readout gate's output then dipped 67.6 mV under vss at ff_hot (1.9576 V on `xread_cp`). Gated from `clk_b` it falls with the clock edge as before, and the stress bench read 1.9448 V at ff_hot. With the nfets halved, 6 um nfet dummies on `s` lifted the pads' common mode by 25 to 30 mV (highest pad 1.103 V at ff_hot). At ss_cold `window_b` dipped 65.3 mV under vss as `window` fell (59.0 mV before the change, stress bench, one run each), which made it the worst own forward bias. A slower rise of `samp_b` (its pfet at 0.84 and 0.42 um) left it at 64.9 and 65.0 mV, and a 3/0.5 um pfet load on `window_b` in place of 2/0.5 um took it under the core's 63.3 mV. Fix: `tsamp` is gated from `clk_b`, the T-switches close two gates after it, the T-switch nfets are 8 um, the nfet dummies on `s` 3 um, a 2/0.5 um load on `samp_b` keeps the T-switches 137.5 ps behind the readout switch at ff_hot (124.1 ps without it), and `window_b` has the larger load. In the CI run of commit c5e0084 the tone block, now the model bench's plate block, reads 68.18 dBc at ss_cold and 71.17 dBc at tt, and the whole circuit's test-mode record at ss_cold reads 65.67 dBc (`make test-record` on commit cba5dc5). With `tsamp` no longer waiting for `hold`, the loss of the slower generator (above) no longer reaches the test path.
 - **Loop bench break numerically unsound.** In the sign-off run the n-side loop at 1.15 V at ss_hot read 1.08 MHz with no -180 deg crossing, while its identical p-side twin read 80 deg and 37 dB, so the margin rows printed -1000. Cause, found on a copy of the run folder: the bench broke each loop with a 1 GH inductor and fed it through a 1 F capacitor, and under the sign-off's ngspice start-up file (`ngbehavior=hsa`) the ac solution of that network was numerical noise above about 1 kHz; the two identical loops differed by up to 81 dB. Run by hand without that file, the same deck gave equal loops and 78.6 deg. A 1 mF capacitor still left 41 dB between them. Fix: a replica buffer in unity gain with its own bias block sets the operating point, a controlled source copies its output to the broken input, and a series source injects the signal; the two loops then agree to 1e-9 dB, and ss_hot reads 78.2 deg and 44.9 dB, ss_hot_rc_low 71.9 deg and 45.4 dB (`signoff sim signoff/track_hold.toml loop`, one corner each). The earlier splits between identical buffers at ss_hot_rc_low and ff_hot were the same artefact.
 
 ## Benches
@@ -287,6 +287,17 @@ ss_hot and ss_hot_rc_low now agree with little margin, and the test-mode record 
 Also not kept: vcm's own value at the window start fitted as the top plates' is (HD3 -94.37 dBc at tt, model alone), a ramp block (36 normal cycles, the input ramping through each track phase, tt), which predicts 184 uV of ripple at -2.62 rad at the instant, and a fit against the squared level at ten delays from the ramp block, which was ill-conditioned.
 
 Open at tt: the top plates' common-mode ripple at the instant, which a staircase with the level held or ramped through the track phase does not reproduce, and the bottom plates' HD3. 80 ps before the instant the model's input terminals carry 5.5 uV of HD3 and its bottom plates 5.9 uV, where the transistors' carry 10.0 and 18.2 uV, all in phase. At that point the transistors' sampling edge has begun (1 ns earlier their inputs read 6.7 uV, near the charge block's 5.4 uV). The next steps are a common-mode model that holds at ss_cold as well as at tt (the ties' large-signal current against the top plates' offset from vcm, and vcm's own capacitance), and a copy of the record with the early switch's gate driven from a separate ideal edge, to find what the falling `trk_e` adds to the bottom plates' HD3.
+
+After the test sampler's sample gate moved to `clk_b` (CI run of 2026-12-26, commit c5e0084), the agreement read 6.40 dB at tt, 0.46 dB at ss_cold, 5.62 dB at ss_hot (2.78 dB before), 0.27 dB at ff_hot and 3.72 dB at ss_hot_rc_low. The fitted sampling delay grew by 17 to 22 ps, and the top plates' common-mode terms changed by a fifth to two fifths at tt and ss_hot. In the staircase's sample cycles the T-switches now close near the sampling instant, so we refitted that run's blocks with the sampling-instant, common-mode and turn-off fits on other cycles and ran the model's record against the same transistor records:
+
+| Sampling-instant fits on | tt (dB) | ss_cold (dB) | ss_hot (dB) | ff_hot (dB) | ss_hot_rc_low (dB) |
+|---|---|---|---|---|---|
+| clear and sample cycles, kept | 6.40 | 0.46 | 5.62 | 0.27 | 3.72 |
+| clear cycles alone | 0.90 | 8.25 | 0.99 | 0.27 | 11.09 |
+| clear and readout cycles | 6.40 | 0.27 | 5.68 | 0.27 | 7.35 |
+| clear and the closing normal cycles | 5.90 | 1.59 | 7.92 | 0.27 | 15.73 |
+
+Leaving the sample cycles out does not restore ss_hot, so their T-switches are not the cause. The spread between these fits, from under 1 dB to 15.7 dB on the same blocks, shows how far the model's held record rests on the top plates' common mode at the instant.
 
 ## Sign-off run time
 
