@@ -149,7 +149,7 @@ Figures from the clean-clone CI run of 2026-12-26 (commit c5e0084).
 | all simulator runs | 300 | | 263.4 | 195.9 |
 <!-- end of run times -->
 
-That run (`CI=true bash .ci/run` on a clean clone with an empty home folder, both configurations at once, with the model, the logic bench, the flow and the four faults) took 26.9 minutes of wall time and 195.9 CPU minutes on 8 cores, as GNU time measured it (194.3 minutes of user time and 1.6 of system time). It is within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). The runs' durations add up to 263.4 minutes, more than the CPU time, because at times more runs than cores were active, so each bench's CPU time is roughly 0.74 of its duration in the table: about 61 minutes for the model command, 42 for the pads bench, 22 for the function bench, 21 for the sfdr bench and 19 for the core's record. The model command's plate block, which runs the core, the generator and the test sampler with the test record's tone, took 3.2 to 5.8 minutes a corner. Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results). The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
+That run (`CI=true bash .ci/run` on a clean clone with an empty home folder, both configurations at once, with the model, the logic bench, the flow and the four faults) took 26.9 minutes of wall time and 195.9 CPU minutes on 8 cores, as GNU time measured it (194.3 minutes of user time and 1.6 of system time). A second clean-clone CI run at commit 2005bac, after changes to documents, tests and the record bench's run checks only, printed the same figures in 26.9 minutes and 199.5 CPU minutes. Both are within the 30 minute budget but over the 160 CPU minute one, which is listed in `signoff/pending` (`ci_budget`). The runs' durations add up to 263.4 minutes, more than the CPU time, because at times more runs than cores were active, so each bench's CPU time is roughly 0.74 of its duration in the table: about 61 minutes for the model command, 42 for the pads bench, 22 for the function bench, 21 for the sfdr bench and 19 for the core's record. The model command's plate block, which runs the core, the generator and the test sampler with the test record's tone, took 3.2 to 5.8 minutes a corner. Three 128-point transistor records run at each corner (the sfdr bench, the core's own run and the model command, since benches share no results). The record keeps reltol 1e-5 and a 20 ps step, and the pads bench reltol 1e-4, because looser settings moved their figures (`doc/failures.md`).
 
 ## Contents
 

@@ -189,7 +189,7 @@ Run once each at the other crossings at 1.89 V (2026-12-26), the own rows read 1
 - **First model missed agreement at ss_cold.** A DC staircase with the input step inside the shared hold, one sampling instant and linear capacitances read 73.58 dBc against the transistors' 71.13 at ss_cold (2.45 dB), and 51.2 dBc of test-mode SFDR, because the plate fit was confounded by the memory of the previous sample. It met at tt (0.70 dB). Fix: the early switch's turn-off is integrated through the `trk_e` fall, every staircase level gets a readout cycle, and the plate fit gets a memory term.
 - **Turn-off with the whole bottom-plate integration.** Integrating the bottom plates through the turn-off window read 0.44 dB at ss_cold but 84.8 against 89.0 dBc at tt, and the Icarus runs became 15 times slower. Fix: the turn-off integrates the top-plate charge alone, with the bottom plates from the track integration.
 - **Agreement still missed at four corners (open).** With the charge formulation ss_cold agrees within 0.28 dB, but tt, ss_hot, ff_hot and ss_hot_rc_low read 2.2 to 4.4 dB above the transistors. A 420 ns sfdr run at tt with node saves splits the transistors' held third harmonic (11.8 uV) into 16.9 uV from the bottom plates, where the 50 ohm drop itself carries 3.6 uV a side, less 8.2 uV from the top plates, where the early switch is modulated by the top plates' common mode following a 0.37 mV ripple at twice the signal frequency on `vcm`. The model gets 7.2 and 4.5 uV, because its common-mode term comes from the staircase (0.26 mV where the record shows 0.43 mV) and its capacitances are small-signal values. A ripple term on `vcm` and large-signal capacitances are the next mechanisms to add.
-- **Test plates fitted on DC levels.** The staircase held each level through the clear and the sample cycle, so the plate fit never saw the input move while the shared hold settled, and the model read 61.68 dBc at ss_cold where the transistors' record read 56.17 dBc. Fix: a plate block runs the core block's circuit with the record's own tone and a decimated sample every fourth cycle, and the plate difference is fitted against the held value that a harmonic fit over the plain cycles gives for each sample cycle and against the input's slope at the sampling instant. The clear's memory of the last decimated sample still comes from the staircase. On the plate block of the mended circuit at ss_cold (one run), the plates' own harmonics read HD3 -68.6 and HD5 -71.7 dBc, and the fits read:
+- **Test plates fitted on DC levels.** The staircase held each level through the clear and the sample cycle, so the plate fit never saw the input move while the shared hold settled, and the model read 61.68 dBc at ss_cold where the transistors' record read 56.17 dBc. Fix: a plate block runs the core block's circuit with the record's own tone and a decimated sample every fourth cycle, and the plate difference is fitted against the held value that a harmonic fit over the plain cycles gives for each sample cycle and against the input's slope at the sampling instant. The clear's memory of the last decimated sample still comes from the staircase. On the plate block at ss_cold, one run on the mended circuit before its last two load changes, the plates' own harmonics read HD3 -68.6 and HD5 -71.7 dBc, and the fits read:
 
   | Fit of the plate difference | Largest residual (uV) | HD3 of the fit (dBc) | HD5 of the fit (dBc) |
   |---|---|---|---|
