@@ -85,10 +85,9 @@ xc_n tclear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xc_p tclear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice n
 
 * TEST SAMPLE GATE
-* Gated from clk_b, so tsamp rises with the end of track and the test
-* capacitors share the whole hold phase with the top plates. Started from
-* hold, the sharing was still settling when hold ended at ss_cold. The T
-* switches close two stages later, as the top plates start to float.
+* Gated from clk_b rather than hold_node, so tsamp rises as track ends and
+* the test capacitors share the whole hold phase with the top plates, which
+* their sharing needs to settle at ss_cold.
 xsn_sel sample_stack tsel vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.78 pd=3.78 $ twice its dummy
 xsn_dummy sample_stack tsel_b sample_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ takes back the select device's charge
 xsel_b_n tsel_b tsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum

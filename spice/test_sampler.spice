@@ -51,8 +51,9 @@ xwinb_p window_b window clear_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 a
 xwinb_cp vdd window_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ holds window_b near vss as window falls
 
 * SAMPLE GATES
-* Closing waits two stages after tsamp rises, behind the readout switch, and
-* no longer, because the sharing must settle within the hold phase.
+* The T-switch gates follow tsamp through two loaded stages, which keeps them
+* behind the readout switch and no later, because the sharing must settle
+* within the hold phase.
 xsampb_n samp_b tsamp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xsampb_p samp_b tsamp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xsampb_cn vss samp_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps the T-switches 100 ps behind the readout switch at fast corners

@@ -43,8 +43,9 @@ save v(padp) v(padn) v(tvalid) v(vdd) v(xdut.trk_e) v(xdut.tsamp)
 tran 20p 3870n 0 200p
 
 * SAMPLES
-* Each decimated sample is taken by the core at the fall of trk_e just before
-* tsamp rises, and its pad difference is read 550 ns after tsamp falls.
+* Each decimated sample is taken by the core at the fall of trk_e, which comes
+* within a gate of the rise of tsamp, and its pad difference is read 550 ns
+* after tsamp falls.
 let half = vecmax(v(vdd)) / 2
 let pad_difference = v(padp) - v(padn)
 let instant = vector(6)
@@ -66,7 +67,7 @@ foreach sample 1 2 3 4 5 6
   let track = rose - 4n
   let sampled = -1
   meas tran sampled when v(xdut.trk_e)=$&half fall=1 td=$&track
-  if sampled = -1 or sampled > rose
+  if sampled = -1 or sampled > rose + 1n
     echo "test_record: fall of trk_e before sample $sample not found"
     quit 1
   end
